@@ -1,0 +1,242 @@
+# Testbench runs
+
+namespace eval sim {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable dir ""
+    variable header ""
+    variable netlist ""
+    variable runs 0
+    variable seconds 0.0
+}
+
+# Read the sign-off environment
+proc sim::init {} {
+    variable dir
+    variable header
+    variable netlist
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set; run this bench through signoff"
+        }
+    }
+    set dir [file normalize $::env(SIGNOFF_DIR)]
+    cd $dir
+    set header $::env(SIGNOFF_HEADER)
+    set netlist $::env(SIGNOFF_NETLIST)
+    foreach path [list $header $netlist] {
+        if {![file readable $path]} {
+            error "cannot read $path"
+        }
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+
+    # Write the ngspice start-up file, one thread a run
+    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set file [open [file join $dir .spiceinit] w]
+    puts $file "set num_threads=1"
+    puts $file "set ng_nomodcheck"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $file "osdi [file join $osdi $model.osdi]"
+    }
+    close $file
+    puts "bench at $::env(SIGNOFF_CORNER) in $dir"
+}
+
+# Corner header, or the same process at 27 C and 1.8 V
+proc sim::corner_lines {production} {
+    variable header
+    set file [open $header r]
+    set lines [split [read $file] \n]
+    close $file
+    if {!$production} {
+        return [join $lines \n]
+    }
+    set out {}
+    foreach line $lines {
+        switch -regexp -- $line {
+            {^\.temp } { lappend out ".temp 27" }
+            {^\.param vdd=} { lappend out ".param vdd=1.8" }
+            {^\.param vddl=} { lappend out ".param vddl=1.2" }
+            default { lappend out $line }
+        }
+    }
+    return [join $out \n]
+}
+
+# Run one ngspice deck and fail on any error
+proc sim::run {name body {production 0}} {
+    variable dir
+    variable root
+    variable netlist
+    variable runs
+    variable seconds
+    set deck [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    set file [open $deck w]
+    puts $file "* $name"
+    puts $file [corner_lines $production]
+    puts $file ".include $netlist"
+    foreach include {spice/gonlock.sp benches/load_latch.sp benches/drivers.sp} {
+        puts $file ".include [file join $root $include]"
+    }
+    puts $file $body
+    puts $file ".end"
+    close $file
+
+    set start [clock milliseconds]
+    set failed [catch {exec ngspice -b -o $log $deck > [file join $dir $name.out] 2>@1} message]
+    set elapsed [expr {([clock milliseconds] - $start) / 1000.0}]
+    incr runs
+    set seconds [expr {$seconds + $elapsed}]
+    if {$failed || ![file readable $log]} {
+        error "ngspice failed on $name: $message"
+    }
+    set file [open $log r]
+    set text [read $file]
+    close $file
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|fatal|failed!|aborted|timestep too small|singular matrix} $line]} {
+            error "ngspice reported a failure on $name: $line (see $log)"
+        }
+    }
+    puts [format "  %-28s %6.1f s" $name $elapsed]
+    flush stdout
+    return $text
+}
+
+# Read a figure that a deck printed as name = value
+proc sim::value {text name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+        error "no value for $name in the ngspice log"
+    }
+    return $value
+}
+
+# Divider run: the macro with its load, drivers and start-up noise
+# enable is on, off, {edge T} (rises at T) or {cycle T1 T2} (falls at T1, rises at T2).
+proc sim::divider {name args} {
+    variable dir
+    set options [dict merge {
+        fin 0 vpeak 0.632 code 3 step 0.2e-12 stop 3.6e-9 from 2.5e-9
+        enable on production 0 vfine 0.6 save "" measure "" noise_step 2e-12
+    } $args]
+    dict with options {}
+    set wave [file join $dir $name.txt]
+    file delete $wave
+
+    # Bits of the code
+    set bits {}
+    foreach bit {2 1 0} {
+        lappend bits [expr {($code >> $bit) & 1}]
+    }
+
+    # Enable and reference current
+    switch -- [lindex $enable 0] {
+        on {
+            set en "xen en bench_level level=1\nxiref iref bench_iref"
+        }
+        off {
+            set en "xen en bench_level level=0\nxiref iref bench_iref_edge ton=1"
+        }
+        edge {
+            set ton [lindex $enable 1]
+            set en "xen en bench_edge ton=$ton\nxiref iref bench_iref_edge ton=$ton"
+        }
+        cycle {
+            lassign $enable - toff ton
+            set en "xen en bench_cycle toff=$toff ton=$ton\nxiref iref bench_iref_cycle toff=$toff ton=$ton"
+        }
+        default {
+            error "unknown enable mode $enable"
+        }
+    }
+
+    set sigma [noise_sigma $noise_step]
+    set body [string map [list @FIN@ $fin @VPEAK@ $vpeak @EN@ $en @STEP@ $step \
+        @NOISESTEP@ $noise_step @STOP@ $stop @FROM@ $from @WAVE@ $wave @SIGMA@ $sigma \
+        @VFINE@ $vfine @B2@ [lindex $bits 0] @B1@ [lindex $bits 1] @B0@ [lindex $bits 2] \
+        @SAVE@ $save @MEASURE@ $measure] {
+vcc vcc 0 {vdd}
+vfine vfine 0 @VFINE@
+xrf rfin bench_rf fin=@FIN@ vpeak=@VPEAK@
+@EN@
+xc2 code2 bench_level level=@B2@
+xc1 code1 bench_level level=@B1@
+xc0 code0 bench_level level=@B0@
+xdut vcc 0 rfin outp outn en code2 code1 code0 vfine iref gonlock
+xload outp outn load_latch
+inoise xdut.tankp xdut.tankn dc 0 trrandom(2 @NOISESTEP@ 0 @SIGMA@ 0)
+.option method=gear reltol=1e-4
+.control
+save v(outp) v(outn) vcc#branch @SAVE@
+tran @STEP@ @STOP@ @FROM@ @STEP@
+meas tran supply_a avg vcc#branch from=@FROM@ to=@STOP@
+@MEASURE@
+let vout = v(outp) - v(outn)
+linearize vout
+wrdata @WAVE@ vout
+.endc
+}]
+    set text [run $name $body $production]
+    return [list [lock::read_wave $wave] $text]
+}
+
+# Start-up noise, sized from the tank's own noise in .noise
+# The macro is held disabled, so the tank is a passive network whose input-referred
+# noise current is the current to inject. Sampled every step, a white source of
+# density i needs a sigma of i / sqrt(2 step).
+proc sim::noise_sigma {step} {
+    variable noise_density
+    if {![info exists noise_density]} {
+        set text [run noise {
+vcc vcc 0 {vdd}
+vfine vfine 0 0.6
+xrf rfin bench_rf fin=1e9 vpeak=0
+xen en bench_level level=0
+xiref iref bench_iref_edge ton=1
+xc2 code2 bench_level level=0
+xc1 code1 bench_level level=1
+xc0 code0 bench_level level=1
+xdut vcc 0 rfin outp outn en code2 code1 code0 vfine iref gonlock
+xload outp outn load_latch
+inz xdut.tankp xdut.tankn dc 0 ac 1
+.control
+option sparse
+noise v(xdut.tankp,xdut.tankn) inz lin 3 30e9 32e9
+setplot noise1
+let density = mean(inoise_spectrum)
+print density
+.endc
+}]
+        set noise_density [value $text density]
+
+        # Refuse a silent tank, which would mean the resistors make no noise
+        set floor [expr {sqrt(4 * 1.380649e-23 * 253.0 / 2000.0)}]
+        if {$noise_density < $floor} {
+            error "tank noise $noise_density A/sqrt(Hz) is below that of 2 kohm; the resistors make no noise"
+        }
+        puts [format "  tank noise %.3g pA/sqrt(Hz)" [expr {$noise_density * 1e12}]]
+    }
+    return [format %.4g [expr {$noise_density / sqrt(2.0 * $step)}]]
+}
+
+# Lock test for edge searches, fin in GHz
+proc sim::locks {code args} {
+    variable runs
+    set fin [lindex $args end]
+    set options [lrange $args 0 end-1]
+    set name [format "lock_%02d_c%d_%.3f" $runs $code $fin]
+    lassign [divider $name code $code fin [expr {$fin * 1e9}] {*}$options] wave
+    set result [lock::drift $wave [expr {$fin * 1e9}] 2.5e-9]
+    puts [format "    code %d at %.3f GHz: drift %.2f deg, %.0f mV %s" $code $fin \
+        [dict get $result drift_deg] [dict get $result peak_mv] [dict get $result reason]]
+    return [dict get $result locked]
+}
+
+# Free-running frequency of one code, Hz
+proc sim::free_running {code args} {
+    lassign [divider [format "free_c%d" $code] code $code {*}$args] wave
+    return [lock::frequency $wave 2.5e-9]
+}
