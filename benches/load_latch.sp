@@ -23,10 +23,9 @@ xbiasbotn clockn 0 0 rppd w=0.5u l=11u
 xclockp track clockp tail 0 npn13G2 Nx=1 ; 1.5 mA, 95 % of peak fT (2.5 mA)
 xclockn hold clockn tail 0 npn13G2 Nx=1
 
-* Mirror the tail current
-xtail tail mirror 0 0 npn13G2 Nx=4 ; four times the mirror, 1.5 mA at its low Vce
-xmirror mirror mirror 0 0 npn13G2 Nx=1
-xmirrorres supply mirror 0 rppd w=0.5u l=4.5u ; 2.4 kohm, 0.4 mA
+* Set the tail with a resistor
+* A resistor tail leaves the clock pair 0.3 V where an npn sink saturates at -20 C.
+xtail tail 0 0 rppd w=2u l=1.4u ; 200 ohm, 1.5 mA from 0.3 V
 
 * Track D
 xtrackp outn supply track 0 npn13G2 Nx=1 ; full tail current, like the clock pair

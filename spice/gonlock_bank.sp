@@ -14,12 +14,16 @@ xcn tankn platen cap_cmim w=4.1u l=4.1u m={n}
 * floating switch, its on resistance sets the bank Q near 15
 xms platep gate platen vss sg13_lv_nmos w=5.2u l=0.13u ng=4 m={n}
 
-* plate pulls to 0 V, sized only for DC
-xmp platep gate vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmn platen gate vss vss sg13_lv_nmos w=0.3u l=0.13u
+* plate pulls to 0 V, wide enough to hold the tank's common mode
+xmp platep gate vss vss sg13_lv_nmos w=1.5u l=0.13u m={n}
+xmn platen gate vss vss sg13_lv_nmos w=1.5u l=0.13u m={n}
 
 * plate bias when off, and gate feed
-xrp platep voff vss rhigh w=0.5u l=40u
-xrn platen voff vss rhigh w=0.5u l=40u
+xrp platep voff vss rhigh w=0.5u l=80u
+xrn platen voff vss rhigh w=0.5u l=80u
 xrg code gate vss rhigh w=0.5u l=8u
+
+* gate held at RF ground
+* Without it the tank's common-mode swing couples through the switch and lifts the gate 0.4 V above vddl.
+xcg gate vss cap_cmim w=4.5u l=4.5u
 .ends gonlock_bank_bit

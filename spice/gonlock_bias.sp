@@ -2,31 +2,33 @@
 
 .subckt gonlock_bias vcc vss en iref vtail vbase voff vbuf
 * reference diode, 100 uA from the pin
-xqd iref iref ed vss npn13G2 Nx=1
-xsd0 ed en vss vss sg13_hv_nmos w=4u l=0.45u
+xqd iref iref es vss npn13G2 Nx=1
+
+* one enable switch under every npn leg
+* Sharing it keeps the legs' emitters at one voltage, so the ratios hold.
+xsen es en vss vss sg13_hv_nmos w=40u l=0.45u ng=8 ; 400 uA at 1.14 V gate, tens of mV
 
 * pmos mirror feed, 200 uA
-xqf pg iref ef vss npn13G2 Nx=2
-xsf0 ef en vss vss sg13_hv_nmos w=8u l=0.45u
-xmpd pg pg vcc vcc sg13_hv_pmos w=4u l=0.45u ng=2
+xqf pg iref es vss npn13G2 Nx=2
+xmpd pg pg vcc vcc sg13_hv_pmos w=16u l=0.45u ng=4 ; low overdrive keeps qf out of saturation at slow_cold
 
 * tail reference, 550 uA, one emitter against the injector's ten
-xmpt vtail pg vcc vcc sg13_hv_pmos w=14.6u l=0.45u ng=4
+xmpt vtail pg vcc vcc sg13_hv_pmos w=44u l=0.45u ng=11
 xqt vtail bt vss vss npn13G2 Nx=1
-* base current compensation, ten times the injector's base resistor
-xrbt vtail bt vss rppd w=1u l=35u
+xrbt vtail bt vss rppd w=1u l=35u ; ten times the injector's base resistor, cancels its base current
 
 * buffer reference, 250 uA into one emitter
-xmpb vbuf pg vcc vcc sg13_hv_pmos w=7u l=0.45u ng=2
+xmpb vbuf pg vcc vcc sg13_hv_pmos w=20u l=0.45u ng=5
 xqb vbuf vbuf eb vss npn13G2 Nx=1
-xreb eb vss vss rppd w=1u l=2.85u
+xreb eb vss vss rppd w=1u l=2.85u ; the buffer sinks use ten of these
 
-* plate and varactor bias, one vbe
-xmpo voff pg vcc vcc sg13_hv_pmos w=2u l=0.45u
-xqo voff voff vss vss npn13G2 Nx=1
+* plate bias, 100 uA into 5 k
+* Half a volt keeps an off plate, which follows the tank's full swing, below 1 V.
+xmpo voff pg vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2
+xro voff vss vss rppd w=1u l=19u
 
-* pair base bias, 100 uA across 2.5 k below vcc
-xrvb vcc vbase vss rppd w=1u l=5.6u
-xqv vbase iref ev vss npn13G2 Nx=1
-xsv0 ev en vss vss sg13_hv_nmos w=4u l=0.45u
+* pair base bias, 100 uA across 1 k below vcc
+* Sitting close to vcc lifts node P, which keeps the injector out of saturation.
+xrvb vcc vbase vss rppd w=1u l=3.6u
+xqv vbase iref es vss npn13G2 Nx=1
 .ends gonlock_bias

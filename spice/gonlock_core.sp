@@ -9,7 +9,7 @@
 xpair tankp tankn p vbase vss gonlock_pair
 xinj p rfin vtail vss gonlock_injector
 xbank tankp tankn code2 code1 code0 voff vss gonlock_bank
-xvar tankp tankn vfine voff vss gonlock_varactor
+xvar tankp tankn vfine vss gonlock_varactor
 
 * tank shunt, sets the loaded Q near 4
 xrq tankp tankn vss rppd w=2u l=3u

@@ -1,6 +1,6 @@
 * gonlock fine-tune varactor
 
-.subckt gonlock_varactor tankp tankn vfine voff vss
+.subckt gonlock_varactor tankp tankn vfine vss
 * coupling, large against the varactor
 xccp tankp gp cap_cmim w=4u l=4u
 xccn tankn gn cap_cmim w=4u l=4u
@@ -9,7 +9,11 @@ xccn tankn gn cap_cmim w=4u l=4u
 xmvp vfine gp vfine vfine sg13_lv_pmos w=1u l=0.5u
 xmvn vfine gn vfine vfine sg13_lv_pmos w=1u l=0.5u
 
-* gate bias at voff keeps the oxide below 1 V for any vfine
-xrgp gp voff vss rhigh w=0.5u l=40u
-xrgn gn voff vss rhigh w=0.5u l=40u
+* gate bias at vfine/2
+* Half of vfine holds the oxide within 0.6 V plus the swing for any vfine, enabled or not,
+* where a bias from the bias block would fall to 0 V while disabled.
+xrtop vfine vmid vss rhigh w=0.5u l=40u
+xrbot vmid vss vss rhigh w=0.5u l=40u
+xrgp gp vmid vss rhigh w=0.5u l=8u
+xrgn gn vmid vss rhigh w=0.5u l=8u
 .ends gonlock_varactor

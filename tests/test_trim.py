@@ -16,7 +16,11 @@ import gonlock_trim  # noqa: E402
 
 MHZ = 1e-3
 
-# Known part, windows by hand at w = 0.06 (1.94 f0 to 2.06 f0)
+# Hand values below assume a window centred on 2 f0 with w = 0.06, so the runs
+# that check them pass both options and do not follow the default model
+CENTRED = ("--shift", "0", "--width", "0.06")
+
+# Known part, windows by hand at s = 0 and w = 0.06 (1.94 f0 to 2.06 f0)
 KNOWN_WINDOWS = {
     0: (70.422, 74.778),
     1: (66.348, 70.452),
@@ -81,7 +85,7 @@ def assert_refused(result, table, status):
 # Known table
 
 def test_known_table_figures(tmp_path):
-    result, table = run_trim(tmp_path, "known.txt")
+    result, table = run_trim(tmp_path, "known.txt", *CENTRED)
     assert result.returncode == 0, result.stderr
     assert figure(result, "overlap_ghz") == pytest.approx(KNOWN_OVERLAP, abs=MHZ)
     assert figure(result, "edge_margin_ghz") == pytest.approx(KNOWN_EDGE_MARGIN, abs=MHZ)
@@ -92,7 +96,7 @@ def test_known_table_figures(tmp_path):
 
 
 def test_known_table_windows(tmp_path):
-    result, table = run_trim(tmp_path, "known.txt")
+    result, table = run_trim(tmp_path, "known.txt", *CENTRED)
     assert result.returncode == 0, result.stderr
     records = read_table(table)
 
@@ -104,14 +108,14 @@ def test_known_table_windows(tmp_path):
 
 
 def test_known_table_picks(tmp_path):
-    result, table = run_trim(tmp_path, "known.txt")
+    result, table = run_trim(tmp_path, "known.txt", *CENTRED)
     assert result.returncode == 0, result.stderr
     picks = {float(fields[0]): int(fields[1]) for fields in read_table(table)["pick"]}
     assert picks == KNOWN_PICKS
 
 
 def test_known_table_handovers(tmp_path):
-    result, table = run_trim(tmp_path, "known.txt")
+    result, table = run_trim(tmp_path, "known.txt", *CENTRED)
     assert result.returncode == 0, result.stderr
     records = read_table(table)
 
@@ -132,18 +136,30 @@ def test_known_table_handovers(tmp_path):
         assert code == expected_code
 
 
-def test_known_table_width_is_provisional(tmp_path):
+def test_default_model_is_provisional(tmp_path):
     result, table = run_trim(tmp_path, "known.txt")
     assert result.returncode == 0, result.stderr
     text = table.read_text()
-    assert "# width 0.060, provisional" in text
-    assert read_table(table)["width"] == [["0.060", "constant"]]
+    assert "# width 0.100, provisional" in text
+    assert "# shift -0.040, provisional" in text
+    records = read_table(table)
+    assert records["width"] == [["0.100", "constant"]]
+    assert records["shift"] == [["-0.040", "constant"]]
+
+
+def test_default_model_matches_options(tmp_path):
+    default, default_table = run_trim(tmp_path, "known.txt", table=tmp_path / "default.txt")
+    explicit, explicit_table = run_trim(tmp_path, "known.txt", "--shift", "-0.04", "--width", "0.10",
+                                        table=tmp_path / "explicit.txt")
+    assert default.returncode == 0, default.stderr
+    assert explicit.returncode == 0, explicit.stderr
+    assert read_table(default_table)["code"] == read_table(explicit_table)["code"]
 
 
 def test_out_of_band_codes_not_judged():
-    # Overlaps 7|6 0.452 and 1|0 0.030 lie outside 56.5 to 66.5 GHz
+    # Overlaps 7|6 0.452 and 1|0 0.030 lie outside 56.5 to 66.5 GHz (s = 0, w = 0.06)
     f0_by_code = gonlock_trim.parse_measurements((CASES / "known.txt").read_text())
-    assessment = gonlock_trim.assess(gonlock_trim.make_windows(f0_by_code, 0.06))
+    assessment = gonlock_trim.assess(gonlock_trim.make_windows(f0_by_code, 0.06, 0.0))
     assert assessment.used_codes == [6, 5, 4, 3, 2, 1]
     assert assessment.overlap == pytest.approx(KNOWN_OVERLAP, abs=MHZ)
     assert assessment.low_edge_margin == pytest.approx(3.068, abs=MHZ)
@@ -188,7 +204,7 @@ def test_missing_file(tmp_path):
 # Rejected parts
 
 def test_top_edge_miss(tmp_path):
-    result, table = run_trim(tmp_path, "edge_66.txt")
+    result, table = run_trim(tmp_path, "edge_66.txt", *CENTRED)
     assert_refused(result, table, 3)
     assert figure(result, "edge_margin_ghz") == pytest.approx(0.19995, abs=MHZ)
     assert figure(result, "overlap_ghz") == pytest.approx(1.078, abs=MHZ)
@@ -196,21 +212,21 @@ def test_top_edge_miss(tmp_path):
 
 
 def test_bottom_edge_miss(tmp_path):
-    result, table = run_trim(tmp_path, "edge_57.txt")
+    result, table = run_trim(tmp_path, "edge_57.txt", *CENTRED)
     assert_refused(result, table, 3)
     assert figure(result, "edge_margin_ghz") == pytest.approx(0.199904, abs=MHZ)
     assert "57 GHz" in result.stderr
 
 
 def test_overlap_below_limit_rejected(tmp_path):
-    result, table = run_trim(tmp_path, "overlap_04.txt")
+    result, table = run_trim(tmp_path, "overlap_04.txt", *CENTRED)
     assert_refused(result, table, 3)
     assert figure(result, "overlap_ghz") == pytest.approx(0.400054, abs=MHZ)
     assert "codes 4 and 3" in result.stderr
 
 
 def test_overlap_above_limit_accepted(tmp_path):
-    result, table = run_trim(tmp_path, "overlap_06.txt")
+    result, table = run_trim(tmp_path, "overlap_06.txt", *CENTRED)
     assert result.returncode == 0, result.stderr
     assert table.exists()
     assert figure(result, "overlap_ghz") == pytest.approx(0.60008, abs=MHZ)
@@ -218,7 +234,7 @@ def test_overlap_above_limit_accepted(tmp_path):
 
 def test_guard_band_window_judged(tmp_path):
     # Code 6 reaches 56.55 GHz, so its 0.484 GHz overlap with code 5 counts
-    result, table = run_trim(tmp_path, "guard_low.txt")
+    result, table = run_trim(tmp_path, "guard_low.txt", *CENTRED)
     assert_refused(result, table, 3)
     assert figure(result, "overlap_ghz") == pytest.approx(0.48409, abs=MHZ)
     assert figure(result, "edge_margin_ghz") == pytest.approx(0.934, abs=MHZ)
@@ -228,7 +244,7 @@ def test_guard_band_window_judged(tmp_path):
 def test_stale_table_removed(tmp_path):
     table = tmp_path / "table.txt"
     table.write_text("stale\n")
-    result, table = run_trim(tmp_path, "overlap_04.txt", table=table)
+    result, table = run_trim(tmp_path, "overlap_04.txt", *CENTRED, table=table)
     assert_refused(result, table, 3)
 
 
@@ -263,7 +279,7 @@ def test_pick_tie_goes_to_lower_code():
 
 def test_extra_pick(tmp_path):
     # 56.0 GHz lies in code 6 alone, 54.0 GHz in 7 (margin 0.384) and 6 (0.068)
-    result, table = run_trim(tmp_path, "known.txt", "--pick", "56.0", "--pick", "54.0")
+    result, table = run_trim(tmp_path, "known.txt", *CENTRED, "--pick", "56.0", "--pick", "54.0")
     assert result.returncode == 0, result.stderr
     picks = {float(fields[0]): int(fields[1]) for fields in read_table(table)["pick"]}
     assert picks == {**KNOWN_PICKS, 56.0: 6, 54.0: 7}
@@ -277,8 +293,8 @@ def test_pick_outside_every_window(tmp_path):
 # Width option
 
 def test_width_option(tmp_path):
-    # Code 4 at w = 0.12: 1.88 * 30 to 2.12 * 30
-    result, table = run_trim(tmp_path, "known.txt", "--width", "0.12")
+    # Code 4 at s = 0 and w = 0.12: 1.88 * 30 to 2.12 * 30
+    result, table = run_trim(tmp_path, "known.txt", "--shift", "0", "--width", "0.12")
     assert result.returncode == 0, result.stderr
     records = read_table(table)
     low, high = window_ends(records, 4)
@@ -286,11 +302,105 @@ def test_width_option(tmp_path):
     assert high == pytest.approx(63.6, abs=MHZ)
     assert high - low == pytest.approx(2 * (61.8 - 58.2), abs=MHZ)
     assert records["width"] == [["0.120", "command_line"]]
-    assert "taken from the command line" in table.read_text()
+    assert records["shift"] == [["0.000", "command_line"]]
+    assert "# width 0.120, taken from the command line" in table.read_text()
     assert "provisional" not in table.read_text()
+
+
+def test_width_option_keeps_default_shift(tmp_path):
+    result, table = run_trim(tmp_path, "known.txt", "--width", "0.12")
+    assert result.returncode == 0, result.stderr
+    records = read_table(table)
+    assert records["width"] == [["0.120", "command_line"]]
+    assert records["shift"] == [["-0.040", "constant"]]
+    assert "# shift -0.040, provisional" in table.read_text()
 
 
 @pytest.mark.parametrize("width", ["0", "-0.06", "nan", "inf", "1.5"])
 def test_invalid_width(tmp_path, width):
     result, table = run_trim(tmp_path, "known.txt", "--width", width)
     assert_refused(result, table, 2)
+
+
+# Shift option
+
+# Known part at s = -0.04 and w = 0.10, each window 2 f0 (0.96 - 0.05) to
+# 2 f0 (0.96 + 0.05), that is 1.82 f0 to 2.02 f0:
+#   code 4: 1.82 * 30.0 = 54.6 to 2.02 * 30.0 = 60.6, centre 57.6 = 0.96 * 60
+#   code 2: 1.82 * 32.56 = 59.2592 to 2.02 * 32.56 = 65.7712
+# A sign error would put code 4 at 59.4 to 65.4, a doubled shift at 52.2 to
+# 58.2 and a halved one at 55.8 to 61.8.
+SHIFTED = ("--shift", "-0.04", "--width", "0.10")
+SHIFTED_WINDOWS = {4: (54.6, 60.6), 2: (59.2592, 65.7712)}
+
+# Codes 6 (to 56.156) and 7 (to 53.328) lie below 56.5 GHz and are not judged.
+# Overlaps 5|4 3.778, 4|3 3.634, 3|2 3.9668, 2|1 3.5272, 1|0 3.018.
+# Code 0 starts at 66.066, so 66 GHz sits in code 1 (to 69.084): 3.084.
+# 57 GHz sits in code 5 (from 52.598): 4.402.
+SHIFTED_OVERLAP = 3.018
+SHIFTED_EDGE_MARGIN = 3.084
+
+# 57.0: code 4 margin 2.4, code 5 1.378, code 3 0.034
+# 59.25: code 3 margin 2.284, code 4 1.35
+# 61.5: code 2 margin 2.2408, code 3 1.726
+# 63.75: code 2 margin 2.0212, code 1 1.506
+# 66.0: code 1 alone, margin 3.084
+SHIFTED_PICKS = {57.0: 4, 59.25: 3, 61.5: 2, 63.75: 2, 66.0: 1}
+
+# Middles of overlaps 4|3 (60.6 + 56.966) / 2, 3|2 (63.226 + 59.2592) / 2 and
+# 2|1 (65.7712 + 62.244) / 2. That of 5|4 falls at 56.489, below 57 GHz.
+SHIFTED_HANDOVERS = [(58.783, 4, 3), (61.2426, 3, 2), (64.0076, 2, 1)]
+
+
+def test_shift_window_ends(tmp_path):
+    result, table = run_trim(tmp_path, "known.txt", *SHIFTED)
+    assert result.returncode == 0, result.stderr
+    records = read_table(table)
+    for code, (low, high) in SHIFTED_WINDOWS.items():
+        assert window_ends(records, code) == pytest.approx((low, high), abs=MHZ)
+    assert records["shift"] == [["-0.040", "command_line"]]
+    assert "# shift -0.040, taken from the command line" in table.read_text()
+
+
+def test_shift_figures_and_picks(tmp_path):
+    result, table = run_trim(tmp_path, "known.txt", *SHIFTED)
+    assert result.returncode == 0, result.stderr
+    assert figure(result, "overlap_ghz") == pytest.approx(SHIFTED_OVERLAP, abs=MHZ)
+    assert figure(result, "edge_margin_ghz") == pytest.approx(SHIFTED_EDGE_MARGIN, abs=MHZ)
+
+    records = read_table(table)
+    picks = {float(fields[0]): int(fields[1]) for fields in records["pick"]}
+    assert picks == SHIFTED_PICKS
+    handovers = [(float(f), int(below), int(above)) for f, below, above in records["handover"]]
+    assert len(handovers) == len(SHIFTED_HANDOVERS)
+    for (frequency, below, above), expected in zip(handovers, SHIFTED_HANDOVERS):
+        assert frequency == pytest.approx(expected[0], abs=MHZ)
+        assert (below, above) == expected[1:]
+
+
+def test_shift_sign(tmp_path):
+    # Code 4 at w = 0.10: 2 * 30 * (1 + s -+ 0.05), so each 0.04 of shift
+    # moves both ends by 2.4 GHz. s = +0.04 gives 59.4 to 65.4, s = 0 gives
+    # 57.0 to 63.0 and s = -0.04 gives 54.6 to 60.6.
+    ends = {}
+    for shift, expected in (("0.04", (59.4, 65.4)), ("0", (57.0, 63.0)), ("-0.04", (54.6, 60.6))):
+        result, table = run_trim(tmp_path, "known.txt", "--shift", shift, "--width", "0.10",
+                                 table=tmp_path / f"table_{shift}.txt")
+        assert result.returncode == 0, result.stderr
+        ends[shift] = window_ends(read_table(table), 4)
+        assert ends[shift] == pytest.approx(expected, abs=MHZ)
+    assert ends["0.04"][0] > ends["0"][0] > ends["-0.04"][0]
+    assert ends["0.04"][1] > ends["0"][1] > ends["-0.04"][1]
+
+
+@pytest.mark.parametrize("shift", ["nan", "inf", "-inf", "0.5", "-0.5", "0.21", "-0.21"])
+def test_invalid_shift(tmp_path, shift):
+    result, table = run_trim(tmp_path, "known.txt", f"--shift={shift}")
+    assert_refused(result, table, 2)
+    assert "shift" in result.stderr
+    assert "overlap_ghz" not in result.stdout
+
+
+@pytest.mark.parametrize("shift", [-0.2, 0.0, 0.2])
+def test_shift_limits_inclusive(shift):
+    assert gonlock_trim.check_shift(shift) == shift

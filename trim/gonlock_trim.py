@@ -7,9 +7,14 @@ import re
 import sys
 from dataclasses import dataclass
 
-# Lock width until the timed model is characterised
-DEFAULT_WIDTH = 0.060
-WIDTH_NOTE = "provisional: taken from a constant until the model is characterised"
+# Lock window, provisional until the timed model is characterised
+# The centre sits below 2 f0 because the 0 dBm drive raises the tail current
+# (rectification in the injector). At the typical corner the middle code
+# locks from 54.96 to 62.8 GHz against 2 f0 = 61.40 GHz.
+DEFAULT_WIDTH = 0.100
+DEFAULT_SHIFT = -0.040
+PROVISIONAL_NOTE = "provisional: taken from a constant until the model is characterised"
+MAX_SHIFT = 0.2
 
 CODES = range(8)
 F0_MIN_GHZ = 25.0
@@ -141,8 +146,17 @@ def check_width(width):
     return width
 
 
-def make_windows(f0_by_code, width):
-    windows = [Window(code, f0, 2.0 * f0 * (1.0 - width / 2.0), 2.0 * f0 * (1.0 + width / 2.0))
+def check_shift(shift):
+    if not math.isfinite(shift) or not -MAX_SHIFT <= shift <= MAX_SHIFT:
+        raise InputError([f"shift {shift!r} must lie between {-MAX_SHIFT:g} and {MAX_SHIFT:g}"])
+    return shift
+
+
+def make_windows(f0_by_code, width, shift):
+    """Return the input windows, 2 f0 (1 + s - w/2) to 2 f0 (1 + s + w/2), in frequency order."""
+    windows = [Window(code, f0,
+                      2.0 * f0 * (1.0 + shift - width / 2.0),
+                      2.0 * f0 * (1.0 + shift + width / 2.0))
                for code, f0 in f0_by_code.items()]
     return sorted(windows, key=lambda window: window.low)
 
@@ -244,10 +258,10 @@ def pick_code(windows, frequency):
 def find_handovers(windows):
     """Return (frequency, code below, code above) where the pick changes in the band.
 
-    Every window has the same relative width, below 1, so each window wins
-    around its own centre and the pick moves only between neighbours in
-    frequency. The margins of neighbours are equal at the middle of their
-    overlap.
+    Both ends of every window are its own f0 times the same two positive
+    factors, so each window wins around its own centre and the pick moves
+    only between neighbours in frequency. The margins of neighbours are
+    equal at the middle of their overlap.
     """
     handovers = []
     for lower, upper in zip(windows, windows[1:]):
@@ -262,20 +276,32 @@ def ghz(value):
     return f"{round(value, 3) + 0.0:.3f}"
 
 
-def width_text(width):
-    text = f"{width:.3f}"
-    return text if float(text) == width else repr(width)
+def fraction_text(value):
+    # Add 0.0 first, so a shift of -0.0 prints as 0.000
+    value += 0.0
+    text = f"{value:.3f}"
+    return text if float(text) == value else repr(value)
 
 
-def format_table(windows, width, width_source, assessment, picks):
+def source_note(name, value, source):
+    if source == "constant":
+        return f"# {name} {fraction_text(value)}, {PROVISIONAL_NOTE}"
+    return f"# {name} {fraction_text(value)}, taken from the command line"
+
+
+def format_table(windows, model, assessment, picks):
     """Return the code table as text.
 
     Lines starting with # are comments. Every other line is a keyword and
     fields separated by single spaces, so a Tcl script can read it with
     split and lindex. Frequencies are in GHz (f0 with four decimals, input
-    frequencies with three).
+    frequencies with three). Each code's window runs from
+    2 f0 (1 + S - W/2) to 2 f0 (1 + S + W/2). The model is a list of
+    (name, value, source) for width and shift.
 
-        width W SOURCE            SOURCE is constant or command_line
+        width W SOURCE            relative lock width, SOURCE is constant or
+                                  command_line
+        shift S SOURCE            relative centre shift, SOURCE as for width
         overlap_ghz X             smallest judged overlap, or none
         edge_margin_ghz Y         smaller margin of 57 and 66 GHz
         code CODE F0 LOW HIGH     one line a code, codes 0 to 7
@@ -284,12 +310,9 @@ def format_table(windows, width, width_source, assessment, picks):
         probe F CODE              follows each handover twice, for the inputs
                                   0.1 GHz below and above it
     """
-    if width_source == "constant":
-        note = f"# width {width_text(width)}, {WIDTH_NOTE}"
-    else:
-        note = f"# width {width_text(width)}, taken from the command line"
-
-    lines = ["# gonlock trim table", note, f"width {width_text(width)} {width_source}"]
+    lines = ["# gonlock trim table"]
+    lines += [source_note(name, value, source) for name, value, source in model]
+    lines += [f"{name} {fraction_text(value)} {source}" for name, value, source in model]
     lines.append("overlap_ghz " + ("none" if assessment.overlap is None else ghz(assessment.overlap)))
     lines.append(f"edge_margin_ghz {ghz(assessment.edge_margin)}")
 
@@ -339,6 +362,10 @@ def parse_arguments(argv):
     parser.add_argument("--out", required=True, help="code table to write")
     parser.add_argument("--width", type=float, default=None,
                         help=f"relative lock width (default {DEFAULT_WIDTH:.3f}, provisional)")
+    parser.add_argument("--shift", type=float, default=None,
+                        help=f"relative shift of the window centre from 2 f0, "
+                             f"-{MAX_SHIFT:g} to {MAX_SHIFT:g} "
+                             f"(default {DEFAULT_SHIFT:.3f}, provisional)")
     parser.add_argument("--pick", type=float, action="append", default=[], metavar="F",
                         help="extra input frequency in GHz to pick a code for (repeatable)")
     return parser.parse_args(argv)
@@ -362,12 +389,17 @@ def run(arguments):
     except OSError as error:
         return fail(f"error: cannot remove the old {arguments.out}: {error}", EXIT_WRITE)
 
-    if arguments.width is None:
-        width, width_source = DEFAULT_WIDTH, "constant"
-    else:
+    # Choose the window model
+    width, width_source = DEFAULT_WIDTH, "constant"
+    if arguments.width is not None:
         width, width_source = arguments.width, "command_line"
+    shift, shift_source = DEFAULT_SHIFT, "constant"
+    if arguments.shift is not None:
+        shift, shift_source = arguments.shift, "command_line"
+    model = [("width", width, width_source), ("shift", shift, shift_source)]
     try:
         check_width(width)
+        check_shift(shift)
         for frequency in arguments.pick:
             if not math.isfinite(frequency):
                 raise InputError([f"pick {frequency!r} is not a finite frequency"])
@@ -386,7 +418,7 @@ def run(arguments):
         return fail("\n".join(f"error: {message}" for message in error.messages), EXIT_INPUT)
 
     # Judge the part
-    windows = make_windows(f0_by_code, width)
+    windows = make_windows(f0_by_code, width, shift)
     assessment = assess(windows)
     overlap = "none" if assessment.overlap is None else ghz(assessment.overlap)
     print(f"overlap_ghz = {overlap}")
@@ -397,7 +429,7 @@ def run(arguments):
 
     # Write table
     try:
-        table = format_table(windows, width, width_source, assessment,
+        table = format_table(windows, model, assessment,
                              list(DEFAULT_PICKS_GHZ) + arguments.pick)
     except InputError as error:
         return fail(f"error: {error}", EXIT_INPUT)

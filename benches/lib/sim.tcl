@@ -168,7 +168,7 @@ xc0 code0 bench_level level=@B0@
 xdut vcc 0 rfin outp outn en code2 code1 code0 vfine iref gonlock
 xload outp outn load_latch
 inoise xdut.tankp xdut.tankn dc 0 trrandom(2 @NOISESTEP@ 0 @SIGMA@ 0)
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 .control
 save v(outp) v(outn) vcc#branch @SAVE@
 tran @STEP@ @STOP@ @FROM@ @STEP@

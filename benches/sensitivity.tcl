@@ -1,0 +1,32 @@
+# Sensitivity bench
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib lock.tcl]
+source [file join $here lib sim.tcl]
+source [file join $here lib trim.tcl]
+sim::init
+
+# Trim, then take the code for 61.5 GHz
+set trim [trim_part]
+if {[dict get $trim status] eq "rejected"} {
+    puts "  the trim procedure rejected this part, so 61.5 GHz has no code"
+    lock::figure sens_dbm 0
+    exit 0
+}
+set code [lindex [lsearch -inline -index 0 -real [dict get $trim picks] 61.5] 1]
+
+# Search the weakest input that locks, from 0 dBm down to -30 dBm, to 1 dB
+proc locks_at {code dbm} {
+    set vpeak [expr {0.632 * pow(10.0, $dbm / 20.0)}]
+    lassign [sim::divider [format "power_%.2f" $dbm] code $code fin 61.5e9 vpeak $vpeak] wave
+    set result [lock::drift $wave 61.5e9 2.5e-9]
+    puts [format "    %.2f dBm: drift %.2f deg %s" $dbm [dict get $result drift_deg] [dict get $result reason]]
+    return [dict get $result locked]
+}
+if {![locks_at $code 0]} {
+    puts "  61.5 GHz does not lock at 0 dBm"
+    lock::figure sens_dbm 0
+    exit 0
+}
+set sensitivity [lock::bisect [list locks_at $code] 0.0 -30.0 1.0]
+lock::figure sens_dbm $sensitivity

@@ -1,0 +1,75 @@
+# Device stress bench
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib lock.tcl]
+source [file join $here lib sim.tcl]
+sim::init
+
+# Terminals of every sg13_lv device, as {device {d g s b}}
+set devices {}
+foreach bit {0 1 2} {
+    set path xdut.xcore.xbank.xb$bit
+    lappend devices [list $path.xms [list $path.platep $path.gate $path.platen 0]]
+    lappend devices [list $path.xmp [list $path.platep $path.gate 0 0]]
+    lappend devices [list $path.xmn [list $path.platen $path.gate 0 0]]
+}
+foreach side {p n} {
+    lappend devices [list xdut.xcore.xvar.xmv$side [list vfine xdut.xcore.xvar.g$side vfine vfine]]
+}
+
+# Measure every terminal pair, and the injector's forward collector-base voltage
+set nodes {}
+set measures {}
+set pairs {}
+foreach device $devices {
+    lassign $device name terminals
+    foreach a $terminals {
+        foreach b $terminals {
+            if {$a ne $b && [lsearch -exact $pairs [list $b $a]] < 0 && [lsearch -exact $pairs [list $a $b]] < 0} {
+                lappend pairs [list $a $b]
+            }
+        }
+        if {$a ne "0"} {
+            lappend nodes "v($a)"
+        }
+    }
+}
+set index 0
+foreach pair $pairs {
+    lassign $pair a b
+    set va [expr {$a eq "0" ? "0" : "v($a)"}]
+    set vb [expr {$b eq "0" ? "0" : "v($b)"}]
+    lappend measures "let stress$index = abs($va - $vb)" "meas tran pair$index max stress$index"
+    incr index
+}
+lappend nodes v(xdut.xcore.xinj.b3) v(xdut.xcore.p)
+lappend measures "let vbc = v(xdut.xcore.xinj.b3) - v(xdut.xcore.p)" "meas tran q3vbc max vbc"
+set save [join [lsort -unique $nodes] " "]
+set measure [join $measures \n]
+
+# Run the bank's two extremes locked and a disable and enable, at both ends of vfine
+set worst 0.0
+set worst_vbc -Inf
+set runs {
+    extreme_code0 {code 0 vfine 0 fin 61.5e9}
+    extreme_code7 {code 7 vfine 1.2 fin 61.5e9}
+    cycle_code7 {code 7 vfine 0 fin 61.5e9 enable {cycle 1.2e-9 2.4e-9} stop 4.8e-9}
+    cycle_code0 {code 0 vfine 1.2 fin 61.5e9 enable {cycle 1.2e-9 2.4e-9} stop 4.8e-9}
+}
+foreach {name options} $runs {
+    lassign [sim::divider $name {*}$options from 0 save $save measure $measure] wave text
+    set peak 0.0
+    for {set i 0} {$i < $index} {incr i} {
+        set value [sim::value $text pair$i]
+        if {$value > $peak} {
+            set peak $value
+            set where [lindex $pairs $i]
+        }
+    }
+    set vbc [sim::value $text q3vbc]
+    puts [format "  %s: largest lv voltage %.3f V across %s, Q3 forward Vbc %.3f V" $name $peak $where $vbc]
+    set worst [expr {max($worst, $peak)}]
+    set worst_vbc [expr {max($worst_vbc, $vbc)}]
+}
+lock::figure lv_max_v $worst
+lock::figure q3_vbc_v $worst_vbc

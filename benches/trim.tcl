@@ -1,0 +1,58 @@
+# Trim bench
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib lock.tcl]
+source [file join $here lib sim.tcl]
+source [file join $here lib trim.tcl]
+sim::init
+
+# Trim once at production conditions
+set trim [trim_part]
+lock::figure overlap_ghz [dict get $trim overlap]
+lock::figure edge_margin_ghz [dict get $trim margin]
+
+# Report a rejected part as unlocked, because it has no code table
+if {[dict get $trim status] eq "rejected"} {
+    puts "  the trim procedure rejected this part, so no input has a code"
+    lock::figure drift_deg 360
+    lock::figure wake_drift_deg 360
+    lock::figure swing_mv 0
+    exit 0
+}
+
+# Lock the five test inputs with their codes, at this corner's temperature and supply
+set worst 0.0
+set swing Inf
+foreach pick [dict get $trim picks] {
+    lassign $pick fin code
+    lassign [sim::divider [format "pick_%.3f" $fin] code $code fin [expr {$fin * 1e9}]] wave
+    set result [lock::drift $wave [expr {$fin * 1e9}] 2.5e-9]
+    puts [format "  %.3f GHz, code %d: drift %.2f deg, %.1f mV %s" $fin $code \
+        [dict get $result drift_deg] [dict get $result peak_mv] [dict get $result reason]]
+    set worst [expr {max($worst, [dict get $result drift_deg])}]
+    set swing [expr {min($swing, [dict get $result peak_mv])}]
+}
+
+# Lock the inputs either side of each handover with the code the table picks
+foreach probe [dict get $trim probes] {
+    lassign $probe fin code
+    lassign [sim::divider [format "probe_%.3f" $fin] code $code fin [expr {$fin * 1e9}]] wave
+    set result [lock::drift $wave [expr {$fin * 1e9}] 2.5e-9]
+    puts [format "  handover probe %.3f GHz, code %d: drift %.2f deg %s" $fin $code \
+        [dict get $result drift_deg] [dict get $result reason]]
+    set worst [expr {max($worst, [dict get $result drift_deg])}]
+}
+lock::figure drift_deg $worst
+lock::figure swing_mv $swing
+
+# Wake up at 61.5 GHz and judge the windows from 3, 4 and 5 ns after the enable edge
+set code [lindex [lsearch -inline -index 0 -real [dict get $trim picks] 61.5] 1]
+set edge 0.1e-9
+lassign [sim::divider wake code $code fin 61.5e9 enable [list edge $edge] \
+    from [expr {$edge + 3e-9}] stop [expr {$edge + 6.1e-9}]] wave
+set starts [list [expr {$edge + 3e-9}] [expr {$edge + 4e-9}] [expr {$edge + 5e-9}]]
+set result [lock::worst $wave 61.5e9 $starts]
+puts [format "  wake-up, code %d: worst window from %.1f ns, drift %.2f deg %s" $code \
+    [expr {([dict get $result start] - $edge) * 1e9}] [dict get $result drift_deg] [dict get $result reason]]
+lock::figure wake_drift_deg [dict get $result drift_deg]
+puts [format "  %d runs, %.0f s of ngspice" $sim::runs $sim::seconds]

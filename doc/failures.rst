@@ -1,0 +1,74 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Figures come from the
+schematic at the corner named.
+
+Bias mirror collapsed at slow_cold
+----------------------------------
+
+The divide bench stopped with "timestep too small" in the bias block at
+slow_cold. The pmos mirror's diode node had fallen to 0.13 V, so the npn
+that feeds it was saturated and every mirrored current was wrong. The hv
+pmos diode (4 um) needed more gate drive at ss, -20 C and 1.71 V than the
+supply leaves. Each hv enable switch also dropped 175 mV in the emitter of
+its own leg. The pmos devices were made four times wider, and one enable
+switch now sits under all the npn legs, so that their emitters share one
+voltage and the ratios hold. The diode node now sits at 0.44 V at
+slow_cold and 0.62 V at typical.
+
+Latch load saturated when cold
+------------------------------
+
+The bench load stopped ngspice at its first time point at slow_cold. Its
+npn tail sink had 0.23 V across it, because the latch stacks a clock pair
+and a track pair on 1.8 V. The tail is now a 200 ohm rppd, which needs no
+saturation margin.
+
+Bank plates above the lv limit
+------------------------------
+
+The stress bench measured 1.59 V from an off plate to ground at code 0
+(slow_cold), above the 1.32 V limit. The plates were biased at voff, one
+Vbe (0.83 V when cold), and an off plate follows nearly the whole
+single-ended tank swing through its MIM capacitor. voff is now 100 uA into
+5 kohm (0.5 V), and the plate pull-ups are 220 kohm so that the on plates
+load it little.
+
+Bank gates lifted by the tank
+-----------------------------
+
+With code 7 the stress bench measured 1.58 V on a switch gate, 0.44 V above
+vddl. The gate is fed through 22 kohm, so the tank's common-mode swing
+coupled through the on switch set its RF voltage. Each bit now has a MIM
+capacitor from its gate to vss.
+
+Injector collector-base forward at slow_cold
+--------------------------------------------
+
+The stress bench measured 0.79 V forward on Q3's collector-base junction at
+slow_cold, against a budget of 0.5 V. The injected current at fin swings
+node P by about 0.3 V on its own capacitance, and P sat only 0.6 V above
+ground. The drive was cut (cin 4 um to 3 um, since the lock range was
+13.7 % at typical against 5 %) and vbase was raised from vcc - 0.15 V to
+vcc - 0.1 V.
+
+Lock window below twice the free-running frequency
+--------------------------------------------------
+
+At typical the middle code runs free at 30.70 GHz, but at 0 dBm it locks
+from 54.96 to 63.01 GHz, so the window's middle lies 4 % below 2 f0. The
+0 dBm drive raises the tail current and moves the centre down. A window
+centred on 2 f0 would put its upper end above the real one. The trim
+procedure now places each window at 2 f0 (1 + s - w/2) to
+2 f0 (1 + s + w/2), with s = -0.04 and w = 0.10 as provisional constants.
+
+Gear integration stalled the pair
+---------------------------------
+
+Runs at slow_cold, 85 C and in two mismatch samples stopped with "timestep
+too small" in the pair or the bias at about 1.9 ns. The same decks finish
+with trapezoidal integration at the same reltol of 1e-4. The benches now
+use trapezoidal integration, which also adds no numerical damping to the
+tank. The timestep row checks that the lock edges do not depend on the
+step.

@@ -1,0 +1,102 @@
+# gonlock
+
+gonlock is an injection-locked divide-by-two prescaler, a hard macro on IHP
+SG13G2 for the first divider of a 60 GHz PLL. An npn13G2 LC oscillator runs
+near half the input frequency, and the tail transistor under its
+cross-coupled pair carries the input. The tail current at fin mixes to fin/2
+in the switching pair and pulls the oscillator into lock. The tank is lossy
+on purpose, because the locking range grows as (2/pi)(Iinj/Iosc)/Q
+(the 65 nm CMOS millimetre-wave injection-locked divider paper, section V.A).
+A 3-bit capacitor bank moves the free-running frequency, and a production
+trim picks the code for each input from 57 to 66 GHz.
+
+```
+             vcc
+              |
+         gonlock_coil (200 pH, Q 10 at 30 GHz, centre tap on vcc)
+           tankp     tankn
+   +--------+---------+--------+---------------+
+   | gonlock_core                              |
+   |  pair: Q1 Q2, bases cross-coupled by Cc   |----> gonlock_buffer ---> outp, outn
+   |  shunt rppd across the tank (sets Q)      |      (emitter followers)
+   |  bank: 3 bits of cap_cmim, lv switches    |<--- code2..0
+   |  varactor: lv pmos, AC-coupled            |<--- vfine
+   |  injector: Q3 at node P, AC-coupled <-----|---- rfin
+   +------------------^------------------------+
+                      | vtail  vbase  voff  vbuf
+                 gonlock_bias  <--- iref, en
+```
+
+## Ports
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vcc, vss | supply | 1.71 to 1.89 V | Main supply and ground |
+| rfin | input | 0 dBm from 50 ohm, 57 to 66 GHz | Divider input, AC-coupled inside |
+| outp, outn | output | about vcc - 0.9 V common mode | fin/2 into the next stage's CML latch |
+| en | input | vddl logic (1.14 to 1.26 V) | High enables every bias path |
+| code2, code1, code0 | input | vddl logic | Bank code. A set bit switches capacitance in, so the frequency falls as the code rises |
+| vfine | input | 0 to 1.2 V | Fine tune, held at 0.6 V in every bench |
+| iref | input | 100 uA into the pin, at most 100 fF outside | Reference current, gated by the SoC with en |
+
+RESULTS
+
+## Using it
+
+You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with the kit's
+OSDI models, tclsh 8.6, Python 3 with pytest, and `signoff`, the sign-off
+command that this project is judged by. Only a run whose last line reads
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed
+in signoff/pending.
+
+| Command | What it does |
+|---|---|
+| `make` | Runs the whole macro at typical: the divide bench (free-running, 61.5 GHz with code 3, then twice f0) |
+| `make test` | Runs the tests of the trim procedure and of the lock measurement |
+| `make check` | Runs what CI runs: the tests, `signoff run` on every configuration in signoff/, then prints signoff/pending |
+
+While you work on one block, run one bench at one corner, for example
+`signoff sim signoff/gonlock.toml lockrange --corner typ`.
+
+## Testbenches
+
+The benches are Tcl scripts (benches/*.tcl) that write ngspice decks, run
+them one after another in the run folder that signoff gives them, and judge
+each run with one lock measurement (benches/lib/lock.tcl). Lock is judged on
+the differential output over a 1 ns window that opens at 2.5 ns: the drift
+against fin/2 over floor(1 ns x fin/2) periods must stay below 10 deg, and
+the output must exceed 50 mV peak. Every run drives rfin with 0.632 V peak
+behind 50 ohm ramped in over 50 ps, code and en from vddl through 1 kohm
+with 20 ps edges, and iref from a current source with 1 Mohm and 100 fF.
+The outputs drive benches/load_latch.sp, a CML latch's clock input on its
+own supply. A seeded trrandom current across the tank starts every run from
+the tank's own noise, sized from a .noise run of the disabled macro.
+Transients use trapezoidal integration, reltol 1e-4 and a 0.2 ps maximum
+step.
+
+| Bench | Runs | Rows |
+|---|---|---|
+| timestep | Edges at 0.2 ps to 0.05 GHz, then at 0.1 ps: both bracket ends again, a walk outward and a bisection | timestep |
+| divide | Free-running, 61.5 GHz, twice f0, code 3 | lock_typical, lock_centred |
+| lockrange | Free-running and a bisection of each edge to 0.25 GHz, code 3 | lock_range, lock_range_mismatch, lock_range_wide |
+| trim | Eight free-running runs at 27 C and 1.8 V, the trim procedure, the five test inputs and the inputs either side of each handover at the corner's own temperature and supply, and a wake-up | trimmed_lock, trim_overlap, wake_lock, output_swing |
+| power | One locked run at 61.5 GHz | power |
+| idle | One transient with en low, iref off and every code bit set | idle_current |
+| stress | Codes 0 and 7, then a disable and enable, at vfine 0 and 1.2 V | lv_stress |
+| sensitivity | The trim, then a bisection on input power to 1 dB | sensitivity |
+
+The plan listed some of these as plain decks. They are Tcl benches so that
+every row is judged by the same tested lock measurement and edge search.
+
+COSTS
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | One block a file: gonlock (top), core, pair, injector, bank, varactor, bias, buffer, coil |
+| benches/ | The Tcl benches, the latch load, the bench drivers, the lock measurement and the simulation runner |
+| trim/ | The production trim procedure (Python) |
+| signoff/ | gonlock.toml, the locked limits copy and the pending list |
+| tests/ | Tests of the trim procedure and the lock measurement, and their inputs in tests/cases/ |
+| doc/ | The design review table and the design failure notes |
