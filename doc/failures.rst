@@ -56,12 +56,14 @@ vcc - 0.1 V.
 Lock window below twice the free-running frequency
 --------------------------------------------------
 
-At typical the middle code runs free at 30.70 GHz, but at 0 dBm it locks
-from 54.96 to 63.01 GHz, so the window's middle lies 4 % below 2 f0. The
-0 dBm drive raises the tail current and moves the centre down. A window
-centred on 2 f0 would put its upper end above the real one. The trim
-procedure now places each window at 2 f0 (1 + s - w/2) to
-2 f0 (1 + s + w/2), with s = -0.04 and w = 0.10 as provisional constants.
+With the first injector drive (cin 4 um) and Gear integration, the middle
+code ran free at 30.70 GHz at typical but locked from 54.96 to 63.01 GHz,
+so the window's middle lay 4 % below 2 f0. A window centred on 2 f0 would
+have put its upper end above the real one. The trim procedure now places
+each window at 2 f0 (1 + s - w/2) to 2 f0 (1 + s + w/2). With the reduced
+drive and trapezoidal integration the window is 59.02 to 63.37 GHz against
+2 f0 = 61.08 GHz, centred within 0.2 %, so s is provisionally 0 and w is
+0.06 until the model is characterised at every corner.
 
 Gear integration stalled the pair
 ---------------------------------

@@ -18,10 +18,15 @@ xms platep gate platen vss sg13_lv_nmos w=5.2u l=0.13u ng=4 m={n}
 xmp platep gate vss vss sg13_lv_nmos w=1.5u l=0.13u m={n}
 xmn platen gate vss vss sg13_lv_nmos w=1.5u l=0.13u m={n}
 
-* plate bias when off, and gate feed
+* plate bias when off
 xrp platep voff vss rhigh w=0.5u l=80u
 xrn platen voff vss rhigh w=0.5u l=80u
+
+* gate feed, divided to 0.89 vddl
+* An on plate swings about 0.15 V below ground, so a full vddl on the gate would
+* put 1.42 V across the oxide at fast_hot.
 xrg code gate vss rhigh w=0.5u l=8u
+xrgd gate vss vss rhigh w=0.5u l=64u
 
 * gate held at RF ground
 * Without it the tank's common-mode swing couples through the switch and lifts the gate 0.4 V above vddl.

@@ -1,9 +1,10 @@
 * gonlock fine-tune varactor
 
 .subckt gonlock_varactor tankp tankn vfine vss
-* coupling, large against the varactor
-xccp tankp gp cap_cmim w=4u l=4u
-xccn tankn gn cap_cmim w=4u l=4u
+* coupling, comparable to the varactor
+* A small coupling capacitor keeps the gates' share of the tank swing near half.
+xccp tankp gp cap_cmim w=2u l=2u
+xccn tankn gn cap_cmim w=2u l=2u
 
 * pmos in its own well, well and channel on vfine
 xmvp vfine gp vfine vfine sg13_lv_pmos w=1u l=0.5u

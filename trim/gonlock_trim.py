@@ -8,11 +8,11 @@ import sys
 from dataclasses import dataclass
 
 # Lock window, provisional until the timed model is characterised
-# The centre sits below 2 f0 because the 0 dBm drive raises the tail current
-# (rectification in the injector). At the typical corner the middle code
-# locks from 54.96 to 62.8 GHz against 2 f0 = 61.40 GHz.
-DEFAULT_WIDTH = 0.100
-DEFAULT_SHIFT = -0.040
+# At the typical corner the middle code locks from 59.02 to 63.37 GHz at 0 dBm
+# against 2 f0 = 61.08 GHz (lockrange bench, schematic): 7.1 % wide, centred
+# within 0.2 %. The width is set below that for the corners.
+DEFAULT_WIDTH = 0.060
+DEFAULT_SHIFT = 0.000
 PROVISIONAL_NOTE = "provisional: taken from a constant until the model is characterised"
 MAX_SHIFT = 0.2
 
