@@ -13,7 +13,10 @@ if {[dict get $trim status] eq "rejected"} {
     lock::figure sens_dbm 0
     exit 0
 }
-set code [lindex [lsearch -inline -index 0 -real [dict get $trim picks] 61.5] 1]
+set code [lindex [lsearch -inline -exact -real -index 0 [dict get $trim picks] 61.5] 1]
+if {$code eq ""} {
+    error "the trim table holds no code for 61.5 GHz"
+}
 
 # Search the weakest input that locks, from 0 dBm down to -30 dBm, to 1 dB
 proc locks_at {code dbm} {

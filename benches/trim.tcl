@@ -46,7 +46,10 @@ lock::figure drift_deg $worst
 lock::figure swing_mv $swing
 
 # Wake up at 61.5 GHz and judge the windows from 3, 4 and 5 ns after the enable edge
-set code [lindex [lsearch -inline -index 0 -real [dict get $trim picks] 61.5] 1]
+set code [lindex [lsearch -inline -exact -real -index 0 [dict get $trim picks] 61.5] 1]
+if {$code eq ""} {
+    error "the trim table holds no code for 61.5 GHz"
+}
 set edge 0.1e-9
 lassign [sim::divider wake code $code fin 61.5e9 enable [list edge $edge] \
     from [expr {$edge + 3e-9}] stop [expr {$edge + 6.1e-9}]] wave

@@ -65,12 +65,15 @@ drive and trapezoidal integration the window is 59.02 to 63.37 GHz against
 2 f0 = 61.08 GHz, centred within 0.2 %, so s is provisionally 0 and w is
 0.06 until the model is characterised at every corner.
 
-Gear integration stalled the pair
+Runs stalled on noise breakpoints
 ---------------------------------
 
-Runs at slow_cold, 85 C and in two mismatch samples stopped with "timestep
-too small" in the pair or the bias at about 1.9 ns. The same decks finish
-with trapezoidal integration at the same reltol of 1e-4. The benches now
-use trapezoidal integration, which also adds no numerical damping to the
-tank. The timestep row checks that the lock edges do not depend on the
-step.
+Runs at slow_cold, at 85 C, at typical near 65 GHz and in two mismatch
+samples stopped with "timestep too small" in the pair or the bias. Every
+stall fell on a multiple of the noise source's 2 ps sample time (1.9 ns,
+2.64 ns), where ngspice met two breakpoints 1e-25 s apart. The same deck
+ran through with the noise removed, and with the sample time moved to
+2.013 ps. The noise is now sampled every 2.0137 ps. The benches also moved
+from Gear to trapezoidal integration (reltol 1e-4), which adds no numerical
+damping to the tank. The timestep row checks that the lock edges do not
+depend on the step.

@@ -27,8 +27,8 @@ xreb eb vss vss rppd w=1u l=2.85u ; the buffer sinks use ten of these
 xmpo voff pg vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2
 xro voff vss vss rppd w=1u l=19u
 
-* pair base bias, 100 uA across 1 k below vcc
+* pair base bias, 100 uA across 0.5 k below vcc
 * Sitting close to vcc lifts node P, which keeps the injector out of saturation.
-xrvb vcc vbase vss rppd w=1u l=3.6u
+xrvb vcc vbase vss rppd w=1u l=1.65u
 xqv vbase iref es vss npn13G2 Nx=1
 .ends gonlock_bias

@@ -4,8 +4,8 @@
 * tail, ten emitters mirror the one-emitter reference in the bias
 xq3 p b3 vss vss npn13G2 Nx=10
 
-* input divider, about 1/10 of the pin swing reaches the base
-xcin rfin b3 cap_cmim w=3u l=3u
+* input divider, about 1/8 of the pin swing reaches the base
+xcin rfin b3 cap_cmim w=4u l=4u
 xcsh b3 vss cap_cmim w=3u l=3u
 
 * base feed, 1 k against a tenth of this in the reference

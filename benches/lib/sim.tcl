@@ -116,11 +116,13 @@ proc sim::value {text name} {
 
 # Divider run: the macro with its load, drivers and start-up noise
 # enable is on, off, {edge T} (rises at T) or {cycle T1 T2} (falls at T1, rises at T2).
+# The noise is sampled every 2.0137 ps. At exactly 2 ps its breakpoints met the step
+# grid 1e-25 s apart and ngspice stopped with "timestep too small".
 proc sim::divider {name args} {
     variable dir
     set options [dict merge {
         fin 0 vpeak 0.632 code 3 step 0.2e-12 stop 3.6e-9 from 2.5e-9
-        enable on production 0 vfine 0.6 save "" measure "" noise_step 2e-12
+        enable on production 0 vfine 0.6 save "" measure "" noise_step 2.0137e-12
     } $args]
     dict with options {}
     set wave [file join $dir $name.txt]

@@ -17,7 +17,9 @@ proc trim_part {} {
     # Run the trim procedure, which exits 3 for a rejected part
     set script [file join $sim::root trim gonlock_trim.py]
     set status [catch {exec python3 $script $measurements --out $table 2>@1} output options]
-    puts $output
+    foreach line [split [string trimright $output] \n] {
+        puts "  trim procedure: [string map {" = " " "} $line]"
+    }
     set code 0
     if {$status} {
         set code [lindex [dict get $options -errorcode] end]
