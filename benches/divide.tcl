@@ -1,8 +1,6 @@
 # Divide bench
 
-set here [file dirname [file normalize [info script]]]
-source [file join $here lib lock.tcl]
-source [file join $here lib sim.tcl]
+source [file join [file dirname [file normalize [info script]]] lib sim.tcl]
 sim::init
 set code 3
 

@@ -1,8 +1,6 @@
 # Device stress bench
 
-set here [file dirname [file normalize [info script]]]
-source [file join $here lib lock.tcl]
-source [file join $here lib sim.tcl]
+source [file join [file dirname [file normalize [info script]]] lib sim.tcl]
 sim::init
 
 # Terminals of every sg13_lv device, as {device {d g s b}}

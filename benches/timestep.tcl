@@ -1,15 +1,11 @@
 # Timestep bench
 
-set here [file dirname [file normalize [info script]]]
-source [file join $here lib lock.tcl]
-source [file join $here lib sim.tcl]
+source [file join [file dirname [file normalize [info script]]] lib sim.tcl]
 sim::init
 set code 3
 
-# Centre the search on the free-running frequency
-set f0 [sim::free_running $code]
-set centre [expr {2.0 * $f0 / 1e9}]
-lock::figure f0_ghz [expr {$f0 / 1e9}]
+# Centre on twice the free-running frequency
+set centre [sim::centre $code]
 
 # Find each edge at 0.2 ps to 0.05 GHz, then move it at 0.1 ps
 # The outer bracket ends at 12 % of the centre are taken as unlocked.

@@ -1,9 +1,6 @@
 # Trim bench
 
-set here [file dirname [file normalize [info script]]]
-source [file join $here lib lock.tcl]
-source [file join $here lib sim.tcl]
-source [file join $here lib trim.tcl]
+source [file join [file dirname [file normalize [info script]]] lib sim.tcl]
 sim::init
 
 # Trim once at production conditions

@@ -60,10 +60,10 @@ With the first injector drive (cin 4 um) and Gear integration, the middle
 code ran free at 30.70 GHz at typical but locked from 54.96 to 63.01 GHz,
 so the window's middle lay 4 % below 2 f0. A window centred on 2 f0 would
 have put its upper end above the real one. The trim procedure now places
-each window at 2 f0 (1 + s - w/2) to 2 f0 (1 + s + w/2). With the reduced
-drive and trapezoidal integration the window is 59.02 to 63.37 GHz against
-2 f0 = 61.08 GHz, centred within 0.2 %, so s is provisionally 0 and w is
-0.06 until the model is characterised at every corner.
+each window at 2 f0 (1 + s - w/2) to 2 f0 (1 + s + w/2). With trapezoidal
+integration the windows lie slightly above 2 f0 (0.2 % at fast_hot to
+2.2 % at slow_cold). Until the model is characterised, s = 0.011 and
+w = 0.059 are taken from the narrowest corner, slow_hot.
 
 Runs stalled on noise breakpoints
 ---------------------------------

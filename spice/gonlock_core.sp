@@ -11,7 +11,7 @@ xinj p rfin vtail vss gonlock_injector
 xbank tankp tankn code2 code1 code0 voff vss gonlock_bank
 xvar tankp tankn vfine vss gonlock_varactor
 
-* tank shunt, sets the loaded Q near 4
+* tank shunt, sets the loaded Q near 3.5
 xrq tankp tankn vss rppd w=2u l=3u
 
 * fixed tank capacitance, trimmed for 71 GHz at code 0

@@ -8,11 +8,11 @@ import sys
 from dataclasses import dataclass
 
 # Lock window, provisional until the timed model is characterised
-# At the typical corner the middle code locks from 59.02 to 63.37 GHz at 0 dBm
-# against 2 f0 = 61.08 GHz (lockrange bench, schematic): 7.1 % wide, centred
-# within 0.2 %. The width is set below that for the corners.
-DEFAULT_WIDTH = 0.060
-DEFAULT_SHIFT = 0.000
+# Taken from the narrowest corner, slow_hot, where the middle code locks from
+# 57.62 to 61.14 GHz at 0 dBm against 2 f0 = 58.72 GHz (lockrange bench,
+# schematic): 5.9 % wide, its middle 1.1 % above 2 f0.
+DEFAULT_WIDTH = 0.059
+DEFAULT_SHIFT = 0.011
 PROVISIONAL_NOTE = "provisional: taken from a constant until the model is characterised"
 MAX_SHIFT = 0.2
 

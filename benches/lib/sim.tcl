@@ -1,5 +1,8 @@
 # Testbench runs
 
+source [file join [file dirname [file normalize [info script]]] lock.tcl]
+source [file join [file dirname [file normalize [info script]]] trim.tcl]
+
 namespace eval sim {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable dir ""
@@ -116,13 +119,11 @@ proc sim::value {text name} {
 
 # Divider run: the macro with its load, drivers and start-up noise
 # enable is on, off, {edge T} (rises at T) or {cycle T1 T2} (falls at T1, rises at T2).
-# The noise is sampled every 2.0137 ps. At exactly 2 ps its breakpoints met the step
-# grid 1e-25 s apart and ngspice stopped with "timestep too small".
 proc sim::divider {name args} {
     variable dir
     set options [dict merge {
         fin 0 vpeak 0.632 code 3 step 0.2e-12 stop 3.6e-9 from 2.5e-9
-        enable on production 0 vfine 0.6 save "" measure "" noise_step 2.0137e-12
+        enable on production 0 vfine 0.6 save "" measure ""
     } $args]
     dict with options {}
     set wave [file join $dir $name.txt]
@@ -155,9 +156,9 @@ proc sim::divider {name args} {
         }
     }
 
-    set sigma [noise_sigma $noise_step]
+    set noise [noise_source]
     set body [string map [list @FIN@ $fin @VPEAK@ $vpeak @EN@ $en @STEP@ $step \
-        @NOISESTEP@ $noise_step @STOP@ $stop @FROM@ $from @WAVE@ $wave @SIGMA@ $sigma \
+        @NOISE@ $noise @STOP@ $stop @FROM@ $from @WAVE@ $wave \
         @VFINE@ $vfine @B2@ [lindex $bits 0] @B1@ [lindex $bits 1] @B0@ [lindex $bits 2] \
         @SAVE@ $save @MEASURE@ $measure] {
 vcc vcc 0 {vdd}
@@ -169,7 +170,7 @@ xc1 code1 bench_level level=@B1@
 xc0 code0 bench_level level=@B0@
 xdut vcc 0 rfin outp outn en code2 code1 code0 vfine iref gonlock
 xload outp outn load_latch
-inoise xdut.tankp xdut.tankn dc 0 trrandom(2 @NOISESTEP@ 0 @SIGMA@ 0)
+@NOISE@
 .option method=trap reltol=1e-4
 .control
 save v(outp) v(outn) vcc#branch @SAVE@
@@ -187,11 +188,10 @@ wrdata @WAVE@ vout
 
 # Start-up noise, sized from the tank's own noise in .noise
 # The macro is held disabled, so the tank is a passive network whose input-referred
-# noise current is the current to inject. Sampled every step, a white source of
-# density i needs a sigma of i / sqrt(2 step).
-proc sim::noise_sigma {step} {
-    variable noise_density
-    if {![info exists noise_density]} {
+# noise current is the current to inject.
+proc sim::noise_density {} {
+    variable density
+    if {![info exists density]} {
         set text [run noise {
 vcc vcc 0 {vdd}
 vfine vfine 0 0.6
@@ -212,16 +212,44 @@ let density = mean(inoise_spectrum)
 print density
 .endc
 }]
-        set noise_density [value $text density]
+        set density [value $text density]
 
         # Refuse a silent tank, which would mean the resistors make no noise
         set floor [expr {sqrt(4 * 1.380649e-23 * 253.0 / 2000.0)}]
-        if {$noise_density < $floor} {
-            error "tank noise $noise_density A/sqrt(Hz) is below that of 2 kohm; the resistors make no noise"
+        if {$density < $floor} {
+            error "tank noise $density A/sqrt(Hz) is below that of 2 kohm; the resistors make no noise"
         }
-        puts [format "  tank noise %.3g pA/sqrt(Hz)" [expr {$noise_density * 1e12}]]
+        puts [format "  tank noise %.3g pA/sqrt(Hz)" [expr {$density * 1e12}]]
     }
-    return [format %.4g [expr {$noise_density / sqrt(2.0 * $step)}]]
+    return $density
+}
+
+# Noise current across the tank, a seeded random-phase multisine
+# Tones every 0.5 GHz from 20 to 45 GHz, each of amplitude i sqrt(2 df), give the
+# tank's noise density over the band where the oscillator can start. A sampled
+# source (trrandom, pwl) puts a breakpoint at every sample, and breakpoints that met
+# the step grid or an enable edge stopped ngspice with "timestep too small".
+proc sim::noise_source {} {
+    variable header
+    set file [open $header r]
+    set text [read $file]
+    close $file
+    if {![regexp -line {^\.option seed=(\d+)} $text -> seed]} {
+        error "no seed in $header"
+    }
+    expr {srand($seed)}
+    set step 0.5e9
+    set amplitude [expr {[noise_density] * sqrt(2.0 * $step)}]
+    set terms {}
+    for {set frequency 20e9} {$frequency <= 45e9} {set frequency [expr {$frequency + $step}]} {
+        lappend terms [format "sin(%.6g*time+%.6f)" [expr {2 * acos(-1) * $frequency}] \
+            [expr {2 * acos(-1) * rand()}]]
+    }
+    set lines {}
+    for {set i 0} {$i < [llength $terms]} {incr i 4} {
+        lappend lines "+ [join [lrange $terms $i [expr {$i + 3}]] +]"
+    }
+    return "bnoise xdut.tankp xdut.tankn i = [format %.4g $amplitude]*(\n[join $lines +\n]\n+ )"
 }
 
 # Lock test for edge searches, fin in GHz
@@ -241,4 +269,11 @@ proc sim::locks {code args} {
 proc sim::free_running {code args} {
     lassign [divider [format "free_c%d" $code] code $code {*}$args] wave
     return [lock::frequency $wave 2.5e-9]
+}
+
+# Centre of the lock search, twice the free-running frequency, GHz
+proc sim::centre {code} {
+    set f0 [free_running $code]
+    lock::figure f0_ghz [expr {$f0 / 1e9}]
+    return [expr {2.0 * $f0 / 1e9}]
 }
