@@ -49,9 +49,14 @@ Injector collector-base forward at slow_cold
 The stress bench measured 0.79 V forward on Q3's collector-base junction at
 slow_cold, against a budget of 0.5 V. The injected current at fin swings
 node P by about 0.3 V on its own capacitance, and P sat only 0.6 V above
-ground. The drive was cut (cin 4 um to 3 um, since the lock range was
-13.7 % at typical against 5 %) and vbase was raised from vcc - 0.15 V to
-vcc - 0.1 V.
+ground. The drive was cut (cin 4 um to 3 um) and vbase raised from
+vcc - 0.15 V to vcc - 0.1 V, which gave 0.54 V. The cut drive left the
+lock range at 4.1 % at slow_hot, below the specification's 5 %, so cin went
+back to 4 um and vbase up to vcc - 0.05 V. The lock range is now 5.9 % at
+slow_hot, and Q3 is forward by 0.64 V at slow_cold. That stays a miss of
+the plan's budget, which is not a limit of the specification. A lower tank
+Q with 10 % more tail current was also tried and gave 5.55 % at slow_hot,
+so it was not kept.
 
 Lock window below twice the free-running frequency
 --------------------------------------------------
