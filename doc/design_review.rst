@@ -30,7 +30,8 @@ that covers it. Tests are named by file, benches by sign-off bench and row.
      - Serious
      - A capacitive divider at Q3's base (cin, csh) sets the drive.
      - power bench, power (measured locked at 0 dBm). The stress bench
-       prints q3_vbc_v.
+       prints q3_vbc_v, which still misses the 0.5 V budget at slow_cold
+       (doc/failures.rst).
    * - R3
      - The N-th crossing fell after the end of a 3.5 ns run.
      - Serious
@@ -57,8 +58,9 @@ that covers it. Tests are named by file, benches by sign-off bench and row.
      - Serious
      - 57 and 66 GHz must each lie 0.5 GHz inside a window. The width is to
        come from the narrowest characterised corner of the model.
-     - tests/test_trim.py, the edge_66 and edge_57 cases. The width is a
-       provisional constant until the model exists.
+     - tests/test_trim.py, the edge_66 and edge_57 cases. The width and a
+       centre shift are provisional constants from slow_hot until the model
+       exists.
    * - R8
      - A timestep search inside the coarse bracket could never fail.
      - Serious
@@ -117,6 +119,7 @@ that covers it. Tests are named by file, benches by sign-off bench and row.
    * - C5
      - lv stress was measured only at vfine = 0.6 V.
      - Serious
-     - The varactor gate is biased at voff (one Vbe). The stress bench runs
-       vfine at 0 and 1.2 V, enabled and disabled.
+     - The varactor gate is biased at vfine/2, which holds whether the macro
+       is enabled or not. The stress bench runs vfine at 0 and 1.2 V,
+       enabled and disabled.
      - stress bench, lv_stress.
