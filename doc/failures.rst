@@ -35,6 +35,14 @@ single-ended tank swing through its MIM capacitor. voff is now 100 uA into
 5 kohm (0.5 V), and the plate pull-ups are 220 kohm so that the on plates
 load it little.
 
+Bank gate oxide at fast_hot
+---------------------------
+
+With the gates fed at vddl, the stress bench measured 1.42 V from a bit 0
+gate to its plate at fast_hot, code 7, because an on plate swings up to
+0.23 V below ground. The gate feed is now a divider to 0.8 vddl (1.01 V at
+fast_hot), which costs about 20 % more on-resistance at slow_cold.
+
 Bank gates lifted by the tank
 -----------------------------
 
@@ -58,6 +66,19 @@ the plan's budget, which is not a limit of the specification. A lower tank
 Q with 10 % more tail current was also tried and gave 5.55 % at slow_hot,
 so it was not kept.
 
+Too little injection at 85 C
+----------------------------
+
+With cin at 4 um the lock range was 5.9 % at slow_hot against 9.3 % at
+typical. The trim bench then found that the middle code's window at -20 C
+started above the window of its lower neighbour at 85 C, so an input near
+their handover (58.35 GHz at slow_cold) locked with neither temperature's
+code. The injector ran ten emitters at 0.55 mA each, half its peak-fT
+density, and its fT fell further when hot. It now runs six emitters at
+0.9 mA each, fed from a 920 uA reference. That also takes 40 % of Q3's
+capacitance off node P, so more of the injected current reaches the pair.
+The lock range rose to 7.7 % at slow_hot and 11.8 % at typical.
+
 Lock window below twice the free-running frequency
 --------------------------------------------------
 
@@ -66,9 +87,9 @@ code ran free at 30.70 GHz at typical but locked from 54.96 to 63.01 GHz,
 so the window's middle lay 4 % below 2 f0. A window centred on 2 f0 would
 have put its upper end above the real one. The trim procedure now places
 each window at 2 f0 (1 + s - w/2) to 2 f0 (1 + s + w/2). With trapezoidal
-integration the windows lie slightly above 2 f0 (0.2 % at fast_hot to
-2.2 % at slow_cold). Until the model is characterised, s = 0.011 and
-w = 0.059 are taken from the narrowest corner, slow_hot.
+integration and the six-emitter injector the windows lie above 2 f0 (0.2 %
+at fast_hot to 3.2 % at slow_cold). Until the model is characterised,
+s = 0.024 and w = 0.077 are taken from the narrowest corner, slow_hot.
 
 Runs stalled on noise breakpoints
 ---------------------------------

@@ -12,20 +12,21 @@ xsen es en vss vss sg13_hv_nmos w=40u l=0.45u ng=8 ; 400 uA at 1.14 V gate, tens
 xqf pg iref es vss npn13G2 Nx=2
 xmpd pg pg vcc vcc sg13_hv_pmos w=16u l=0.45u ng=4 ; low overdrive keeps qf out of saturation at slow_cold
 
-* tail reference, 550 uA, one emitter against the injector's ten
-xmpt vtail pg vcc vcc sg13_hv_pmos w=44u l=0.45u ng=11
+* tail reference, 920 uA, one emitter against the injector's six
+xmpt vtail pg vcc vcc sg13_hv_pmos w=74u l=0.45u ng=18
 xqt vtail bt vss vss npn13G2 Nx=1
-xrbt vtail bt vss rppd w=1u l=35u ; ten times the injector's base resistor, cancels its base current
+xrbt vtail bt vss rppd w=1u l=21u ; six times the injector's base resistor, cancels its base current
 
 * buffer reference, 250 uA into one emitter
 xmpb vbuf pg vcc vcc sg13_hv_pmos w=20u l=0.45u ng=5
 xqb vbuf vbuf eb vss npn13G2 Nx=1
 xreb eb vss vss rppd w=1u l=2.85u ; the buffer sinks use ten of these
 
-* plate bias, 100 uA into 5 k
-* Half a volt keeps an off plate, which follows the tank's full swing, below 1 V.
+* plate bias, 100 uA into 4 k
+* 0.4 V keeps an off plate, which follows the tank's full swing, 0.1 V inside
+* the lv limit at code 0 and fast_hot, -20 C.
 xmpo voff pg vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2
-xro voff vss vss rppd w=1u l=19u
+xro voff vss vss rppd w=1u l=15.2u
 
 * pair base bias, 100 uA across 0.5 k below vcc
 * Sitting close to vcc lifts node P, which keeps the injector out of saturation.

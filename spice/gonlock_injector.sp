@@ -1,8 +1,9 @@
 * gonlock tail injector
 
 .subckt gonlock_injector p rfin vtail vss
-* tail, ten emitters mirror the one-emitter reference in the bias
-xq3 p b3 vss vss npn13G2 Nx=10
+* tail, six emitters mirror the one-emitter reference in the bias
+* 0.9 mA an emitter sits near peak fT, which the injection needs at 85 C.
+xq3 p b3 vss vss npn13G2 Nx=6
 
 * input divider, about 1/8 of the pin swing reaches the base
 xcin rfin b3 cap_cmim w=4u l=4u

@@ -9,7 +9,7 @@ xq2 tankn bn p vss npn13G2 Nx=4
 xcc1 tankn bp cap_cmim w=6u l=6u
 xcc2 tankp bn cap_cmim w=6u l=6u
 
-* base bias, 2 k so the coupling corner sits far below fin/2
+* base bias, 2.2 k so the coupling corner sits far below fin/2
 xrb1 vbase bp vss rppd w=0.5u l=4u
 xrb2 vbase bn vss rppd w=0.5u l=4u
 .ends gonlock_pair

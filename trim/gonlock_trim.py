@@ -9,10 +9,10 @@ from dataclasses import dataclass
 
 # Lock window, provisional until the timed model is characterised
 # Taken from the narrowest corner, slow_hot, where the middle code locks from
-# 57.62 to 61.14 GHz at 0 dBm against 2 f0 = 58.72 GHz (lockrange bench,
-# schematic): 5.9 % wide, its middle 1.1 % above 2 f0.
-DEFAULT_WIDTH = 0.059
-DEFAULT_SHIFT = 0.011
+# 58.77 to 63.46 GHz at 0 dBm against 2 f0 = 59.66 GHz (lockrange bench,
+# schematic): 7.7 % wide, its middle 2.4 % above 2 f0.
+DEFAULT_WIDTH = 0.077
+DEFAULT_SHIFT = 0.024
 PROVISIONAL_NOTE = "provisional: taken from a constant until the model is characterised"
 MAX_SHIFT = 0.2
 

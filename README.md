@@ -39,6 +39,29 @@ trim picks the code for each input from 57 to 66 GHz.
 | vfine | input | 0 to 1.2 V | Fine tune, held at 0.6 V in every bench |
 | iref | input | 100 uA into the pin, at most 100 fF outside | Reference current, gated by the SoC with en |
 
+## Blocks
+
+Each block is a hand-written SPICE subcircuit in spice/, with the reason for
+each size beside its device.
+
+| Block | File | Contents |
+|---|---|---|
+| gonlock | gonlock.sp | Top level: coil, core, bias and buffer |
+| gonlock_core | gonlock_core.sp | Pair, injector, bank, varactor, a 425 ohm rppd tank shunt, the fixed MIM and the estimated wire loads (15 fF a tank node, 5 fF on node P) |
+| pair | gonlock_pair.sp | npn13G2 Nx=4 pair, 54 fF MIM base coupling, 2.2 kohm rppd base bias from vbase |
+| injector | gonlock_injector.sp | npn13G2 Nx=6 tail at node P. A 24 fF MIM from rfin and a 14 fF MIM to vss divide the drive at its base |
+| bank | gonlock_bank.sp | 1, 2 and 4 units of 26 fF MIM a side, a floating sg13_lv switch and two plate pulls a unit, gates fed at 0.8 vddl |
+| varactor | gonlock_varactor.sp | sg13_lv pmos, well and channel on vfine, gates AC-coupled and biased at vfine/2 |
+| gonlock_bias | gonlock_bias.sp | npn mirror from iref under one hv enable switch, an hv pmos mirror, vtail (920 uA reference), vbase (vcc - 0.05 V), voff (0.4 V), vbuf (250 uA reference) |
+| gonlock_buffer | gonlock_buffer.sp | Two npn13G2 emitter followers, 2.5 mA each from npn sinks on vbuf |
+| gonlock_coil | gonlock_coil.sp | 200 pH differential, Q 10 at 30 GHz and 27 C, tc1 = 3.9e-3, 6 fF a side |
+
+A set code bit switches its capacitance in, and code 3 is the middle code.
+An off bank plate sits at voff and follows the tank through its MIM, while
+an on plate is held at 0 V. Every path from vcc to vss passes a device that
+en turns off, and the nodes that rise to vcc while disabled (vbase, the
+follower bases) touch only hv or npn devices.
+
 RESULTS
 
 ## Using it
@@ -87,6 +110,8 @@ step.
 
 The plan listed some of these as plain decks. They are Tcl benches so that
 every row is judged by the same tested lock measurement and edge search.
+
+## Run costs
 
 COSTS
 
