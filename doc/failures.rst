@@ -41,7 +41,10 @@ Bank gate oxide at fast_hot
 With the gates fed at vddl, the stress bench measured 1.42 V from a bit 0
 gate to its plate at fast_hot, code 7, because an on plate swings up to
 0.23 V below ground. The gate feed is now a divider to 0.8 vddl (1.01 V at
-fast_hot), which costs about 20 % more on-resistance at slow_cold.
+fast_hot). The lower drive raised the switches' on-resistance, and at
+slow_hot the oscillator with code 5 then gave only 46 mV at 57 GHz. The
+floating switch went from 5.2 to 8 um a unit and the plate pulls from 1.5
+to 2 um, after which the weakest trimmed input gave 311 mV at slow_hot.
 
 Bank gates lifted by the tank
 -----------------------------
@@ -87,9 +90,10 @@ code ran free at 30.70 GHz at typical but locked from 54.96 to 63.01 GHz,
 so the window's middle lay 4 % below 2 f0. A window centred on 2 f0 would
 have put its upper end above the real one. The trim procedure now places
 each window at 2 f0 (1 + s - w/2) to 2 f0 (1 + s + w/2). With trapezoidal
-integration and the six-emitter injector the windows lie above 2 f0 (0.2 %
-at fast_hot to 3.2 % at slow_cold). Until the model is characterised,
-s = 0.024 and w = 0.077 are taken from the narrowest corner, slow_hot.
+integration and the present bank the windows lie between 0.6 % below 2 f0
+(fast_hot) and 2.0 % above it (slow_cold). Until the model is
+characterised, s = 0.013 and w = 0.085 are taken from the narrowest
+corner, slow_hot.
 
 Runs stalled on noise breakpoints
 ---------------------------------

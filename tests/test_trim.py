@@ -140,16 +140,16 @@ def test_default_model_is_provisional(tmp_path):
     result, table = run_trim(tmp_path, "known.txt")
     assert result.returncode == 0, result.stderr
     text = table.read_text()
-    assert "# width 0.077, provisional" in text
-    assert "# shift 0.024, provisional" in text
+    assert "# width 0.085, provisional" in text
+    assert "# shift 0.013, provisional" in text
     records = read_table(table)
-    assert records["width"] == [["0.077", "constant"]]
-    assert records["shift"] == [["0.024", "constant"]]
+    assert records["width"] == [["0.085", "constant"]]
+    assert records["shift"] == [["0.013", "constant"]]
 
 
 def test_default_model_matches_options(tmp_path):
     default, default_table = run_trim(tmp_path, "known.txt", table=tmp_path / "default.txt")
-    explicit, explicit_table = run_trim(tmp_path, "known.txt", "--shift", "0.024", "--width", "0.077",
+    explicit, explicit_table = run_trim(tmp_path, "known.txt", "--shift", "0.013", "--width", "0.085",
                                         table=tmp_path / "explicit.txt")
     assert default.returncode == 0, default.stderr
     assert explicit.returncode == 0, explicit.stderr
@@ -312,8 +312,8 @@ def test_width_option_keeps_default_shift(tmp_path):
     assert result.returncode == 0, result.stderr
     records = read_table(table)
     assert records["width"] == [["0.120", "command_line"]]
-    assert records["shift"] == [["0.024", "constant"]]
-    assert "# shift 0.024, provisional" in table.read_text()
+    assert records["shift"] == [["0.013", "constant"]]
+    assert "# shift 0.013, provisional" in table.read_text()
 
 
 @pytest.mark.parametrize("width", ["0", "-0.06", "nan", "inf", "1.5"])

@@ -9,10 +9,10 @@ from dataclasses import dataclass
 
 # Lock window, provisional until the timed model is characterised
 # Taken from the narrowest corner, slow_hot, where the middle code locks from
-# 58.77 to 63.46 GHz at 0 dBm against 2 f0 = 59.66 GHz (lockrange bench,
-# schematic): 7.7 % wide, its middle 2.4 % above 2 f0.
-DEFAULT_WIDTH = 0.077
-DEFAULT_SHIFT = 0.024
+# 55.95 to 60.92 GHz at 0 dBm against 2 f0 = 57.68 GHz (lockrange bench,
+# schematic): 8.5 % wide, its middle 1.3 % above 2 f0.
+DEFAULT_WIDTH = 0.085
+DEFAULT_SHIFT = 0.013
 PROVISIONAL_NOTE = "provisional: taken from a constant until the model is characterised"
 MAX_SHIFT = 0.2
 
