@@ -100,10 +100,13 @@ Runs stalled on noise breakpoints
 
 Runs at slow_cold, at 85 C, at typical near 65 GHz and in two mismatch
 samples stopped with "timestep too small" in the pair or the bias. Every
-stall fell on a multiple of the noise source's 2 ps sample time (1.9 ns,
-2.64 ns), where ngspice met two breakpoints 1e-25 s apart. The same deck
-ran through with the noise removed, and with the sample time moved to
-2.013 ps. The noise is now sampled every 2.0137 ps. The benches also moved
-from Gear to trapezoidal integration (reltol 1e-4), which adds no numerical
-damping to the tank. The timestep row checks that the lock edges do not
-depend on the step.
+stall fell on a sample time of the trrandom noise source (1.9 ns and
+2.64 ns with 2 ps samples), where ngspice met two breakpoints very close
+together. The same deck ran through with the noise removed. Moving the
+sample time to 2.0137 ps cleared that deck, but a stress run then stopped at
+1.2203 ns, a noise sample 0.3 ps after an enable edge. The start-up noise
+is now a multisine with seeded phases, which sets no breakpoints, sized to
+the same density from .noise. The benches also moved from Gear to
+trapezoidal integration (reltol 1e-4), which adds no numerical damping to
+the tank. The timestep row checks that the lock edges do not depend on the
+step.

@@ -62,7 +62,36 @@ an on plate is held at 0 V. Every path from vcc to vss passes a device that
 en turns off, and the nodes that rise to vcc while disabled (vbase, the
 follower bases) touch only hv or npn devices.
 
-RESULTS
+## Results
+
+Every figure below comes from the whole sign-off run that `make check`
+makes (`signoff run signoff/gonlock.toml`), on the schematic with estimated
+wire loads. The core is not drawn yet, so no figure is from an extracted
+layout, and the timed model is not built yet. Where a row is judged at
+several corners, the worst corner is given.
+
+| Row | Limit | Figure | Worst corner | Source |
+|---|---|---|---|---|
+| timestep | lock edges move less than 0.24 GHz when the step is halved | 0.028 GHz | typ | schematic |
+| lock_typical | 61.5 GHz locks with code 3, drift below 10 deg | 0.13 deg | typ | schematic |
+| lock_centred | twice f0 locks from noise, code 3 | 0.16 deg | slow_cold | schematic |
+| trimmed_lock | the five test inputs and the inputs beside each handover lock with the trimmed code | 0.32 deg | slow_cold | schematic |
+| trim_overlap | adjacent windows overlap by at least 0.5 GHz | 2.525 GHz | slow_cold, slow_hot | schematic, trim procedure |
+| lock_range | at least 5 % at code 3 | 8.51 % (55.95 to 60.92 GHz) | slow_hot | schematic |
+| lock_range_mismatch | at least 5 %, four seeds at typ | 11.96 % | typ, seed 1 | schematic |
+| wake_lock | locked from 3 ns after en | 1.00 deg | slow_hot | schematic |
+| output_swing | at least 250 mV differential peak | 311 mV | slow_hot, 57 GHz | schematic |
+| power | at most 28 mW, locked at 61.5 GHz | 24.96 mW (13.87 mA) | typ | schematic |
+| idle_current | at most 2 uA disabled | 0.011 uA | fast_hot | schematic |
+| lv_stress | at most 1.32 V on any sg13_lv device | 1.207 V | fast_hot, -20 C | schematic |
+| model_agreement | model edges within 1 GHz | not built | | listed in signoff/pending |
+| lock_range_wide (stretch) | at least 8 % | 8.51 % | slow_hot | schematic |
+| sensitivity (stretch) | -10 dBm or better | -6.6 dBm (-15.0 dBm at typ) | slow_hot | schematic |
+
+The lock range at code 3 is 11.96 % at typical (57.14 to 64.40 GHz) and
+13.95 % at fast_hot. The stress bench also prints the injector's peak
+forward collector-base voltage, which reaches 0.69 V at -20 C against the
+plan's budget of 0.5 V (doc/failures.rst).
 
 ## Using it
 
@@ -92,10 +121,13 @@ the output must exceed 50 mV peak. Every run drives rfin with 0.632 V peak
 behind 50 ohm ramped in over 50 ps, code and en from vddl through 1 kohm
 with 20 ps edges, and iref from a current source with 1 Mohm and 100 fF.
 The outputs drive benches/load_latch.sp, a CML latch's clock input on its
-own supply. A seeded trrandom current across the tank starts every run from
-the tank's own noise, sized from a .noise run of the disabled macro.
-Transients use trapezoidal integration, reltol 1e-4 and a 0.2 ps maximum
-step.
+own supply. Every run starts from a noise current across the tank, sized
+from a .noise run of the disabled macro: its input-referred noise current
+at 30 to 32 GHz. The current is a multisine of tones every 0.5 GHz from 20
+to 45 GHz with phases drawn from the run's seed, not a trrandom source,
+because the breakpoints of a sampled source stopped ngspice with "timestep
+too small" (doc/failures.rst). Transients use trapezoidal integration,
+reltol 1e-4 and a 0.2 ps maximum step.
 
 | Bench | Runs | Rows |
 |---|---|---|
@@ -113,7 +145,12 @@ every row is judged by the same tested lock measurement and edge search.
 
 ## Run costs
 
-COSTS
+One 3.6 ns run of the macro at a 0.2 ps maximum step takes 23 to 28 s of CPU
+at typical on this machine (8 cores, with eight runs at a time). The whole
+sign-off took 22.4 minutes of wall time and 148 CPU minutes. The longest
+bench point is timestep at typical, 23 runs and 732 s of ngspice, so its
+row is listed first and starts first. The trim bench takes 600 to 720 s a
+corner.
 
 ## Repository
 
