@@ -23,8 +23,8 @@ xqb vbuf vbuf eb vss npn13G2 Nx=1
 xreb eb vss vss rppd w=1u l=2.85u ; the buffer sinks use ten of these
 
 * plate bias, 100 uA into 4 k
-* 0.4 V keeps an off plate, which follows the tank's full swing, 0.1 V inside
-* the lv limit at code 0 and fast_hot, -20 C.
+* 0.4 V keeps an off plate, which follows the tank's full swing, inside the
+* lv limit at code 0 and fast_hot, -20 C.
 xmpo voff pg vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2
 xro voff vss vss rppd w=1u l=15.2u
 

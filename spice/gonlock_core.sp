@@ -14,7 +14,7 @@ xvar tankp tankn vfine vss gonlock_varactor
 * tank shunt, sets the loaded Q near 3.5
 xrq tankp tankn vss rppd w=2u l=3u
 
-* fixed tank capacitance, trimmed for 71 GHz at code 0
+* fixed tank capacitance, puts code 3 near 61.5 GHz at typical
 xcfix tankp tankn cap_cmim w=5.95u l=5.95u
 
 * wire load estimates

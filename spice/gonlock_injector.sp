@@ -9,6 +9,6 @@ xq3 p b3 vss vss npn13G2 Nx=6
 xcin rfin b3 cap_cmim w=4u l=4u
 xcsh b3 vss cap_cmim w=3u l=3u
 
-* base feed, 1 k against a tenth of this in the reference
+* base feed, 1 k, matched by six times this in the reference
 xrb b3 vtail vss rppd w=1u l=3.5u
 .ends gonlock_injector

@@ -57,6 +57,11 @@ each size beside its device.
 | gonlock_coil | gonlock_coil.sp | 200 pH differential, Q 10 at 30 GHz and 27 C, tc1 = 3.9e-3, 6 fF a side |
 
 A set code bit switches its capacitance in, and code 3 is the middle code.
+At typical, code 0 runs free at 33.71 GHz (67.4 GHz of input) and code 7 at
+26.72 GHz (53.4 GHz), from the trim bench's free-running runs on the
+schematic. That is narrower at the top than the plan's 71 GHz, because the
+bank's off capacitance grew with the switches, but the lock range of 8.5 %
+or more still gives every adjacent pair of windows 2.5 GHz of overlap.
 An off bank plate sits at voff and follows the tank through its MIM, while
 an on plate is held at 0 V. Every path from vcc to vss passes a device that
 en turns off, and the nodes that rise to vcc while disabled (vbase, the
