@@ -36,7 +36,10 @@ that covers it. Tests are named by file, benches by sign-off bench and row.
      - The N-th crossing fell after the end of a 3.5 ns run.
      - Serious
      - Steady-state runs end at 3.6 ns, the wake-up run at 6.1 ns.
-     - tests/lock.test, the 66 GHz cases.
+     - tests/lock.test, the 66 GHz cases. In a locked 66 GHz run to
+       3.6 ns the N-th crossing falls by 3.53 ns and one more follows, so
+       it is never the last crossing of the run. The tests use the full run
+       and a run cut 5 ps after the N-th crossing.
    * - R4
      - A signed drift accepted every input below the lower lock edge.
      - Serious
