@@ -10,17 +10,12 @@ if {[dict get $trim status] eq "rejected"} {
     lock::figure sens_dbm 0
     exit 0
 }
-set code [lindex [lsearch -inline -exact -real -index 0 [dict get $trim picks] 61.5] 1]
-if {$code eq ""} {
-    error "the trim table holds no code for 61.5 GHz"
-}
+set code [trim_code $trim 61.5]
 
 # Search the weakest input that locks, from 0 dBm down to -30 dBm, to 1 dB
 proc locks_at {code dbm} {
     set vpeak [expr {0.632 * pow(10.0, $dbm / 20.0)}]
-    lassign [sim::divider [format "power_%.2f" $dbm] code $code fin 61.5e9 vpeak $vpeak] wave
-    set result [lock::drift $wave 61.5e9 2.5e-9]
-    puts [format "    %.2f dBm: drift %.2f deg %s" $dbm [dict get $result drift_deg] [dict get $result reason]]
+    set result [sim::judge [format "power_%.2f" $dbm] 61.5e9 code $code vpeak $vpeak]
     return [dict get $result locked]
 }
 if {![locks_at $code 0]} {
@@ -30,3 +25,4 @@ if {![locks_at $code 0]} {
 }
 set sensitivity [lock::bisect [list locks_at $code] 0.0 -30.0 1.0]
 lock::figure sens_dbm $sensitivity
+puts [format "  %d runs, %.0f s of ngspice" $sim::runs $sim::seconds]

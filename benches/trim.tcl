@@ -22,10 +22,7 @@ set worst 0.0
 set swing Inf
 foreach pick [dict get $trim picks] {
     lassign $pick fin code
-    lassign [sim::divider [format "pick_%.3f" $fin] code $code fin [expr {$fin * 1e9}]] wave
-    set result [lock::drift $wave [expr {$fin * 1e9}] 2.5e-9]
-    puts [format "  %.3f GHz, code %d: drift %.2f deg, %.1f mV %s" $fin $code \
-        [dict get $result drift_deg] [dict get $result peak_mv] [dict get $result reason]]
+    set result [sim::judge [format "pick_%.3f_c%d" $fin $code] [expr {$fin * 1e9}] code $code]
     set worst [expr {max($worst, [dict get $result drift_deg])}]
     set swing [expr {min($swing, [dict get $result peak_mv])}]
 }
@@ -33,20 +30,14 @@ foreach pick [dict get $trim picks] {
 # Lock the inputs either side of each handover with the code the table picks
 foreach probe [dict get $trim probes] {
     lassign $probe fin code
-    lassign [sim::divider [format "probe_%.3f" $fin] code $code fin [expr {$fin * 1e9}]] wave
-    set result [lock::drift $wave [expr {$fin * 1e9}] 2.5e-9]
-    puts [format "  handover probe %.3f GHz, code %d: drift %.2f deg %s" $fin $code \
-        [dict get $result drift_deg] [dict get $result reason]]
+    set result [sim::judge [format "probe_%.3f_c%d" $fin $code] [expr {$fin * 1e9}] code $code]
     set worst [expr {max($worst, [dict get $result drift_deg])}]
 }
 lock::figure drift_deg $worst
 lock::figure swing_mv $swing
 
 # Wake up at 61.5 GHz and judge the windows from 3, 4 and 5 ns after the enable edge
-set code [lindex [lsearch -inline -exact -real -index 0 [dict get $trim picks] 61.5] 1]
-if {$code eq ""} {
-    error "the trim table holds no code for 61.5 GHz"
-}
+set code [trim_code $trim 61.5]
 set edge 0.1e-9
 lassign [sim::divider wake code $code fin 61.5e9 enable [list edge $edge] \
     from [expr {$edge + 3e-9}] stop [expr {$edge + 6.1e-9}]] wave

@@ -117,25 +117,9 @@ proc sim::value {text name} {
     return $value
 }
 
-# Divider run: the macro with its load, drivers and start-up noise
+# Macro with its load and drivers
 # enable is on, off, {edge T} (rises at T) or {cycle T1 T2} (falls at T1, rises at T2).
-proc sim::divider {name args} {
-    variable dir
-    set options [dict merge {
-        fin 0 vpeak 0.632 code 3 step 0.2e-12 stop 3.6e-9 from 2.5e-9
-        enable on production 0 vfine 0.6 save "" measure ""
-    } $args]
-    dict with options {}
-    set wave [file join $dir $name.txt]
-    file delete $wave
-
-    # Bits of the code
-    set bits {}
-    foreach bit {2 1 0} {
-        lappend bits [expr {($code >> $bit) & 1}]
-    }
-
-    # Enable and reference current
+proc sim::macro {fin vpeak code enable vfine} {
     switch -- [lindex $enable 0] {
         on {
             set en "xen en bench_level level=1\nxiref iref bench_iref"
@@ -155,21 +139,30 @@ proc sim::divider {name args} {
             error "unknown enable mode $enable"
         }
     }
+    set lines [list "vcc vcc 0 {vdd}" "vfine vfine 0 $vfine" "xrf rfin bench_rf fin=$fin vpeak=$vpeak" $en]
+    foreach bit {2 1 0} {
+        lappend lines "xc$bit code$bit bench_level level=[expr {($code >> $bit) & 1}]"
+    }
+    lappend lines "xdut vcc 0 rfin outp outn en code2 code1 code0 vfine iref gonlock" \
+        "xload outp outn load_latch"
+    return [join $lines \n]
+}
+
+# Divider run with start-up noise
+proc sim::divider {name args} {
+    variable dir
+    set options [dict merge {
+        fin 0 vpeak 0.632 code 3 step 0.2e-12 stop 3.6e-9 from 2.5e-9
+        enable on production 0 vfine 0.6 save "" measure ""
+    } $args]
+    dict with options {}
+    set wave [file join $dir $name.txt]
+    file delete $wave
 
     set noise [noise_source]
-    set body [string map [list @FIN@ $fin @VPEAK@ $vpeak @EN@ $en @STEP@ $step \
-        @NOISE@ $noise @STOP@ $stop @FROM@ $from @WAVE@ $wave \
-        @VFINE@ $vfine @B2@ [lindex $bits 0] @B1@ [lindex $bits 1] @B0@ [lindex $bits 2] \
-        @SAVE@ $save @MEASURE@ $measure] {
-vcc vcc 0 {vdd}
-vfine vfine 0 @VFINE@
-xrf rfin bench_rf fin=@FIN@ vpeak=@VPEAK@
-@EN@
-xc2 code2 bench_level level=@B2@
-xc1 code1 bench_level level=@B1@
-xc0 code0 bench_level level=@B0@
-xdut vcc 0 rfin outp outn en code2 code1 code0 vfine iref gonlock
-xload outp outn load_latch
+    set body [string map [list @MACRO@ [macro $fin $vpeak $code $enable $vfine] @STEP@ $step \
+        @NOISE@ $noise @STOP@ $stop @FROM@ $from @WAVE@ $wave @SAVE@ $save @MEASURE@ $measure] {
+@MACRO@
 @NOISE@
 .option method=trap reltol=1e-4
 .control
@@ -192,17 +185,8 @@ wrdata @WAVE@ vout
 proc sim::noise_density {} {
     variable density
     if {![info exists density]} {
-        set text [run noise {
-vcc vcc 0 {vdd}
-vfine vfine 0 0.6
-xrf rfin bench_rf fin=1e9 vpeak=0
-xen en bench_level level=0
-xiref iref bench_iref_edge ton=1
-xc2 code2 bench_level level=0
-xc1 code1 bench_level level=1
-xc0 code0 bench_level level=1
-xdut vcc 0 rfin outp outn en code2 code1 code0 vfine iref gonlock
-xload outp outn load_latch
+        set body [macro 1e9 0 3 off 0.6]
+        append body {
 inz xdut.tankp xdut.tankn dc 0 ac 1
 .control
 option sparse
@@ -211,7 +195,8 @@ setplot noise1
 let density = mean(inoise_spectrum)
 print density
 .endc
-}]
+}
+        set text [run noise $body]
         set density [value $text density]
 
         # Refuse a silent tank, which would mean the resistors make no noise
@@ -252,16 +237,21 @@ proc sim::noise_source {} {
     return "bnoise xdut.tankp xdut.tankn i = [format %.4g $amplitude]*(\n[join $lines +\n]\n+ )"
 }
 
+# Steady-state lock run, judged from 2.5 ns, fin in Hz
+proc sim::judge {name fin args} {
+    lassign [divider $name fin $fin {*}$args] wave
+    set result [lock::drift $wave $fin 2.5e-9]
+    puts [format "    %s at %.3f GHz: drift %.2f deg, %.1f mV %s" $name [expr {$fin / 1e9}] \
+        [dict get $result drift_deg] [dict get $result peak_mv] [dict get $result reason]]
+    return $result
+}
+
 # Lock test for edge searches, fin in GHz
 proc sim::locks {code args} {
     variable runs
     set fin [lindex $args end]
-    set options [lrange $args 0 end-1]
     set name [format "lock_%02d_c%d_%.3f" $runs $code $fin]
-    lassign [divider $name code $code fin [expr {$fin * 1e9}] {*}$options] wave
-    set result [lock::drift $wave [expr {$fin * 1e9}] 2.5e-9]
-    puts [format "    code %d at %.3f GHz: drift %.2f deg, %.0f mV %s" $code $fin \
-        [dict get $result drift_deg] [dict get $result peak_mv] [dict get $result reason]]
+    set result [judge $name [expr {$fin * 1e9}] code $code {*}[lrange $args 0 end-1]]
     return [dict get $result locked]
 }
 

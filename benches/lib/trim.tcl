@@ -52,3 +52,12 @@ proc trim_part {} {
     }
     return $result
 }
+
+# Code that the trim picked for one test input, GHz
+proc trim_code {trim fin} {
+    set code [lindex [lsearch -inline -exact -real -index 0 [dict get $trim picks] $fin] 1]
+    if {$code eq ""} {
+        error "the trim table holds no code for $fin GHz"
+    }
+    return $code
+}
