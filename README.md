@@ -151,11 +151,11 @@ every row is judged by the same tested lock measurement and edge search.
 ## Run costs
 
 One 3.6 ns run of the macro at a 0.2 ps maximum step takes 23 to 28 s of CPU
-at typical on this machine (8 cores, with eight runs at a time). The whole
-sign-off took 22.4 minutes of wall time and 148 CPU minutes. The longest
-bench point is timestep at typical, 23 runs and 732 s of ngspice, so its
-row is listed first and starts first. The trim bench takes 600 to 720 s a
-corner.
+at typical on this machine (8 cores, with eight runs at a time). A whole
+sign-off took 22.4 to 27 minutes of wall time and about 150 CPU minutes.
+The longest bench points are timestep at typical (23 runs, 732 to 813 s of
+ngspice over two whole runs), whose row is listed first so that it starts
+first, and trim at fast_hot (25 runs, 718 to 829 s).
 
 ## Repository
 
