@@ -7,11 +7,11 @@ set code 3
 # Centre on twice the free-running frequency
 set centre [sim::centre $code]
 
-# Search both edges from the centre, which the divide bench shows locked
-# The outer bracket ends at 12 % of the centre are taken as unlocked.
-set reach [expr {0.12 * $centre}]
-set lower [lock::bisect {sim::locks 3} $centre [expr {$centre - $reach}] 0.25]
-set upper [lock::bisect {sim::locks 3} $centre [expr {$centre + $reach}] 0.25]
+# Search both edges from the centre, which must lock, to outer ends that must not
+lassign [sim::bracket $centre] low high
+set edges [lock::edges [list sim::locks $code] $centre $low $high 0.25]
+set lower [dict get $edges lower locked]
+set upper [dict get $edges upper locked]
 lock::figure lower_ghz $lower
 lock::figure upper_ghz $upper
 

@@ -8,14 +8,14 @@ set devices {}
 foreach bit {0 1 2} {
     set path xdut.xcore.xbank.xb$bit
     lappend devices [list $path.xms [list $path.platep $path.gate $path.platen 0]]
-    lappend devices [list $path.xmp [list $path.platep $path.gate 0 0]]
-    lappend devices [list $path.xmn [list $path.platen $path.gate 0 0]]
+    lappend devices [list $path.xmp [list $path.platep $path.gate xdut.vlow 0]]
+    lappend devices [list $path.xmn [list $path.platen $path.gate xdut.vlow 0]]
 }
 foreach side {p n} {
     lappend devices [list xdut.xcore.xvar.xmv$side [list vfine xdut.xcore.xvar.g$side vfine vfine]]
 }
 
-# Measure every terminal pair, and the injector's forward collector-base voltage
+# Measure every terminal pair
 set nodes {}
 set measures {}
 set pairs {}
@@ -40,14 +40,24 @@ foreach pair $pairs {
     lappend measures "let stress$index = abs($va - $vb)" "meas tran pair$index max stress$index"
     incr index
 }
-lappend nodes v(xdut.xcore.xinj.b3) v(xdut.xcore.p)
-lappend measures "let vbc = v(xdut.xcore.xinj.b3) - v(xdut.xcore.p)" "meas tran q3vbc max vbc"
+
+# Measure the forward collector-base voltage of the pair (Q1, Q2) and the injector (Q3)
+set junctions {
+    q1vbc xdut.xcore.xpair.bp xdut.tankp
+    q2vbc xdut.xcore.xpair.bn xdut.tankn
+    q3vbc xdut.xcore.xinj.b3 xdut.xcore.p
+}
+foreach {measure base collector} $junctions {
+    lappend nodes v($base) v($collector)
+    lappend measures "let wave_$measure = v($base) - v($collector)" "meas tran $measure max wave_$measure"
+}
 set save [join [lsort -unique $nodes] " "]
 set measure [join $measures \n]
 
 # Run the bank's two extremes locked and a disable and enable, at both ends of vfine
 set worst 0.0
-set worst_vbc -Inf
+set worst_pair -Inf
+set worst_q3 -Inf
 set runs {
     extreme_code0 {code 0 vfine 0 fin 61.5e9}
     extreme_code7 {code 7 vfine 1.2 fin 61.5e9}
@@ -64,10 +74,15 @@ foreach {name options} $runs {
             set where [lindex $pairs $i]
         }
     }
-    set vbc [sim::value $text q3vbc]
-    puts [format "  %s: largest lv voltage %.3f V across %s, Q3 forward Vbc %.3f V" $name $peak $where $vbc]
+    set pair [expr {max([sim::value $text q1vbc], [sim::value $text q2vbc])}]
+    set q3 [sim::value $text q3vbc]
+    puts [format "  %s: largest lv voltage %.3f V across %s, forward Vbc %.3f V in the pair, %.3f V in Q3" \
+        $name $peak $where $pair $q3]
+    flush stdout
     set worst [expr {max($worst, $peak)}]
-    set worst_vbc [expr {max($worst_vbc, $vbc)}]
+    set worst_pair [expr {max($worst_pair, $pair)}]
+    set worst_q3 [expr {max($worst_q3, $q3)}]
 }
 lock::figure lv_max_v $worst
-lock::figure q3_vbc_v $worst_vbc
+lock::figure pair_vbc_v $worst_pair
+lock::figure q3_vbc_v $worst_q3

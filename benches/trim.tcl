@@ -17,14 +17,29 @@ if {[dict get $trim status] eq "rejected"} {
     exit 0
 }
 
+# Measure the buffer sinks' Vce over the lock window
+set save "v(xdut.xbuf.emitp) v(xdut.xbuf.emitn)"
+set measure {
+let sink_vce_p = v(outp) - v(xdut.xbuf.emitp)
+let sink_vce_n = v(outn) - v(xdut.xbuf.emitn)
+meas tran sinkp_vce min sink_vce_p from=2.5e-9 to=3.5e-9
+meas tran sinkn_vce min sink_vce_n from=2.5e-9 to=3.5e-9
+}
+
 # Lock the five test inputs with their codes, at this corner's temperature and supply
 set worst 0.0
 set swing Inf
+set sink Inf
 foreach pick [dict get $trim picks] {
     lassign $pick fin code
-    set result [sim::judge [format "pick_%.3f_c%d" $fin $code] [expr {$fin * 1e9}] code $code]
+    set result [sim::judge [format "pick_%.3f_c%d" $fin $code] [expr {$fin * 1e9}] code $code \
+        save $save measure $measure]
     set worst [expr {max($worst, [dict get $result drift_deg])}]
     set swing [expr {min($swing, [dict get $result peak_mv])}]
+    set text [dict get $result log]
+    set vce [expr {min([sim::value $text sinkp_vce], [sim::value $text sinkn_vce])}]
+    puts [format "    lowest sink Vce %.3f V" $vce]
+    set sink [expr {min($sink, $vce)}]
 }
 
 # Lock the inputs either side of each handover with the code the table picks
@@ -35,6 +50,7 @@ foreach probe [dict get $trim probes] {
 }
 lock::figure drift_deg $worst
 lock::figure swing_mv $swing
+lock::figure sink_vce_min_v $sink
 
 # Wake up at 61.5 GHz and judge the windows from 3, 4 and 5 ns after the enable edge
 set code [trim_code $trim 61.5]

@@ -1,6 +1,6 @@
 * gonlock bias
 
-.subckt gonlock_bias vcc vss en iref vtail vbase voff vbuf
+.subckt gonlock_bias vcc vss en iref vtail vbase voff vvar vlow vbuf
 * reference diode, 100 uA from the pin
 xqd iref iref es vss npn13G2 Nx=1
 
@@ -20,13 +20,21 @@ xrbt vtail bt vss rppd w=1u l=21u ; six times the injector's base resistor, canc
 * buffer reference, 250 uA into one emitter
 xmpb vbuf pg vcc vcc sg13_hv_pmos w=20u l=0.45u ng=5
 xqb vbuf vbuf eb vss npn13G2 Nx=1
-xreb eb vss vss rppd w=1u l=2.85u ; the buffer sinks use ten of these
+xreb eb vss vss rppd w=1u l=0.97u ; 320 ohm, 80 mV leaves the sinks headroom at the output trough
 
 * plate bias, 100 uA into 4 k
 * 0.4 V keeps an off plate, which follows the tank's full swing, inside the
 * lv limit at code 0 and fast_hot, -20 C.
 xmpo voff pg vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2
 xro voff vss vss rppd w=1u l=15.2u
+
+* bank pull rail, 100 uA into 2 k
+xmpl vlow pg vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2
+xrl vlow vss vss rppd w=1u l=7.5u
+
+* varactor gate bias, 50 uA into 12 k
+xmpv vvar pg vcc vcc sg13_hv_pmos w=4u l=0.45u
+xrv vvar vss vss rppd w=1u l=45.6u
 
 * pair base bias, 100 uA across 0.5 k below vcc
 * Sitting close to vcc lifts node P, which keeps the injector out of saturation.

@@ -9,8 +9,8 @@ xfollown vcc inn outn vss npn13G2 Nx=2
 * Sink 2.5 mA per side
 xsinkp outp vbuf emitp vss npn13G2 Nx=10 ; ten times the Nx=1 leg on vbuf, same current density
 xsinkn outn vbuf emitn vss npn13G2 Nx=10
-xdegenp emitp vss vss rppd w=1u l=2.85u m=10 ; ten copies of the leg's 800 ohm resistor, same 0.2 V drop
-xdegenn emitn vss vss rppd w=1u l=2.85u m=10
+xdegenp emitp vss vss rppd w=1u l=0.97u m=10 ; ten copies of the leg's 320 ohm resistor, same 80 mV drop
+xdegenn emitn vss vss rppd w=1u l=0.97u m=10
 
 * Add wire load
 xwireinp inp vss cparasitic c=4f ; short run from the tank

@@ -1,6 +1,6 @@
 * gonlock fine-tune varactor
 
-.subckt gonlock_varactor tankp tankn vfine vss
+.subckt gonlock_varactor tankp tankn vfine vvar vss
 * coupling, comparable to the varactor
 * A small coupling capacitor keeps the gates' share of the tank swing near half.
 xccp tankp gp cap_cmim w=2u l=2u
@@ -10,11 +10,9 @@ xccn tankn gn cap_cmim w=2u l=2u
 xmvp vfine gp vfine vfine sg13_lv_pmos w=1u l=0.5u
 xmvn vfine gn vfine vfine sg13_lv_pmos w=1u l=0.5u
 
-* gate bias at vfine/2
-* Half of vfine holds the oxide within 0.6 V plus the swing for any vfine, enabled or not,
-* where a bias from the bias block would fall to 0 V while disabled.
-xrtop vfine vmid vss rhigh w=0.5u l=40u
-xrbot vmid vss vss rhigh w=0.5u l=40u
-xrgp gp vmid vss rhigh w=0.5u l=8u
-xrgn gn vmid vss rhigh w=0.5u l=8u
+* gate bias at 0.6 V from the bias block
+* Mid-range of vfine holds the oxide within 0.6 V plus the swing, and vfine stays a
+* pure well load. Disabled, vvar falls to 0 V while the tank is silent.
+xrgp gp vvar vss rhigh w=0.5u l=8u
+xrgn gn vvar vss rhigh w=0.5u l=8u
 .ends gonlock_varactor

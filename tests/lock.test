@@ -221,6 +221,53 @@ test bisect-1.4 {a test that answers neither 0 nor 1 stops the search} -body {
     lock::bisect {string cat} 61.5 57.0 0.25
 } -returnCodes error -match glob -result {*instead of 0 or 1}
 
+# Edge search from run ends
+
+# A bracket of 4 GHz halves to 0.25 GHz in 4 steps, after the two ends.
+test edge-1.1 {a lower edge from run ends} -body {
+    set ::tests_run 0
+    set bracket [lock::edge {window 59.23 63.81} 61.5 57.5 0.25]
+    list [dict get $bracket locked] [dict get $bracket unlocked] [dict get $bracket calls] \
+        $lock::calls $::tests_run
+} -result {59.25 59.0 6 6 6}
+
+test edge-1.2 {an outer end that locks is an error naming it} -body {
+    set ::tests_run 0
+    list [catch {lock::edge {window 59.23 63.81} 61.5 59.5 0.25} message] $message $::tests_run
+} -result {1 {lock: outer end 59.500 GHz locks, so the edge lies beyond the bracket} 2}
+
+test edge-1.3 {an inner end that does not lock is an error naming it} -body {
+    set ::tests_run 0
+    list [catch {lock::edge {window 59.23 63.81} 58.0 55.0 0.25} message] $message $::tests_run
+} -result {1 {lock: inner end 58.000 GHz does not lock, so the edge is not inside the bracket} 1}
+
+# The centre and both outer ends are run once, then each 8 GHz bracket takes 5 steps.
+test edges-1.1 {both edges of a known window} -body {
+    set ::tests_run 0
+    set result [lock::edges {window 57.14 64.40} 60.5 52.5 68.5 0.25]
+    list [dict get $result lower locked] [dict get $result lower unlocked] \
+        [dict get $result upper locked] [dict get $result upper unlocked] \
+        [dict get $result calls] $lock::calls $::tests_run
+} -result {57.25 57.0 64.25 64.5 13 13 13}
+
+test edges-1.2 {an upper outer end that locks stops the search before any bisection} -body {
+    set ::tests_run 0
+    list [catch {lock::edges {window 57.14 69.0} 60.5 52.5 68.5 0.25} message] $message $::tests_run
+} -result {1 {lock: upper outer end 68.500 GHz locks, so the upper edge lies beyond the bracket} 3}
+
+test edges-1.3 {a lower outer end that locks is an error naming it} -body {
+    lock::edges {window 52.0 64.40} 60.5 52.5 68.5 0.25
+} -returnCodes error -result {lock: lower outer end 52.500 GHz locks, so the lower edge lies beyond the bracket}
+
+test edges-1.4 {a centre that does not lock is an error naming it} -body {
+    set ::tests_run 0
+    list [catch {lock::edges {window 61.0 64.40} 60.5 52.5 68.5 0.25} message] $message $::tests_run
+} -result {1 {lock: inner end 60.500 GHz (the centre) does not lock} 1}
+
+test edges-1.5 {ends on the wrong side of the centre are refused} -body {
+    lock::edges {window 57.14 64.40} 60.5 68.5 52.5 0.25
+} -returnCodes error -match glob -result {*do not enclose the centre*}
+
 # Edge shift between two steps
 
 # The ends lie 3.2 GHz = 0.05 GHz x 2^6 apart and 0.025 GHz off the 0.05 GHz

@@ -11,9 +11,9 @@ namespace eval lock {
     variable slack 1e-9
 
     # Decimals printed for each figure unit
-    variable decimals {_deg 2 _ghz 3 _pct 2 _mv 1 _mw 2 _ua 3 _dbm 1 _v 3}
+    variable decimals {_deg 2 _ghz 3 _pct 2 _mv 1 _mw 2 _ua 3 _dbm 1 _v 3 _ohm 1}
 
-    # Test calls made by the last bisect or edge_shift
+    # Test calls made by the last edge search
     variable calls 0
 }
 
@@ -196,6 +196,56 @@ proc lock::narrow {test flocked funlocked resolution} {
         }
     }
     return [dict create locked $flocked unlocked $funlocked calls $count]
+}
+
+# Run both ends of an edge bracket once
+# The inner end must lock and the outer end must not, so that the edge is known
+# to lie between them and is never reported at an end that was only assumed.
+proc lock::ends {test inner outer} {
+    if {![locks $test $inner]} {
+        error [format "lock: inner end %.3f GHz does not lock, so the edge is not inside the bracket" $inner]
+    }
+    if {[locks $test $outer]} {
+        error [format "lock: outer end %.3f GHz locks, so the edge lies beyond the bracket" $outer]
+    }
+}
+
+# Find one edge from an inner end that locks towards an outer end that does not
+proc lock::edge {test inner outer resolution} {
+    variable calls
+    ends $test $inner $outer
+    set bracket [narrow $test $inner $outer $resolution]
+    dict incr bracket calls 2
+    set calls [dict get $bracket calls]
+    return $bracket
+}
+
+# Find both edges around a centre that locks, running the centre once
+proc lock::edges {test centre lower upper resolution} {
+    variable calls
+    if {!($lower < $centre && $centre < $upper)} {
+        error "lock: bracket ends $lower and $upper GHz do not enclose the centre $centre GHz"
+    }
+    if {![locks $test $centre]} {
+        error [format "lock: inner end %.3f GHz (the centre) does not lock" $centre]
+    }
+    set count 1
+    set result {}
+    foreach {side outer} [list lower $lower upper $upper] {
+        if {[locks $test $outer]} {
+            error [format "lock: %s outer end %.3f GHz locks, so the %s edge lies beyond the bracket" \
+                $side $outer $side]
+        }
+        incr count
+    }
+    foreach {side outer} [list lower $lower upper $upper] {
+        set bracket [narrow $test $centre $outer $resolution]
+        incr count [dict get $bracket calls]
+        dict set result $side $bracket
+    }
+    dict set result calls $count
+    set calls $count
+    return $result
 }
 
 proc lock::bisect {test flocked funlocked resolution} {

@@ -10,6 +10,8 @@ namespace eval sim {
     variable netlist ""
     variable runs 0
     variable seconds 0.0
+    # Schematics of the blocks that $SIGNOFF_NETLIST lacks, for a configuration that lists the core alone
+    variable blocks {}
 }
 
 # Read the sign-off environment
@@ -75,13 +77,14 @@ proc sim::run {name body {production 0}} {
     variable netlist
     variable runs
     variable seconds
+    variable blocks
     set deck [file join $dir $name.sp]
     set log [file join $dir $name.log]
     set file [open $deck w]
     puts $file "* $name"
     puts $file [corner_lines $production]
     puts $file ".include $netlist"
-    foreach include {spice/gonlock.sp benches/load_latch.sp benches/drivers.sp} {
+    foreach include [concat $blocks {spice/gonlock.sp benches/load_latch.sp benches/drivers.sp}] {
         puts $file ".include [file join $root $include]"
     }
     puts $file $body
@@ -159,15 +162,23 @@ proc sim::divider {name args} {
     set wave [file join $dir $name.txt]
     file delete $wave
 
+    # End the run a ninth of a step late
+    # Steps run at exactly the maximum after short ramps from 0 and from each source
+    # breakpoint, so a stop on their grid can leave a last slice of a few ulps, and at ff,
+    # -20 C the pair's Newton iteration failed on any slice under 1 % of the step
+    # ("timestep too small" at the stop time). Half a step lies on the grid after a
+    # breakpoint. A ninth is no sum of tenths and powers of two of the step.
+    set end [format %.12g [expr {$stop + $step / 9.0}]]
+
     set noise [noise_source]
     set body [string map [list @MACRO@ [macro $fin $vpeak $code $enable $vfine] @STEP@ $step \
-        @NOISE@ $noise @STOP@ $stop @FROM@ $from @WAVE@ $wave @SAVE@ $save @MEASURE@ $measure] {
+        @NOISE@ $noise @STOP@ $stop @END@ $end @FROM@ $from @WAVE@ $wave @SAVE@ $save @MEASURE@ $measure] {
 @MACRO@
 @NOISE@
 .option method=trap reltol=1e-4
 .control
 save v(outp) v(outn) vcc#branch @SAVE@
-tran @STEP@ @STOP@ @FROM@ @STEP@
+tran @STEP@ @END@ @FROM@ @STEP@
 meas tran supply_a avg vcc#branch from=@FROM@ to=@STOP@
 @MEASURE@
 let vout = v(outp) - v(outn)
@@ -238,11 +249,13 @@ proc sim::noise_source {} {
 }
 
 # Steady-state lock run, judged from 2.5 ns, fin in Hz
+# The ngspice log is returned under the key log, for the run's own measures.
 proc sim::judge {name fin args} {
-    lassign [divider $name fin $fin {*}$args] wave
+    lassign [divider $name fin $fin {*}$args] wave text
     set result [lock::drift $wave $fin 2.5e-9]
     puts [format "    %s at %.3f GHz: drift %.2f deg, %.1f mV %s" $name [expr {$fin / 1e9}] \
         [dict get $result drift_deg] [dict get $result peak_mv] [dict get $result reason]]
+    dict set result log $text
     return $result
 }
 
@@ -266,4 +279,12 @@ proc sim::centre {code} {
     set f0 [free_running $code]
     lock::figure f0_ghz [expr {$f0 / 1e9}]
     return [expr {2.0 * $f0 / 1e9}]
+}
+
+# Outer ends of the edge searches, 8 GHz either side of the centre, GHz
+# Code 3 has locked over 8.5 to 14.4 % with the window up to 2 % above twice f0, and
+# 19.65 % with a coupled coil. 8 GHz holds a range of 22 % with that offset, and at
+# 0.25 GHz it is exactly five halvings.
+proc sim::bracket {centre} {
+    return [list [expr {$centre - 8.0}] [expr {$centre + 8.0}]]
 }

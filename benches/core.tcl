@@ -1,0 +1,15 @@
+# Core bench: core_lock on the extracted core alone
+# signoff/gonlock_core.toml lists the core alone, so $SIGNOFF_NETLIST holds only its
+# extraction, and the coil, bias and buffer come from their schematics.
+
+source [file join [file dirname [file normalize [info script]]] lib sim.tcl]
+set sim::blocks {spice/gonlock_coil.sp spice/gonlock_bias.sp spice/gonlock_buffer.sp}
+sim::init
+set code 3
+
+# Lock twice the free-running frequency of the middle code, from noise
+set centre [expr {[sim::centre $code] * 1e9}]
+set result [sim::judge centred $centre code $code]
+lock::figure centred_drift_deg [dict get $result drift_deg]
+lock::figure centred_swing_mv [dict get $result peak_mv]
+puts [format "  %d runs, %.0f s of ngspice" $sim::runs $sim::seconds]
