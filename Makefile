@@ -17,7 +17,7 @@ test:
 	tclsh tests/all.tcl
 
 # Run what CI runs
-check: test
+check: test layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \
@@ -28,3 +28,21 @@ check: test
 pending:
 	@echo "== signoff/pending: unmet rows and parts not built yet"
 	@cat signoff/pending
+
+# Draw the core from the kit's PCells into build/gds/gonlock_core.gds
+.PHONY: layout layout-png
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/gonlock_core.py
+
+# Write doc/gonlock_core_layout.png, the picture of the drawn core
+layout-png: layout
+	klayout -zz -r layout/png.py
+
+# Run the benches at the crossed corners, outside CI
+.PHONY: crossed coils
+crossed:
+	SIGNOFF="$(SIGNOFF)" tclsh crossings/corners.tcl $(RUNS)
+
+# Run lock range, swing and stress with coupled coils, outside CI
+coils:
+	SIGNOFF="$(SIGNOFF)" tclsh crossings/coils.tcl $(RUNS)

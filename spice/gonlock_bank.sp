@@ -1,28 +1,30 @@
 * gonlock capacitor bank
 
 .subckt gonlock_bank tankp tankn code2 code1 code0 voff vlow vss
-xb0 tankp tankn code0 voff vlow vss gonlock_bank_bit n=1
-xb1 tankp tankn code1 voff vlow vss gonlock_bank_bit n=2
-xb2 tankp tankn code2 voff vlow vss gonlock_bank_bit n=4
+* binary bits, one device of each kind a bit, scaled by area and width
+xb0 tankp tankn code0 voff vlow vss gonlock_bank_bit wplate=4.1u wswitch=8u fingers=1 wpull=2u wgate=4.5u
+xb1 tankp tankn code1 voff vlow vss gonlock_bank_bit wplate=5.8u wswitch=16u fingers=3 wpull=4u wgate=6.36u
+xb2 tankp tankn code2 voff vlow vss gonlock_bank_bit wplate=8.2u wswitch=32u fingers=5 wpull=8u wgate=9u
 
 * pull rail bypass, 10 ohm at fin for the plates' common-mode current
 xcvl vlow vss cap_cmim w=14u l=14u
 .ends gonlock_bank
 
-.subckt gonlock_bank_bit tankp tankn code voff vlow vss n=1
-* plates, 26 fF a side a unit
-xcp tankp platep cap_cmim w=4.1u l=4.1u m={n}
-xcn tankn platen cap_cmim w=4.1u l=4.1u m={n}
+.subckt gonlock_bank_bit tankp tankn code voff vlow vss wplate=4.1u wswitch=8u fingers=1 wpull=2u wgate=4.5u
+* plates, 26 fF a side for bit 0, square MIMs of twice and four times its area above
+xcp tankp platep cap_cmim w={wplate} l={wplate}
+xcn tankn platen cap_cmim w={wplate} l={wplate}
 
 * floating switch, its on resistance sets the bank Q near 15 at vddl - vlow
 * An odd finger count gives each plate one outer diffusion, so both see the same junction capacitance.
-xms platep gate platen vss sg13_lv_nmos w=8u l=0.13u ng=5 m={n}
+* One device a bit keeps the extracted core to a few MOS instances, each costly in transient.
+xms platep gate platen vss sg13_lv_nmos w={wswitch} l=0.13u ng={fingers}
 
 * plate pulls to vlow, wide enough to hold the tank's common mode
 * An on plate swings about 0.14 V below its pull, so pulling to 0.2 V rather than
 * vss keeps the gate, at vddl, inside the lv limit at fast_hot.
-xmp platep gate vlow vss sg13_lv_nmos w=2u l=0.13u m={n}
-xmn platen gate vlow vss sg13_lv_nmos w=2u l=0.13u m={n}
+xmp platep gate vlow vss sg13_lv_nmos w={wpull} l=0.13u
+xmn platen gate vlow vss sg13_lv_nmos w={wpull} l=0.13u
 
 * plate bias when off
 xrp platep voff vss rhigh w=0.5u l=80u
@@ -33,5 +35,5 @@ xrg code gate vss rhigh w=0.5u l=8u
 
 * gate held at RF ground
 * Without it the tank's common-mode swing couples through the switch and lifts the gate 0.4 V above vddl.
-xcg gate vss cap_cmim w=4.5u l=4.5u m={n}
+xcg gate vss cap_cmim w={wgate} l={wgate}
 .ends gonlock_bank_bit

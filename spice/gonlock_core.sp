@@ -20,8 +20,4 @@ xrq tankp tankn vss rppd w=2u l=3u
 xcfixp tankp vss cap_cmim w=8.45u l=8.45u
 xcfixn tankn vss cap_cmim w=8.45u l=8.45u
 
-* wire load estimates
-xcwp tankp vss cparasitic c=15f
-xcwn tankn vss cparasitic c=15f
-xcwq p vss cparasitic c=5f
 .ends gonlock_core

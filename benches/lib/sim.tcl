@@ -269,9 +269,12 @@ proc sim::locks {code args} {
 }
 
 # Free-running frequency of one code, Hz
+# Count from 1.5 ns, because the frequency from 1.5 to 2.6 ns agreed with the one
+# from 2.5 to 3.6 ns within 10 ppm on the extracted core, and the shorter run saves
+# a third of each free-running run.
 proc sim::free_running {code args} {
-    lassign [divider [format "free_c%d" $code] code $code {*}$args] wave
-    return [lock::frequency $wave 2.5e-9]
+    lassign [divider [format "free_c%d" $code] code $code from 1.5e-9 stop 2.6e-9 {*}$args] wave
+    return [lock::frequency $wave 1.5e-9]
 }
 
 # Centre of the lock search, twice the free-running frequency, GHz
