@@ -5,7 +5,7 @@ sim::init
 
 # Average the injector's collector current over the lock window
 # The probe names the kit's VBIC device inside the npn13G2 subcircuit.
-set probe {@q.xdut.xcore.xinj.xq3.qnpn13g2[ic]}
+set probe "@q.[sim::inner xinj.xq3].qnpn13g2\[ic\]"
 set measure "let tail = $probe\nmeas tran tail_a avg tail from=2.5e-9 to=3.6e-9"
 
 # Run locked at 61.5 GHz, 0 dBm, middle code

@@ -6,13 +6,13 @@ sim::init
 # Terminals of every sg13_lv device, as {device {d g s b}}
 set devices {}
 foreach bit {0 1 2} {
-    set path xdut.xcore.xbank.xb$bit
-    lappend devices [list $path.xms [list $path.platep $path.gate $path.platen 0]]
-    lappend devices [list $path.xmp [list $path.platep $path.gate xdut.vlow 0]]
-    lappend devices [list $path.xmn [list $path.platen $path.gate xdut.vlow 0]]
+    lassign [lmap net {platep gate platen} {sim::inner xbank.xb$bit.$net}] platep gate platen
+    lappend devices [list bit$bit.switch [list $platep $gate $platen 0]]
+    lappend devices [list bit$bit.pullp [list $platep $gate xdut.vlow 0]]
+    lappend devices [list bit$bit.pulln [list $platen $gate xdut.vlow 0]]
 }
 foreach side {p n} {
-    lappend devices [list xdut.xcore.xvar.xmv$side [list vfine xdut.xcore.xvar.g$side vfine vfine]]
+    lappend devices [list varactor$side [list vfine [sim::inner xvar.g$side] vfine vfine]]
 }
 
 # Measure every terminal pair
@@ -42,11 +42,10 @@ foreach pair $pairs {
 }
 
 # Measure the forward collector-base voltage of the pair (Q1, Q2) and the injector (Q3)
-set junctions {
-    q1vbc xdut.xcore.xpair.bp xdut.tankp
-    q2vbc xdut.xcore.xpair.bn xdut.tankn
-    q3vbc xdut.xcore.xinj.b3 xdut.xcore.p
-}
+set junctions [list \
+    q1vbc [sim::inner xpair.bp] xdut.corep \
+    q2vbc [sim::inner xpair.bn] xdut.coren \
+    q3vbc [sim::inner xinj.b3] [sim::inner p]]
 foreach {measure base collector} $junctions {
     lappend nodes v($base) v($collector)
     lappend measures "let wave_$measure = v($base) - v($collector)" "meas tran $measure max wave_$measure"

@@ -126,3 +126,123 @@ that covers it. Tests are named by file, benches by sign-off bench and row.
        is enabled or not. The stress bench runs vfine at 0 and 1.2 V,
        enabled and disabled.
      - stress bench, lv_stress.
+
+Review of the first cut
+-----------------------
+
+The first cut, with every row met on the schematic, was read as netlists
+and waveforms, and runs were made outside CI at crossed corners and with
+coupled coils. A later review of the changed plan added the cases V1 to
+V10. Figures below are from the schematic unless the extracted layout is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1, V4, V5
+     - The fin component of the pair's emitter current drove the tank's
+       common mode, 37 ohm at 61.5 GHz. At slow_cold, 61.5 GHz, code 3 each
+       tank node swung from 0.95 to 2.28 V, which put the pair and Q3 into
+       forward bias together.
+     - Serious
+     - The fixed MIM was split into one MIM from each tank node to vss, so
+       the same differential capacitance also loads the common mode. The
+       common mode fell to 9.4 ohm at 61.5 GHz at typical, and the tank's
+       common-mode swing at slow_cold fell to 0.18 V peak to peak with its
+       trough at 1.20 V. The lock range at slow_hot rose from 8.51 to
+       15.75 % before the drive cut of V9.
+     - divide bench, cm_57_ohm, cm_61p5_ohm, cm_66_ohm and the peak over 40
+       to 80 GHz at every corner. stress bench, pair_vbc_v and q3_vbc_v.
+       make coils (doc/coil_variants.rst) for k = -0.15 and +0.5.
+   * - T2
+     - vbase carried 0.22 V peak to peak at fin through the two pair base
+       resistors.
+     - Serious
+     - A 10 um MIM bypasses vbase at the pair. A divide run at slow_cold,
+       61.5 GHz, made outside CI, gave 3 mV peak to peak.
+     - Run outside CI, recorded here.
+   * - T3, V6
+     - The buffer sinks had about 0.18 V of Vce at each output trough at
+       slow_cold.
+     - Serious
+     - The sink degeneration fell from 0.2 V to 80 mV. The lower tank
+       common mode also raised the trough.
+     - trim bench, sink_vce_min_v, the lowest over the five test inputs at
+       every corner.
+   * - T4, V7
+     - Each set code pin drew 11 uA into a gate divider and vfine 5.5 uA
+       into a bias divider, while the idle bench counted vcc alone.
+     - Serious
+     - The code pins feed gates alone. The varactor gates take 0.6 V from a
+       new bias output, vvar, so vfine is a well load. The bank's on
+       plates are pulled to vlow (0.2 V), which holds the gate oxide under
+       the limit with the gates at vddl (doc/failures.rst).
+     - idle bench, idle_ua as the sum of vcc, en, code2..0 at code 7,
+       vfine at 1.2 V and iref, with each pin printed. stress bench,
+       lv_max_v, at vfine 0 and 1.2 V through a disable and enable.
+   * - T5
+     - A run stopped with "timestep too small" at exactly its stop time.
+     - Serious
+     - Every transient ends a ninth of a step after its nominal stop
+       (doc/failures.rst).
+     - The stress bench rerun at ff, 1.89 V, -20 C with wcs passives,
+       outside CI. make crossed runs that crossing.
+   * - T6, V8
+     - The edge searches took their outer ends as unlocked without running
+       them.
+     - Serious
+     - The searches run the centre and both outer ends, 8 GHz either side
+       of twice f0, and fail with a message naming the end that misbehaves.
+     - tests/lock.test, the edge and edges cases. lockrange and timestep
+       benches.
+   * - T7
+     - Q3's collector-base junction reached 0.69 V forward at -20 C.
+     - Minor
+     - Retried after T1, T2 and V9: 0.38 V at slow_cold with the 3 um
+       input MIM, inside the plan's 0.5 V budget.
+     - stress bench, q3_vbc_v.
+   * - V1
+     - Extraction can move code 0's window so that 66 GHz falls less than
+       0.5 GHz inside it.
+     - Serious
+     - The fixed MIM is sized on the extracted core.
+     - trim bench, edge_margin_ghz, trimmed_lock at the slow corners, on
+       the extracted core.
+   * - V2
+     - Capacitance-only extraction leaves out the tank runs' inductance.
+     - Serious
+     - spice/gonlock.sp carries the series inductance of the drawn tank
+       runs, computed from their lengths.
+     - Every row of the macro, which simulates it.
+   * - V3
+     - A circuit fault in a core file never reaches the simulated netlist
+       once the core is drawn.
+     - Serious
+     - Circuit faults go into blocks that stay schematic.
+     - Not built yet, listed in signoff/pending.
+   * - V9
+     - The tail current rose 49 % under drive against the plan's 25 %.
+     - Minor
+     - The input MIM went from 4 to 2.9 um, a 24 % rise at typical.
+     - power bench, tail_driven_ma, tail_undriven_ma and tail_ratio_pct.
+   * - V10
+     - A bank switch with an even finger count puts both outer diffusions
+       on one plate.
+     - Minor
+     - Each bit's switch has an odd finger count (1, 3 and 5).
+     - lvs and pex of gonlock_core.
+   * - Pair Vbc
+     - The pair's forward collector-base voltage reaches about 0.8 V at
+       -20 C against the plan's 0.4 V budget, because the larger swing
+       that the lower common mode allows adds to it.
+     - Minor
+     - Not fixed. Cutting the base coupling from 6 to 5 um left 0.78 V and
+       cut the lock range at slow_hot to 8.62 %. It is a budget of the
+       plan, not a row, and is listed in signoff/pending.
+     - stress bench, pair_vbc_v.

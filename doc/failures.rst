@@ -110,3 +110,56 @@ the same density from .noise. The benches also moved from Gear to
 trapezoidal integration (reltol 1e-4), which adds no numerical damping to
 the tank. The timestep row checks that the lock edges do not depend on the
 step.
+
+Bank gate oxide with the gates at vddl
+--------------------------------------
+
+The code pins became pure gate loads, so each on switch's gate sits at
+vddl. The stress bench then measured 1.367 V from bit 0's plate to its gate
+at fast_hot, -20 C, code 7, above the 1.32 V limit. The on plate swung
+0.135 V below ground, about half of it the tank's common mode at fin
+coupled through the plate MIM past the weak plate pulls, and half the
+differential swing across the switch. The pulls now tie an on plate to
+vlow, a 0.2 V rail from the bias block with a 14 um MIM bypass, and the
+gate MIM of each bit grows with its width. The stress bench then measured
+1.297 V, now from a bit's gate to vss, at the same corner.
+
+Tail current rose by half under drive
+-------------------------------------
+
+With the lower common-mode impedance, the power bench measured 8.08 mA of
+tail current locked at 0 dBm against 5.40 mA without drive at typical, a
+49 % rise against the plan's 25 %. Q3's base took about an eighth of the
+pin swing and rectified it. The input MIM went from 4 um to 2.9 um, which
+gave a 24 % rise and 23.6 mW, and the lock range at slow_hot fell from
+15.75 to 12.95 %, still above the specification's 5 %. A 3 um MIM, and a
+3 um MIM with 5 um pair coupling, were also run. The first gave a 26 %
+rise. The second cut the lock range at slow_hot to 8.62 %, so it was not
+kept.
+
+Run stopped at its last time point
+----------------------------------
+
+The stress bench's cycle_code0 run at ff, 1.89 V, -20 C with wcs
+passives stopped with "timestep too small" in the pair at exactly its
+4.8 ns stop time, after every measure had been taken. Away from the start
+and from source breakpoints every step is exactly the 0.2 ps maximum, so a
+stop time on that grid is reached a few hundred ulps short, and ngspice
+tries one more slice of about 1e-21 s. A deck with its stop on the grid
+reproduced the stall in Q1, and any last slice of 1 fs or less failed at
+that corner. Each ramp after a breakpoint adds 0.3 ps, so the grid sits
+half a step off the breakpoints. Every transient now ends a ninth of a step
+after its nominal stop, which no sum of tenths and powers of two of the
+step can reach, and the reproducing deck and the stress bench at that
+corner then ran through.
+
+Extracted run three times slower than the schematic
+---------------------------------------------------
+
+The first drawn core drew each bank bit as one to four unit cells, each
+switch with five fingers. Magic lists every finger as its own MOS
+instance, so the extracted core held 51 PSP instances and about 300 wiring
+capacitors, and one 3.6 ns run took 65 s of CPU against 24 s on the
+schematic. The whole sign-off would have taken 330 to 400 CPU minutes
+against a budget of 200. Each bit is now one device of each kind, scaled
+by width and MIM area, and the bank is packed beside the pair.

@@ -112,6 +112,26 @@ proc sim::run {name body {production 0}} {
     return $text
 }
 
+# Name a net or device inside the core
+# The extracted core is flat, with x1/n written x1_n, so a path such as
+# xbank.xb0.platep becomes xbank_xb0_platep there, and a device keeps its path
+# joined the same way (xinj.xq3 becomes xinj_xq3). A core netlist that still
+# defines the bank's subcircuit is the schematic.
+proc sim::inner {path} {
+    variable netlist
+    variable flat
+    if {![info exists flat]} {
+        set file [open $netlist r]
+        set text [read $file]
+        close $file
+        set flat [expr {![regexp -nocase -line {^\.subckt\s+gonlock_bank\s} $text]}]
+    }
+    if {$flat} {
+        set path [string map {. _} $path]
+    }
+    return xdut.xcore.$path
+}
+
 # Read a figure that a deck printed as name = value
 proc sim::value {text name} {
     if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
