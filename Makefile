@@ -1,6 +1,10 @@
 # gonlock
 
 SIGNOFF ?= signoff
+
+# Four runs at a time: on this machine's eight virtual cores a run takes about
+# twice the CPU time with eight at a time, for the same wall time.
+JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all divide test check pending
@@ -20,7 +24,7 @@ test:
 check: test layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || status=1; \
+		$(SIGNOFF) run -j $(JOBS) $$config || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $${status:-0}

@@ -1,8 +1,9 @@
-# Core bench: core_lock on the extracted core alone
-# signoff/gonlock_core.toml lists the core alone, so $SIGNOFF_NETLIST holds only its
-# extraction, and the coil, bias and buffer come from their schematics.
+# Core bench
 
 source [file join [file dirname [file normalize [info script]]] lib sim.tcl]
+
+# Take the coil, bias and buffer from their schematics
+# signoff/gonlock_core.toml lists the core alone, so $SIGNOFF_NETLIST holds only its extraction.
 set sim::blocks {spice/gonlock_coil.sp spice/gonlock_bias.sp spice/gonlock_buffer.sp}
 sim::init
 set code 3

@@ -6,11 +6,11 @@ sim::init
 # Average the injector's collector current over the lock window
 # The probe names the kit's VBIC device inside the npn13G2 subcircuit.
 set probe "@q.[sim::inner xinj.xq3].qnpn13g2\[ic\]"
-set measure "let tail = $probe\nmeas tran tail_a avg tail from=2.5e-9 to=3.6e-9"
+set measure "let tail = $probe\nmeas tran tail_a avg tail from=$sim::from to=$sim::stop"
 
 # Run locked at 61.5 GHz, 0 dBm, middle code
 lassign [sim::divider power code 3 fin 61.5e9 save $probe measure $measure] wave text
-set result [lock::drift $wave 61.5e9 2.5e-9]
+set result [lock::drift $wave 61.5e9 $sim::from]
 lock::figure locked_drift_deg [dict get $result drift_deg]
 set driven [sim::value $text tail_a]
 

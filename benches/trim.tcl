@@ -19,12 +19,13 @@ if {[dict get $trim status] eq "rejected"} {
 
 # Measure the buffer sinks' Vce over the lock window
 set save "v(xdut.xbuf.emitp) v(xdut.xbuf.emitn)"
-set measure {
+set window "from=$sim::from to=[expr {$sim::from + 1e-9}]"
+set measure "
 let sink_vce_p = v(outp) - v(xdut.xbuf.emitp)
 let sink_vce_n = v(outn) - v(xdut.xbuf.emitn)
-meas tran sinkp_vce min sink_vce_p from=2.5e-9 to=3.5e-9
-meas tran sinkn_vce min sink_vce_n from=2.5e-9 to=3.5e-9
-}
+meas tran sinkp_vce min sink_vce_p $window
+meas tran sinkn_vce min sink_vce_n $window
+"
 
 # Lock the five test inputs with their codes, at this corner's temperature and supply
 set worst 0.0

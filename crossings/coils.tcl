@@ -253,14 +253,7 @@ lappend text [scratch::heading "Results"] ""
 lappend text [scratch::paragraph "Each figure is given as signoff printed it, in\
     the unit of its name. Limits come from the locked limits."] ""
 lappend text [scratch::table $header $table_rows] ""
-lappend text [scratch::heading "Misses and failures"] ""
-if {$statements eq ""} {
-    lappend text [scratch::paragraph "Every run finished and met every limit."] ""
-} else {
-    foreach statement $statements {
-        lappend text [string map {"\n" "\n  "} [scratch::paragraph "- $statement"]] ""
-    }
-}
+lappend text {*}[scratch::misses $statements]
 lappend text [scratch::heading "Runs"] ""
 lappend text [scratch::paragraph [scratch::run_summary $done $total]] ""
 lappend text [scratch::table {k Bench Corner Result "Wall time (s)" Folder} $run_rows] ""

@@ -255,14 +255,7 @@ lappend text [scratch::paragraph "Each figure is given as signoff printed it, in
     the unit of its name. Limits come from the locked limits. A limit that the\
     specification sets at one corner only is shown here for comparison."] ""
 lappend text [scratch::table $header $table_rows] ""
-lappend text [scratch::heading "Misses and failures"] ""
-if {$statements eq ""} {
-    lappend text [scratch::paragraph "Every run finished and met every limit."] ""
-} else {
-    foreach statement $statements {
-        lappend text [string map {"\n" "\n  "} [scratch::paragraph "- $statement"]] ""
-    }
-}
+lappend text {*}[scratch::misses $statements]
 lappend text [scratch::heading "Runs"] ""
 set total 0.0
 dict for {job run} $done {

@@ -383,3 +383,15 @@ proc scratch::paragraph {text} {
     lappend lines $line
     return [join $lines \n]
 }
+
+# List every miss and failure, or say that there was none
+proc scratch::misses {statements} {
+    set text [list [heading "Misses and failures"] ""]
+    if {$statements eq ""} {
+        lappend text [paragraph "Every run finished and met every limit."] ""
+    }
+    foreach statement $statements {
+        lappend text [string map {"\n" "\n  "} [paragraph "- $statement"]] ""
+    }
+    return $text
+}

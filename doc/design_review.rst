@@ -246,3 +246,16 @@ named.
        cut the lock range at slow_hot to 8.62 %. It is a budget of the
        plan, not a row, and is listed in signoff/pending.
      - stress bench, pair_vbc_v.
+   * - Crossed corners
+     - The locked corners pull process, passives and supply the same way,
+       so a crossing could hide a miss.
+     - Serious
+     - Every bench but timestep and sensitivity was run outside CI at five
+       crossings (ff at 85 C and 1.71 V, ss with bcs passives at -20 and
+       85 C, ff with wcs passives at -20 and 85 C) on the schematic. Every
+       row held. The idle bench's run at ss, bcs, -20 C was refused by the
+       sign-off because 0.001 uA looked like a figure in the wrong unit, so
+       the idle bench now declares idle_ua as printed. The lowest buffer
+       sink Vce there was 0.27 V, under the plan's 0.3 V.
+     - make crossed, doc/crossed_corners.rst.
+

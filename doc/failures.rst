@@ -67,7 +67,9 @@ back to 4 um and vbase up to vcc - 0.05 V. The lock range is now 5.9 % at
 slow_hot, and Q3 is forward by 0.64 V at slow_cold. That stays a miss of
 the plan's budget, which is not a limit of the specification. A lower tank
 Q with 10 % more tail current was also tried and gave 5.55 % at slow_hot,
-so it was not kept.
+so it was not kept. Once the fixed MIM loaded the tank's common mode
+and the input MIM went to 2.9 um, the stress bench measured @Q3SC@ at
+slow_cold on the extracted core, inside the budget.
 
 Too little injection at 85 C
 ----------------------------

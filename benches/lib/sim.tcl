@@ -10,6 +10,13 @@ namespace eval sim {
     variable netlist ""
     variable runs 0
     variable seconds 0.0
+
+    # Steady-state lock window and run end
+    # A run from noise reaches full swing within 0.4 ns and locks within about
+    # 1 ns, so the window opens at 2 ns. The run ends 0.1 ns after the window,
+    # so that the counted crossing after a window of 33 periods falls inside it.
+    variable from 2.0e-9
+    variable stop 3.1e-9
     # Schematics of the blocks that $SIGNOFF_NETLIST lacks, for a configuration that lists the core alone
     variable blocks {}
 }
@@ -174,10 +181,11 @@ proc sim::macro {fin vpeak code enable vfine} {
 # Divider run with start-up noise
 proc sim::divider {name args} {
     variable dir
-    set options [dict merge {
-        fin 0 vpeak 0.632 code 3 step 0.2e-12 stop 3.6e-9 from 2.5e-9
-        enable on production 0 vfine 0.6 save "" measure ""
-    } $args]
+    variable from
+    variable stop
+    set options [dict merge [list \
+        fin 0 vpeak 0.632 code 3 step 0.2e-12 stop $stop from $from \
+        enable on production 0 vfine 0.6 save "" measure ""] $args]
     dict with options {}
     set wave [file join $dir $name.txt]
     file delete $wave
@@ -268,11 +276,12 @@ proc sim::noise_source {} {
     return "bnoise xdut.tankp xdut.tankn i = [format %.4g $amplitude]*(\n[join $lines +\n]\n+ )"
 }
 
-# Steady-state lock run, judged from 2.5 ns, fin in Hz
+# Steady-state lock run, judged over the lock window, fin in Hz
 # The ngspice log is returned under the key log, for the run's own measures.
 proc sim::judge {name fin args} {
+    variable from
     lassign [divider $name fin $fin {*}$args] wave text
-    set result [lock::drift $wave $fin 2.5e-9]
+    set result [lock::drift $wave $fin $from]
     puts [format "    %s at %.3f GHz: drift %.2f deg, %.1f mV %s" $name [expr {$fin / 1e9}] \
         [dict get $result drift_deg] [dict get $result peak_mv] [dict get $result reason]]
     dict set result log $text
@@ -289,12 +298,11 @@ proc sim::locks {code args} {
 }
 
 # Free-running frequency of one code, Hz
-# Count from 1.5 ns, because the frequency from 1.5 to 2.6 ns agreed with the one
-# from 2.5 to 3.6 ns within 10 ppm on the extracted core, and the shorter run saves
-# a third of each free-running run.
+# Count from 1 ns, because the frequency from 1.0 to 2.0 ns agreed with the one
+# from 2.5 to 3.6 ns within 20 ppm on the extracted core.
 proc sim::free_running {code args} {
-    lassign [divider [format "free_c%d" $code] code $code from 1.5e-9 stop 2.6e-9 {*}$args] wave
-    return [lock::frequency $wave 1.5e-9]
+    lassign [divider [format "free_c%d" $code] code $code from 1.0e-9 stop 2.1e-9 {*}$args] wave
+    return [lock::frequency $wave 1.0e-9]
 }
 
 # Centre of the lock search, twice the free-running frequency, GHz
