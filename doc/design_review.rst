@@ -204,8 +204,8 @@ named.
    * - T7
      - Q3's collector-base junction reached 0.69 V forward at -20 C.
      - Minor
-     - Retried after T1, T2 and V9: 0.38 V at slow_cold with the 3 um
-       input MIM, inside the plan's 0.5 V budget.
+     - Retried after T1, T2 and V9: 0.36 V at slow_cold on the extracted
+       core with the 2.9 um input MIM, inside the plan's 0.5 V budget.
      - stress bench, q3_vbc_v.
    * - V1
      - Extraction can move code 0's window so that 66 GHz falls less than
@@ -243,8 +243,9 @@ named.
        that the lower common mode allows adds to it.
      - Minor
      - Not fixed. Cutting the base coupling from 6 to 5 um left 0.78 V and
-       cut the lock range at slow_hot to 8.62 %. It is a budget of the
-       plan, not a row, and is listed in signoff/pending.
+       cut the lock range at slow_hot to 8.62 %. On the extracted core it
+       is 0.87 V at fast_hot, -20 C. It is a budget of the plan, not a row,
+       and is listed in signoff/pending.
      - stress bench, pair_vbc_v.
    * - Crossed corners
      - The locked corners pull process, passives and supply the same way,

@@ -68,7 +68,7 @@ slow_hot, and Q3 is forward by 0.64 V at slow_cold. That stays a miss of
 the plan's budget, which is not a limit of the specification. A lower tank
 Q with 10 % more tail current was also tried and gave 5.55 % at slow_hot,
 so it was not kept. Once the fixed MIM loaded the tank's common mode
-and the input MIM went to 2.9 um, the stress bench measured @Q3SC@ at
+and the input MIM went to 2.9 um, the stress bench measured 0.36 V at
 slow_cold on the extracted core, inside the budget.
 
 Too little injection at 85 C

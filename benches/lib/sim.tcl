@@ -12,11 +12,11 @@ namespace eval sim {
     variable seconds 0.0
 
     # Steady-state lock window and run end
-    # A run from noise reaches full swing within 0.4 ns and locks within about
-    # 1 ns, so the window opens at 2 ns. The run ends 0.1 ns after the window,
-    # so that the counted crossing after a window of 33 periods falls inside it.
-    variable from 2.0e-9
-    variable stop 3.1e-9
+    # The run ends 0.1 ns after the window, so that the counted crossing after a
+    # window of 33 periods falls inside it. A window from 2 ns judged a trimmed
+    # input near its window's edge at 85 C before its phase had settled.
+    variable from 2.5e-9
+    variable stop 3.6e-9
     # Schematics of the blocks that $SIGNOFF_NETLIST lacks, for a configuration that lists the core alone
     variable blocks {}
 }

@@ -89,7 +89,9 @@ so gonlock.sp carries 1.9 pH a side of run inductance, worked out from the
 drawn lengths by the formula beside it. The coil's coupling k is a
 parameter of its subcircuit. `make coils` reruns the lock range, swing and
 stress at k = -0.15 and +0.5 (doc/coil_variants.rst), and `make crossed`
-runs the benches at the crossed corners (doc/crossed_corners.rst).
+runs the benches at five crossed corners (doc/crossed_corners.rst). Both
+records were made on the schematic, before the fixed MIM was re-sized for
+the extracted core. Every row held at every crossing and with both coils.
 
 ## Results
 
