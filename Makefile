@@ -2,8 +2,8 @@
 
 SIGNOFF ?= signoff
 
-# Four runs at a time: on this machine's eight virtual cores a run takes about
-# twice the CPU time with eight at a time, for the same wall time.
+# Run four jobs at a time
+# With eight at a time on eight virtual cores, each run took about twice the CPU time.
 JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -199,8 +199,10 @@ named.
      - Serious
      - The searches run the centre and both outer ends, 8 GHz either side
        of twice f0, and fail with a message naming the end that misbehaves.
+       One extracted 3.6 ns run took 33 s of CPU against 28 s on the
+       schematic once each bank bit was drawn as one device.
      - tests/lock.test, the edge and edges cases. lockrange and timestep
-       benches.
+       benches. README.md, run costs of the whole sign-off.
    * - T7
      - Q3's collector-base junction reached 0.69 V forward at -20 C.
      - Minor
@@ -211,14 +213,20 @@ named.
      - Extraction can move code 0's window so that 66 GHz falls less than
        0.5 GHz inside it.
      - Serious
-     - The fixed MIM is sized on the extracted core.
+     - The fixed MIM is sized on the extracted core. At 8.45 um the
+       extracted core ran 6 % below the schematic (code 3 at 29.4 GHz at
+       typical), and at 7.1 um code 3 runs at 31.0 GHz and code 0 at
+       33.1 GHz at ss, 27 C, 1.8 V, which leaves 66 GHz 3.0 GHz inside
+       code 0's trim window.
      - trim bench, edge_margin_ghz, trimmed_lock at the slow corners, on
        the extracted core.
    * - V2
      - Capacitance-only extraction leaves out the tank runs' inductance.
      - Serious
      - spice/gonlock.sp carries the series inductance of the drawn tank
-       runs, computed from their lengths.
+       runs, 1.9 pH a side, computed from their lengths by the formula
+       beside it. The runs to the bank are 24 to 60 um, longer than the
+       plan's 10 um, which is listed in signoff/pending.
      - Every row of the macro, which simulates it.
    * - V3
      - A circuit fault in a core file never reaches the simulated netlist

@@ -165,3 +165,25 @@ capacitors, and one 3.6 ns run took 65 s of CPU against 24 s on the
 schematic. The whole sign-off would have taken 330 to 400 CPU minutes
 against a budget of 200. Each bit is now one device of each kind, scaled
 by width and MIM area, and the bank is packed beside the pair.
+
+Whole sign-off over its CPU budget
+----------------------------------
+
+The first whole sign-off on the extracted core took 225 CPU minutes against
+a budget of 200, in 35 minutes of wall time. It ran eight jobs at a time on
+this machine's eight virtual cores, where each 3.6 ns run took about 40 s of
+CPU against 20 s with four at a time. The sign-off now runs four jobs at a
+time (JOBS in the Makefile).
+
+Lock runs judged in the free-running window
+-------------------------------------------
+
+Two whole sign-offs failed trimmed_lock at slow_hot, with 57.0 GHz on code 5
+at 15.3 deg, after the lock window and the free-running window became bench
+settings. sim::divider read the window's defaults as namespace variables and
+then set its options with dict with, which wrote a free-running run's 1.0 to
+2.1 ns window back into them. Every later run of that bench was then judged
+from 1 ns, before a run near its window's edge had settled. The defaults are
+now taken by value, and tests/sim.test checks that a free-running run leaves
+the next run's window at 2.5 ns. An earlier reading blamed a move of the
+lock window to 2 ns, which was undone at the same time.

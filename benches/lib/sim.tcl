@@ -13,8 +13,7 @@ namespace eval sim {
 
     # Steady-state lock window and run end
     # The run ends 0.1 ns after the window, so that the counted crossing after a
-    # window of 33 periods falls inside it. A window from 2 ns judged a trimmed
-    # input near its window's edge at 85 C before its phase had settled.
+    # window of 33 periods falls inside it.
     variable from 2.5e-9
     variable stop 3.6e-9
     # Schematics of the blocks that $SIGNOFF_NETLIST lacks, for a configuration that lists the core alone
@@ -181,10 +180,10 @@ proc sim::macro {fin vpeak code enable vfine} {
 # Divider run with start-up noise
 proc sim::divider {name args} {
     variable dir
-    variable from
-    variable stop
+
+    # Take the window defaults by value, because dict with below sets from and stop
     set options [dict merge [list \
-        fin 0 vpeak 0.632 code 3 step 0.2e-12 stop $stop from $from \
+        fin 0 vpeak 0.632 code 3 step 0.2e-12 stop $sim::stop from $sim::from \
         enable on production 0 vfine 0.6 save "" measure ""] $args]
     dict with options {}
     set wave [file join $dir $name.txt]
@@ -298,11 +297,12 @@ proc sim::locks {code args} {
 }
 
 # Free-running frequency of one code, Hz
-# Count from 1 ns, because the frequency from 1.0 to 2.0 ns agreed with the one
-# from 2.5 to 3.6 ns within 20 ppm on the extracted core.
+# Count from 1.5 ns, because the frequency from 1.5 to 2.6 ns agreed with the one
+# from 2.5 to 3.6 ns within 10 ppm on the extracted core at typical. Counting from
+# 1 ns put code 7 at slow_cold 600 ppm low, because it starts slowest.
 proc sim::free_running {code args} {
-    lassign [divider [format "free_c%d" $code] code $code from 1.0e-9 stop 2.1e-9 {*}$args] wave
-    return [lock::frequency $wave 1.0e-9]
+    lassign [divider [format "free_c%d" $code] code $code from 1.5e-9 stop 2.6e-9 {*}$args] wave
+    return [lock::frequency $wave 1.5e-9]
 }
 
 # Centre of the lock search, twice the free-running frequency, GHz
