@@ -2,9 +2,6 @@
 
 SIGNOFF ?= signoff
 
-# Run four jobs at a time
-# With eight at a time on eight virtual cores, each run took about twice the CPU time.
-JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all divide test check pending
@@ -24,7 +21,7 @@ test:
 check: test layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run -j $(JOBS) $$config || status=1; \
+		$(SIGNOFF) run $$config || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $${status:-0}

@@ -169,11 +169,14 @@ by width and MIM area, and the bank is packed beside the pair.
 Whole sign-off over its CPU budget
 ----------------------------------
 
-The first whole sign-off on the extracted core took 225 CPU minutes against
-a budget of 200, in 35 minutes of wall time. It ran eight jobs at a time on
-this machine's eight virtual cores, where each 3.6 ns run took about 40 s of
-CPU against 20 s with four at a time. The sign-off now runs four jobs at a
-time (JOBS in the Makefile).
+The whole sign-off on the extracted core takes more than its budget of 200
+CPU minutes. Drawing each bank bit as one device cut an extracted 3.6 ns
+run from 65 s to 33 s of CPU. Shorter free-running runs and two stress runs
+a point instead of four followed, and the first whole run on a clean clone
+still took 225 CPU minutes in 35 minutes of wall time, eight jobs at a time.
+Four jobs at a time took 216 CPU minutes in 55 minutes, so the parallelism
+was set back to the sign-off's default. The cost stays listed in
+signoff/pending.
 
 Lock runs judged in the free-running window
 -------------------------------------------

@@ -38,12 +38,12 @@ en low, iref gated, code 7 and vfine at 1.2 V, on the extracted core
 
 | Pin | Direction | Level | Function | DC current |
 |---|---|---|---|---|
-| vcc, vss | supply | 1.71 to 1.89 V | Main supply and ground | @VCC@ enabled at typical, @IDLE_VCC@ disabled |
+| vcc, vss | supply | 1.71 to 1.89 V | Main supply and ground | 13.0 mA enabled at typical, 0.011 uA disabled |
 | rfin | input | 0 dBm from 50 ohm, 57 to 66 GHz | Divider input, AC-coupled inside | none |
 | outp, outn | output | about vcc - 0.9 V common mode | fin/2 into the next stage's CML latch | into the latch's AC coupling |
-| en | input | vddl logic (1.14 to 1.26 V) | High enables every bias path | @IDLE_EN@ |
-| code2, code1, code0 | input | vddl logic | Bank code. A set bit switches capacitance in, so the frequency falls as the code rises | @IDLE_CODE@ each |
-| vfine | input | 0 to 1.2 V | Fine tune, held at 0.6 V in every bench | @IDLE_VFINE@ |
+| en | input | vddl logic (1.14 to 1.26 V) | High enables every bias path | 0.000 uA |
+| code2, code1, code0 | input | vddl logic | Bank code. A set bit switches capacitance in, so the frequency falls as the code rises | 0.013 uA or less each |
+| vfine | input | 0 to 1.2 V | Fine tune, held at 0.6 V in every bench | 0.000 uA |
 | iref | input | 100 uA into the pin, at most 100 fF outside | Reference current, gated by the SoC with en | 100 uA enabled |
 
 ## Blocks
@@ -65,7 +65,13 @@ and every row of the macro simulates its extraction.
 | gonlock_coil | gonlock_coil.sp | 200 pH differential, Q 10 at 30 GHz and 27 C, tc1 = 3.9e-3, 6 fF a side, halves uncoupled (k = 0), so 50 pH common mode |
 
 A set code bit switches its capacitance in, and code 3 is the middle code.
-@FREQPLAN@
+At typical, code 0 runs free at 34.32 GHz (68.6 GHz of input), code 3 at
+30.96 GHz (61.9 GHz) and code 7 at 27.41 GHz (54.8 GHz), on the extracted
+core, from the trim bench's free-running runs in the last CI run. The
+fixed MIM was sized on the extracted core, which ran 6 % below the
+schematic with the first MIM. The trim then leaves 66 GHz 3.0 GHz inside
+code 0's window at the slow corners and 57 GHz 1.1 GHz inside code 7's
+window at fast_hot, and adjacent windows overlap by 2.5 GHz or more.
 The fixed MIM goes from each tank node to vss rather than across the tank,
 so it also loads the tank's common mode, which the pair drives with the
 tail current at fin. The common-mode impedance is about 11 ohm at 61.5 GHz
@@ -77,7 +83,7 @@ off, and the nodes that rise to vcc while disabled (vbase, the follower
 bases) touch only hv or npn devices.
 
 The core is drawn from the kit's PCells by layout/gonlock_core.py, which
-`make layout` runs. It is @AREA@ um2. The pair, the bank bits and the
+`make layout` runs. It is 6038 um2. The pair, the bank bits and the
 varactor are mirrored about the tank's axis, the injector sits on the axis
 under node P, and each bank switch sits on the axis between its plates.
 
@@ -91,27 +97,52 @@ parameter of its subcircuit. `make coils` reruns the lock range, swing and
 stress at k = -0.15 and +0.5 (doc/coil_variants.rst), and `make crossed`
 runs the benches at five crossed corners (doc/crossed_corners.rst). Both
 records were made on the schematic, before the fixed MIM was re-sized for
-the extracted core. Every row held at every crossing and with both coils.
+the extracted core. Every row held at every crossing and with both coils,
+but the idle run at one crossing was refused for its unit, which the idle
+bench now declares (doc/crossed_corners.rst).
 
 ## Results
 
 Every figure below comes from the whole sign-off run that `make check`
-makes (`signoff run signoff/gonlock.toml`, in the last CI run), on the
-extracted core with the coil, bias and buffer schematics. The timed model
+makes (`signoff run signoff/gonlock.toml`), from `bash .ci/run` on a clean
+clone at commit a69e4e0, on the extracted core with the coil, bias and
+buffer schematics. A clean clone at commit 457877d gave the same figures. The timed model
 is not built yet. Where a row is judged at several corners, the worst
 corner is given.
 
-@RESULTS@
+| Row | Limit | Figure | Worst corner | Source |
+|---|---|---|---|---|
+| timestep | lock edges move less than 0.24 GHz when the step is halved | 0.031 GHz | typ | extracted layout |
+| lock_typical | 61.5 GHz locks with code 3, drift below 10 deg | 0.01 deg | typ | extracted layout |
+| lock_centred | twice f0 locks from noise, code 3 | 0.18 deg | slow_cold | extracted layout |
+| trimmed_lock | the five test inputs and the inputs beside each handover lock with the trimmed code | 0.19 deg | slow_cold | extracted layout |
+| trim_overlap | adjacent windows overlap by at least 0.5 GHz | 2.548 GHz | slow_cold, slow_hot | extracted layout, trim procedure |
+| lock_range | at least 5 % at code 3 | 11.36 % (56.07 to 62.82 GHz) | slow_hot | extracted layout |
+| lock_range_mismatch | at least 5 %, four seeds at typ | 13.74 % | typ, seed 4 | extracted layout |
+| wake_lock | locked from 3 ns after en | 4.31 deg | slow_hot | extracted layout |
+| output_swing | at least 250 mV differential peak | 421 mV | slow_hot, 57 GHz | extracted layout |
+| power | at most 28 mW, locked at 61.5 GHz | 23.48 mW (13.0 mA) | typ | extracted layout |
+| idle_current | at most 2 uA disabled, summed over every pin | 0.033 uA | fast_hot | extracted layout |
+| lv_stress | at most 1.32 V on any sg13_lv device | 1.285 V | fast_hot, -20 C | extracted layout |
+| model_agreement | model edges within 1 GHz | not built | | listed in signoff/pending |
+| lock_range_wide (stretch) | at least 8 % | 11.36 % | slow_hot | extracted layout |
+| sensitivity (stretch) | -10 dBm or better | -12.2 dBm (-15.9 to -22.5 dBm at the other corners) | fast_hot | extracted layout |
+
+The lock range at code 3 is 13.78 % at typical (57.43 to 65.93 GHz) and
+14.51 % at fast_hot. The tank's common-mode impedance at 61.5 GHz is 9.9
+to 11.9 ohm over the corners. The tail current is 5.40 mA without drive and
+6.63 mA locked at 0 dBm at typical, a 23 % rise. The lowest buffer sink Vce
+at an output trough is 0.318 V, at slow_cold.
 
 The drawn core's own configuration (`signoff run signoff/gonlock_core.toml`)
 passes DRC and LVS, and its row core_lock locks twice the free-running
-frequency at code 3 with the extracted core at every corner (@CORELOCK@).
+frequency at code 3 with the extracted core at every corner (worst 0.18 deg at slow_cold, extracted layout).
 The planted layout fault, a tank wire shifted off its contact
 (tests/faults/tank_wire_off_contact.patch), is caught by lvs.
 
 The stress bench also prints the peak forward collector-base voltage of the
-pair and of Q3. Q3 stays @Q3VBC@, inside the plan's 0.5 V. The pair reaches
-@PAIRVBC@ against the plan's 0.4 V, which is listed in signoff/pending.
+pair and of Q3. Q3 reaches 0.361 V forward at most (slow_cold, -20 C), inside the plan's 0.5 V. The pair reaches
+0.87 V (fast_hot, -20 C) against the plan's 0.4 V, which is listed in signoff/pending.
 
 ## Using it
 
@@ -173,7 +204,17 @@ does not lock or an outer end does.
 
 ## Run costs
 
-@RUNCOST@
+One 3.6 ns run of the macro at a 0.2 ps maximum step takes about 33 s of
+CPU with the extracted core against 28 s on the schematic, at typical with
+few other runs on this machine (8 virtual cores). A whole CI run
+(`bash .ci/run` on a clean clone, with an empty HOME) took 225 CPU minutes
+in 35 minutes of wall time with the sign-off's default of eight jobs at a
+time (commit 457877d, partly beside other runs), and 216 CPU minutes in 55
+minutes with four at a time (commit a69e4e0). Both are over the budget of
+200 CPU minutes, which is listed in signoff/pending. On a 2-core machine a
+whole run would take about 110 minutes of wall time. The longest bench
+points are trim at each corner (23 to 25 runs, 900 to 960 s of ngspice at
+four jobs) and timestep at typical (25 runs).
 
 ## Repository
 
