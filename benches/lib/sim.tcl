@@ -313,9 +313,9 @@ proc sim::centre {code} {
 }
 
 # Outer ends of the edge searches, 8 GHz either side of the centre, GHz
-# Code 3 has locked over 8.5 to 14.4 % with the window up to 2 % above twice f0, and
-# 19.65 % with a coupled coil. 8 GHz holds a range of 22 % with that offset, and at
-# 0.25 GHz it is exactly five halvings.
+# Code 3 has locked over 11 to 19 % at the locked and crossed corners, with edges
+# up to 6.5 GHz from twice f0. 8 GHz leaves room for that, and at 0.25 GHz it is
+# exactly five halvings.
 proc sim::bracket {centre} {
     return [list [expr {$centre - 8.0}] [expr {$centre + 8.0}]]
 }
