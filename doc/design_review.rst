@@ -30,8 +30,8 @@ that covers it. Tests are named by file, benches by sign-off bench and row.
      - Serious
      - A capacitive divider at Q3's base (cin, csh) sets the drive.
      - power bench, power (measured locked at 0 dBm). The stress bench
-       prints q3_vbc_v, which still misses the 0.5 V budget at slow_cold
-       (doc/failures.rst).
+       prints q3_vbc_v, 0.36 V at slow_cold on the extracted core, inside
+       the 0.5 V budget (T7 below).
    * - R3
      - The N-th crossing fell after the end of a 3.5 ns run.
      - Serious
@@ -122,9 +122,9 @@ that covers it. Tests are named by file, benches by sign-off bench and row.
    * - C5
      - lv stress was measured only at vfine = 0.6 V.
      - Serious
-     - The varactor gate is biased at vfine/2, which holds whether the macro
-       is enabled or not. The stress bench runs vfine at 0 and 1.2 V,
-       enabled and disabled.
+     - The varactor gate was biased at vfine/2, and is now biased at 0.6 V
+       from vvar, so vfine draws no current (T4 below). The stress bench
+       runs vfine at 0 and 1.2 V, enabled and disabled.
      - stress bench, lv_stress.
 
 Review of the first cut

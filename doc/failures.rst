@@ -166,6 +166,25 @@ schematic. The whole sign-off would have taken 330 to 400 CPU minutes
 against a budget of 200. Each bit is now one device of each kind, scaled
 by width and MIM area, and the bank is packed beside the pair.
 
+Fixed MIM re-size shorted the injector base
+-------------------------------------------
+
+Re-sizing the fixed MIM from 8.45 to 7.1 um for the extracted core made LVS
+find one net where the schematic has three: the injector base b3 and both
+pair bases. The layout script placed the input divider from the fixed MIM's
+bottom edge, so the smaller MIM lifted the divider's b3 line across the pair
+bases' Metal3 lines. The divider now sits against a fixed slot of 8.45 um
+(CFIX_SLOT), so a re-size of the fixed MIM moves nothing else.
+
+Bench probes missed the extracted core's nets
+---------------------------------------------
+
+On the extracted core the stress and power benches stopped with "RHS
+invalid", because they probed nets and devices by their hierarchical names
+(xdut.xcore.xbank.xb0.platep). The extraction is flat and writes them as
+xbank_xb0_platep. The benches now name every net and device inside the core
+through sim::inner, which reads the core's netlist and picks the form.
+
 Whole sign-off over its CPU budget
 ----------------------------------
 

@@ -205,8 +205,9 @@ does not lock or an outer end does.
 ## Run costs
 
 One 3.6 ns run of the macro at a 0.2 ps maximum step takes about 33 s of
-CPU with the extracted core against 28 s on the schematic, at typical with
-few other runs on this machine (8 virtual cores). A whole CI run
+CPU with the extracted core against 28 s on the schematic, from the core
+bench's centred run at typical timed with few other runs on this machine
+(8 virtual cores). A whole CI run
 (`bash .ci/run` on a clean clone, with an empty HOME) took 225 CPU minutes
 in 35 minutes of wall time with the sign-off's default of eight jobs at a
 time (commit 457877d, partly beside other runs), and 216 CPU minutes in 55
