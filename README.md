@@ -211,8 +211,10 @@ bench's centred run at typical timed with few other runs on this machine
 (`bash .ci/run` on a clean clone, with an empty HOME) took 225 CPU minutes
 in 35 minutes of wall time with the sign-off's default of eight jobs at a
 time (commit 457877d, partly beside other runs), and 216 CPU minutes in 55
-minutes with four at a time (commit a69e4e0). Both are over the budget of
-200 CPU minutes, which is listed in signoff/pending. On a 2-core machine a
+minutes with four at a time (commit a69e4e0), both over the budget of 200
+CPU minutes. The run at commit e76fff9, alone on the machine at the
+default parallelism, took 196 CPU minutes in 29 minutes, inside the budget
+by 4 minutes, so the cost stays listed in signoff/pending. On a 2-core machine a
 whole run would take about 110 minutes of wall time. The longest bench
 points are trim at each corner (23 to 25 runs, 900 to 960 s of ngspice at
 four jobs) and timestep at typical (25 runs).
