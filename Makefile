@@ -12,10 +12,31 @@ all: divide
 divide:
 	$(SIGNOFF) sim signoff/gonlock.toml divide --corner typ
 
-# Run the unit tests of the trim procedure and the lock measurement
-test:
+# Run the unit tests of the trim procedure, the lock measurement and the model
+test: model-test
 	python3 -m pytest -q -p no:cacheprovider tests
 	tclsh tests/all.tcl
+
+# Run the model's bench in Icarus and Verilator, and the edge finder on its defaults
+MODEL_BUILD := build/model
+VERILATOR_FLAGS := --binary --timing --no-sched-zero-delay -j 0 --Mdir $(MODEL_BUILD)/verilator
+
+.PHONY: model-test
+model-test:
+	mkdir -p $(MODEL_BUILD)
+	iverilog -g2012 -o $(MODEL_BUILD)/gonlock_tb.vvp model/gonlock.sv model/gonlock_tb.sv
+	vvp -n $(MODEL_BUILD)/gonlock_tb.vvp
+	verilator $(VERILATOR_FLAGS) --top-module gonlock_tb -o gonlock_tb model/gonlock.sv model/gonlock_tb.sv > $(MODEL_BUILD)/verilator.log
+	$(MODEL_BUILD)/verilator/gonlock_tb
+	iverilog -g2012 -o $(MODEL_BUILD)/gonlock_edges.vvp model/gonlock.sv model/gonlock_edges.sv
+	vvp -n $(MODEL_BUILD)/gonlock_edges.vvp > $(MODEL_BUILD)/gonlock_edges.txt \
+		|| { tail -n 4 $(MODEL_BUILD)/gonlock_edges.txt; exit 1; }
+	grep -E '^(lower|upper)_ghz' $(MODEL_BUILD)/gonlock_edges.txt
+
+# Characterise the model at every corner into model/parameters.txt, outside CI
+.PHONY: model-params
+model-params: layout
+	SIGNOFF="$(SIGNOFF)" tclsh model/characterise.tcl $(JOBS)
 
 # Run what CI runs
 check: test layout

@@ -4,18 +4,24 @@ source [file join [file dirname [file normalize [info script]]] lib sim.tcl]
 sim::init
 set code 3
 
-# Centre on twice the free-running frequency
-set centre [expr {[sim::centre $code] * 1e9}]
-
 # Lock 61.5 GHz with the middle code
 set result [sim::judge fixed 61.5e9 code $code]
 lock::figure fixed_drift_deg [dict get $result drift_deg]
 lock::figure fixed_swing_mv [dict get $result peak_mv]
 
 # Lock twice the free-running frequency
-set result [sim::judge centred $centre code $code]
-lock::figure centred_drift_deg [dict get $result drift_deg]
-lock::figure centred_swing_mv [dict get $result peak_mv]
+# A tank that does not oscillate has no f0, so it counts as unlocked.
+set f0 [sim::free_running $code]
+if {$f0 > 0.0} {
+    lock::figure f0_ghz [expr {$f0 / 1e9}]
+    set result [sim::judge centred [expr {2.0 * $f0}] code $code]
+    lock::figure centred_drift_deg [dict get $result drift_deg]
+    lock::figure centred_swing_mv [dict get $result peak_mv]
+} else {
+    puts "  no free-running output, so twice f0 is not run"
+    lock::figure centred_drift_deg 360
+    lock::figure centred_swing_mv 0
+}
 
 # Drive 1 A of common-mode current into the tank, half into each node, without input
 # The ratio of the common-mode voltage to it is the impedance that the tail's fin current sees.

@@ -1,21 +1,23 @@
 # Lock range bench
 
 source [file join [file dirname [file normalize [info script]]] lib sim.tcl]
+source [file join [file dirname [file normalize [info script]]] lib model.tcl]
 sim::init
 set code 3
 
-# Centre on twice the free-running frequency
-set centre [sim::centre $code]
+# Characterise the model at the middle code, locking twice f0
+set parameters [model::characterise $code]
+lock::figure f0_ghz [dict get $parameters f0_ghz]
+set model [model::edges $parameters]
 
-# Search both edges from the centre, which must lock, to outer ends that must not
-lassign [sim::bracket $centre] low high
-set edges [lock::edges [list sim::locks $code] $centre $low $high 0.25]
-set lower [dict get $edges lower locked]
-set upper [dict get $edges upper locked]
-lock::figure lower_ghz $lower
-lock::figure upper_ghz $upper
+# Walk each edge to 0.25 GHz from the model's
+foreach side {lower upper} outward {-1 1} {
+    set bracket [lock::seeded [list sim::locks $code] [dict get $model $side] $outward 0.25]
+    set edge($side) [dict get $bracket locked]
+    lock::figure ${side}_ghz $edge($side)
+}
 
 # Range against the middle of the edges
-set range [expr {200.0 * ($upper - $lower) / ($upper + $lower)}]
+set range [expr {200.0 * ($edge(upper) - $edge(lower)) / ($edge(upper) + $edge(lower))}]
 lock::figure range_pct $range
 puts [format "  %d runs, %.0f s of ngspice" $sim::runs $sim::seconds]

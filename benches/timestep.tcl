@@ -1,23 +1,23 @@
 # Timestep bench
 
 source [file join [file dirname [file normalize [info script]]] lib sim.tcl]
+source [file join [file dirname [file normalize [info script]]] lib model.tcl]
 sim::init
 set code 3
 
-# Centre on twice the free-running frequency
-set centre [sim::centre $code]
+# Characterise the model at the middle code, locking twice f0
+set parameters [model::characterise $code]
+set model [model::edges $parameters]
 
-# Find both edges at 0.2 ps to 0.05 GHz, from run bracket ends
-lassign [sim::bracket $centre] low high
+# Find both edges at 0.2 ps to 0.05 GHz, walking from the model's
 set coarse [list sim::locks $code step 0.2e-12]
 set fine [list sim::locks $code step 0.1e-12]
-set edges [lock::edges $coarse $centre $low $high 0.05]
-
-# Move each edge at 0.1 ps
-# The coarse bracket is already at the resolution, so edge_shift runs only the fine test.
 set shift 0.0
-foreach side {lower upper} {
-    set bracket [dict get $edges $side]
+foreach side {lower upper} outward {-1 1} {
+    set bracket [lock::seeded $coarse [dict get $model $side] $outward 0.25]
+
+    # Move the edge at 0.1 ps
+    # edge_shift narrows the 0.25 GHz bracket at 0.2 ps first, then runs the fine test.
     set result [lock::edge_shift $coarse $fine [dict get $bracket locked] [dict get $bracket unlocked] 0.05 0.05]
     puts [format "  %s edge: %.3f GHz at 0.2 ps, %.3f GHz at 0.1 ps" $side \
         [dict get $result coarse] [dict get $result fine]]

@@ -394,4 +394,52 @@ test frequency-1.2 {crossings before the window are not counted} -body {
     catch {lock::frequency $wave 2.5e-9}
 } -result 1
 
+# Seeded edge walk
+
+test seeded-1.1 {a guess inside the window walks out to the upper edge} -body {
+    set ::tests_run 0
+    set bracket [lock::seeded {window 59.23 63.81} 63.1 1 0.25]
+    list [dict get $bracket locked] [dict get $bracket unlocked] [dict get $bracket calls] $::tests_run
+} -result {63.6 63.85 4 4}
+
+test seeded-1.2 {a guess outside the window walks in to the upper edge} -body {
+    set ::tests_run 0
+    set bracket [lock::seeded {window 59.23 63.81} 64.5 1 0.25]
+    list [dict get $bracket locked] [dict get $bracket unlocked] [dict get $bracket calls] $::tests_run
+} -result {63.75 64.0 4 4}
+
+test seeded-1.3 {a guess inside the window walks down to the lower edge} -body {
+    set ::tests_run 0
+    set bracket [lock::seeded {window 59.23 63.81} 59.5 -1 0.25]
+    list [dict get $bracket locked] [dict get $bracket unlocked] [dict get $bracket calls]
+} -result {59.25 59.0 3}
+
+test seeded-1.4 {a guess below the window walks up to the lower edge} -body {
+    set bracket [lock::seeded {window 59.23 63.81} 58.6 -1 0.25]
+    list [dict get $bracket locked] [dict get $bracket unlocked] [dict get $bracket calls]
+} -result {59.35 59.1 4}
+
+test seeded-1.5 {a walk that never changes state fails} -body {
+    list [catch {lock::seeded {window 59.23 63.81} 61.0 1 0.25 4} message] $message
+} -result {1 {lock: lock state did not change within 4 steps of 0.25 GHz from 61.0 GHz}}
+
+test seeded-1.6 {a direction other than 1 or -1 fails} -body {
+    list [catch {lock::seeded {window 59.23 63.81} 61.0 2 0.25} message] $message
+} -result {1 {lock: outward direction 2 must be 1 or -1}}
+
+test seeded-1.7 {an empty lock answer stops the walk} -body {
+    catch {lock::seeded {apply {{f} {return ""}}} 61.0 1 0.25}
+} -result 1
+
+# Peak
+
+test peak-1.1 {the peak counts only samples after ts, of either sign} -body {
+    set wave [list 0.0 0.9 1e-9 -0.2 2e-9 0.1 3e-9 -0.3]
+    list [lock::peak $wave 0.5e-9] [lock::peak $wave 2.5e-9] [lock::peak $wave 4e-9]
+} -result {0.3 0.3 0.0}
+
+test peak-1.2 {a sine of 0.3 peaks at 0.3} -body {
+    near [lock::peak [sine 30e9 0 0.3 1e-9] 0] 0.3 1e-3
+} -result 1
+
 cleanupTests

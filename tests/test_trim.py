@@ -1,6 +1,7 @@
 """Tests of the gonlock trim procedure"""
 
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -16,8 +17,8 @@ import gonlock_trim  # noqa: E402
 
 MHZ = 1e-3
 
-# Hand values below assume a window centred on 2 f0 with w = 0.06, so the runs
-# that check them pass both options and do not follow the default model
+# Hand values below assume a window centred on 2 f0 with w = 0.06. Every run
+# passes both options or --model, so no test reads model/parameters.txt.
 CENTRED = ("--shift", "0", "--width", "0.06")
 
 # Known part, windows by hand at s = 0 and w = 0.06 (1.94 f0 to 2.06 f0)
@@ -32,11 +33,14 @@ KNOWN_WINDOWS = {
     7: (51.216, 54.384),
 }
 
-# Judged overlaps 6|5 1.202, 5|4 1.334, 4|3 1.078, 3|2 1.3116, 2|1 0.7256
-KNOWN_OVERLAP = 0.7256
+# 57 GHz is picked into code 5, min(57 - 56.066, 59.534 - 57) = 0.934, ahead
+# of code 6, min(3.068, 57.268 - 57) = 0.268. 66 GHz is picked into code 2,
+# min(2.8336, 67.0736 - 66) = 1.0736, and code 1 starts above it.
+KNOWN_EDGE_MARGIN = 0.934
 
-# 57 - 53.932 = 3.068 (code 6), 67.0736 - 66 = 1.0736 (code 2)
-KNOWN_EDGE_MARGIN = 1.0736
+# Judged overlaps from code 5 to code 2: 5|4 1.334, 4|3 1.078, 3|2 1.3116.
+# Outside them lie 6|5 1.202 and 2|1 0.7256.
+KNOWN_OVERLAP = 1.078
 
 # 63.75 GHz: code 3 margin 0.728, code 2 margin 0.5836
 KNOWN_PICKS = {57.0: 5, 59.25: 4, 61.5: 3, 63.75: 3, 66.0: 2}
@@ -45,12 +49,28 @@ KNOWN_PICKS = {57.0: 5, 59.25: 4, 61.5: 3, 63.75: 3, 66.0: 2}
 KNOWN_HANDOVERS = [(58.867, 5, 4), (61.261, 4, 3), (63.8222, 3, 2)]
 
 
-def run_trim(tmp_path, case, *options, table=None):
+def run_trim(tmp_path, case, *options, table=None, script=SCRIPT, cwd=ROOT):
     table = table or tmp_path / "table.txt"
     result = subprocess.run(
-        [sys.executable, str(SCRIPT), str(CASES / case), "--out", str(table), *options],
-        capture_output=True, text=True, timeout=60, cwd=ROOT)
+        [sys.executable, str(script), str(CASES / case), "--out", str(table), *options],
+        capture_output=True, text=True, timeout=60, cwd=cwd)
     return result, table
+
+
+def copy_script(tmp_path, model_case=None):
+    # Copy the script into a repository of its own, with model_case as its
+    # model/parameters.txt, and return the copy and a working directory
+    # outside that repository
+    root = tmp_path / "repository"
+    (root / "trim").mkdir(parents=True)
+    script = root / "trim" / SCRIPT.name
+    shutil.copy(SCRIPT, script)
+    if model_case is not None:
+        (root / "model").mkdir()
+        shutil.copy(CASES / model_case, root / "model" / "parameters.txt")
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    return script, elsewhere
 
 
 def figure(result, name):
@@ -74,6 +94,10 @@ def window_ends(records, code):
         if int(fields[0]) == code:
             return float(fields[2]), float(fields[3])
     raise AssertionError(f"code {code} missing from table")
+
+
+def stdout_lines(result, keyword):
+    return [line for line in result.stdout.splitlines() if line.split()[:1] == [keyword]]
 
 
 def assert_refused(result, table, status):
@@ -136,41 +160,38 @@ def test_known_table_handovers(tmp_path):
         assert code == expected_code
 
 
-def test_default_model_is_provisional(tmp_path):
-    result, table = run_trim(tmp_path, "known.txt")
-    assert result.returncode == 0, result.stderr
-    text = table.read_text()
-    assert "# width 0.085, provisional" in text
-    assert "# shift 0.013, provisional" in text
-    records = read_table(table)
-    assert records["width"] == [["0.085", "constant"]]
-    assert records["shift"] == [["0.013", "constant"]]
-
-
-def test_default_model_matches_options(tmp_path):
-    default, default_table = run_trim(tmp_path, "known.txt", table=tmp_path / "default.txt")
-    explicit, explicit_table = run_trim(tmp_path, "known.txt", "--shift", "0.013", "--width", "0.085",
-                                        table=tmp_path / "explicit.txt")
-    assert default.returncode == 0, default.stderr
-    assert explicit.returncode == 0, explicit.stderr
-    assert read_table(default_table)["code"] == read_table(explicit_table)["code"]
-
-
-def test_out_of_band_codes_not_judged():
-    # Overlaps 7|6 0.452 and 1|0 0.030 lie outside 56.5 to 66.5 GHz (s = 0, w = 0.06)
+def test_judged_span():
+    # Overlaps 7|6 0.452, 6|5 1.202, 2|1 0.7256 and 1|0 0.030 are not judged
     f0_by_code = gonlock_trim.parse_measurements((CASES / "known.txt").read_text())
     assessment = gonlock_trim.assess(gonlock_trim.make_windows(f0_by_code, 0.06, 0.0))
-    assert assessment.used_codes == [6, 5, 4, 3, 2, 1]
+    assert assessment.judged_codes == [5, 4, 3, 2]
     assert assessment.overlap == pytest.approx(KNOWN_OVERLAP, abs=MHZ)
-    assert assessment.low_edge_margin == pytest.approx(3.068, abs=MHZ)
+    assert assessment.low_edge_margin == pytest.approx(0.934, abs=MHZ)
     assert assessment.high_edge_margin == pytest.approx(1.0736, abs=MHZ)
     assert assessment.accepted
+
+
+def test_band_edge_in_no_window():
+    # 57 GHz falls in the gap from 56.8 to 57.3 GHz, 0.2 GHz above code 6.
+    # 66 GHz sits in code 4, so codes 6 to 4 are judged: a gap of 0.5 GHz
+    # between 6 and 5, then 1.0 GHz of overlap between 5 and 4.
+    windows = [gonlock_trim.Window(code=6, f0=28.0, low=54.0, high=56.8),
+               gonlock_trim.Window(code=5, f0=29.0, low=57.3, high=60.0),
+               gonlock_trim.Window(code=4, f0=31.0, low=59.0, high=67.0)]
+    assessment = gonlock_trim.assess(windows)
+    assert assessment.low_edge_margin == pytest.approx(-0.2, abs=MHZ)
+    assert assessment.high_edge_margin == pytest.approx(1.0, abs=MHZ)
+    assert assessment.judged_codes == [6, 5, 4]
+    assert assessment.overlap == pytest.approx(-0.5, abs=MHZ)
+    assert not assessment.accepted
+    assert any("57 GHz lies in no window, 0.200 GHz outside that of code 6" in reason
+               for reason in assessment.reasons)
 
 
 # Invalid measurements
 
 def test_swapped_code_wires(tmp_path):
-    result, table = run_trim(tmp_path, "swapped.txt")
+    result, table = run_trim(tmp_path, "swapped.txt", *CENTRED)
     assert_refused(result, table, 2)
     assert "does not fall" in result.stderr
     assert "overlap_ghz" not in result.stdout
@@ -190,15 +211,16 @@ def test_swapped_code_wires(tmp_path):
     ("noninteger_code.txt", "code '3.0' is not an integer"),
 ])
 def test_invalid_measurements(tmp_path, case, message):
-    result, table = run_trim(tmp_path, case)
+    result, table = run_trim(tmp_path, case, *CENTRED)
     assert_refused(result, table, 2)
     assert message in result.stderr
     assert "overlap_ghz" not in result.stdout
 
 
 def test_missing_file(tmp_path):
-    result, table = run_trim(tmp_path, "no_such_file.txt")
+    result, table = run_trim(tmp_path, "no_such_file.txt", *CENTRED)
     assert_refused(result, table, 2)
+    assert "cannot read" in result.stderr and "no_such_file.txt" in result.stderr
 
 
 # Rejected parts
@@ -232,13 +254,53 @@ def test_overlap_above_limit_accepted(tmp_path):
     assert figure(result, "overlap_ghz") == pytest.approx(0.60008, abs=MHZ)
 
 
-def test_guard_band_window_judged(tmp_path):
-    # Code 6 reaches 56.55 GHz, so its 0.484 GHz overlap with code 5 counts
+def test_guard_low_accepted(tmp_path):
+    # Code 6 ends at 56.55009 GHz, 0.484 GHz into code 5, but 57 GHz is held
+    # by code 5 with min(0.934, 2.534) and lies 0.450 GHz above code 6
     result, table = run_trim(tmp_path, "guard_low.txt", *CENTRED)
-    assert_refused(result, table, 3)
-    assert figure(result, "overlap_ghz") == pytest.approx(0.48409, abs=MHZ)
+    assert result.returncode == 0, result.stderr
+    assert table.exists()
+    assert figure(result, "overlap_ghz") == pytest.approx(1.078, abs=MHZ)
     assert figure(result, "edge_margin_ghz") == pytest.approx(0.934, abs=MHZ)
-    assert "codes 6 and 5" in result.stderr
+    picks = {float(fields[0]): int(fields[1]) for fields in read_table(table)["pick"]}
+    assert picks == KNOWN_PICKS
+
+    f0_by_code = gonlock_trim.parse_measurements((CASES / "guard_low.txt").read_text())
+    windows = gonlock_trim.make_windows(f0_by_code, 0.06, 0.0)
+    assessment = gonlock_trim.assess(windows)
+    assert assessment.judged_codes == [5, 4, 3, 2]
+    assert assessment.low_edge_margin == pytest.approx(0.934, abs=MHZ)
+    assert assessment.high_edge_margin == pytest.approx(1.0736, abs=MHZ)
+    window = {window.code: window for window in windows}
+    assert window[6].high - window[5].low == pytest.approx(0.48409, abs=MHZ)
+
+
+def test_guard_high_accepted(tmp_path):
+    # Code 1 starts at 66.348 GHz, 0.396 GHz into code 2 (to 66.744), but
+    # 66 GHz is held by code 2 with min(3.144, 0.744) and lies 0.348 GHz below
+    # code 1. Judged: 5|4 1.334, 4|3 1.078, 3|2 64.478 - 62.856 = 1.622.
+    result, table = run_trim(tmp_path, "guard_high.txt", *CENTRED)
+    assert result.returncode == 0, result.stderr
+    assert figure(result, "overlap_ghz") == pytest.approx(1.078, abs=MHZ)
+    assert figure(result, "edge_margin_ghz") == pytest.approx(0.744, abs=MHZ)
+
+    # 63.75 GHz: code 2 margin 0.894, code 3 0.728
+    records = read_table(table)
+    picks = {float(fields[0]): int(fields[1]) for fields in records["pick"]}
+    assert picks == {57.0: 5, 59.25: 4, 61.5: 3, 63.75: 2, 66.0: 2}
+
+    # Middle of 2|1 lies at 66.546 GHz, above the band
+    handovers = [(float(f), int(below), int(above)) for f, below, above in records["handover"]]
+    expected = [(58.867, 5, 4), (61.261, 4, 3), (63.667, 3, 2)]
+    assert len(handovers) == len(expected)
+    for (frequency, below, above), (expected_frequency, *codes) in zip(handovers, expected):
+        assert frequency == pytest.approx(expected_frequency, abs=MHZ)
+        assert [below, above] == codes
+
+    f0_by_code = gonlock_trim.parse_measurements((CASES / "guard_high.txt").read_text())
+    assessment = gonlock_trim.assess(gonlock_trim.make_windows(f0_by_code, 0.06, 0.0))
+    assert assessment.judged_codes == [5, 4, 3, 2]
+    assert assessment.high_edge_margin == pytest.approx(0.744, abs=MHZ)
 
 
 def test_stale_table_removed(tmp_path):
@@ -286,8 +348,9 @@ def test_extra_pick(tmp_path):
 
 
 def test_pick_outside_every_window(tmp_path):
-    result, table = run_trim(tmp_path, "known.txt", "--pick", "80")
+    result, table = run_trim(tmp_path, "known.txt", *CENTRED, "--pick", "80")
     assert_refused(result, table, 2)
+    assert "no window holds 80.000 GHz" in result.stderr
 
 
 # Width option
@@ -301,25 +364,32 @@ def test_width_option(tmp_path):
     assert low == pytest.approx(56.4, abs=MHZ)
     assert high == pytest.approx(63.6, abs=MHZ)
     assert high - low == pytest.approx(2 * (61.8 - 58.2), abs=MHZ)
-    assert records["width"] == [["0.120", "command_line"]]
-    assert records["shift"] == [["0.000", "command_line"]]
-    assert "# width 0.120, taken from the command line" in table.read_text()
-    assert "provisional" not in table.read_text()
+    assert records["width"] == [["0.120", "option"]]
+    assert records["shift"] == [["0.000", "option"]]
+    assert "# lock window from --width and --shift" in table.read_text()
+    assert stdout_lines(result, "width") == ["width 0.120 option"]
+    assert stdout_lines(result, "shift") == ["shift 0.000 option"]
 
 
-def test_width_option_keeps_default_shift(tmp_path):
-    result, table = run_trim(tmp_path, "known.txt", "--width", "0.12")
-    assert result.returncode == 0, result.stderr
-    records = read_table(table)
-    assert records["width"] == [["0.120", "command_line"]]
-    assert records["shift"] == [["0.013", "constant"]]
-    assert "# shift 0.013, provisional" in table.read_text()
+@pytest.mark.parametrize("options", [("--width", "0.12"), ("--shift", "0.01")])
+def test_width_and_shift_go_together(tmp_path, options):
+    result, table = run_trim(tmp_path, "known.txt", *options)
+    assert_refused(result, table, 2)
+    assert "give --width and --shift together" in result.stderr
+
+
+def test_model_and_options_refused(tmp_path):
+    result, table = run_trim(tmp_path, "known.txt", *CENTRED,
+                             "--model", str(CASES / "model_parameters.txt"))
+    assert_refused(result, table, 2)
+    assert "--model cannot be given with --width and --shift" in result.stderr
 
 
 @pytest.mark.parametrize("width", ["0", "-0.06", "nan", "inf", "1.5"])
 def test_invalid_width(tmp_path, width):
-    result, table = run_trim(tmp_path, "known.txt", "--width", width)
+    result, table = run_trim(tmp_path, "known.txt", "--shift", "0", f"--width={width}")
     assert_refused(result, table, 2)
+    assert "width" in result.stderr and "must lie between 0 and 1" in result.stderr
 
 
 # Shift option
@@ -333,12 +403,13 @@ def test_invalid_width(tmp_path, width):
 SHIFTED = ("--shift", "-0.04", "--width", "0.10")
 SHIFTED_WINDOWS = {4: (54.6, 60.6), 2: (59.2592, 65.7712)}
 
-# Codes 6 (to 56.156) and 7 (to 53.328) lie below 56.5 GHz and are not judged.
-# Overlaps 5|4 3.778, 4|3 3.634, 3|2 3.9668, 2|1 3.5272, 1|0 3.018.
-# Code 0 starts at 66.066, so 66 GHz sits in code 1 (to 69.084): 3.084.
-# 57 GHz sits in code 5 (from 52.598): 4.402.
-SHIFTED_OVERLAP = 3.018
-SHIFTED_EDGE_MARGIN = 3.084
+# 57 GHz is picked into code 4, min(57 - 54.6, 60.6 - 57) = 2.4, ahead of
+# code 5 (1.378) and code 3 (0.034). Code 0 starts at 66.066 and code 2 ends at
+# 65.7712, so 66 GHz sits in code 1 alone, min(66 - 62.244, 69.084 - 66) = 3.084.
+# Judged overlaps from code 4 to code 1: 4|3 3.634, 3|2 3.9668, 2|1 3.5272.
+# Outside them lie 5|4 3.778 and 1|0 3.018.
+SHIFTED_OVERLAP = 3.5272
+SHIFTED_EDGE_MARGIN = 2.4
 
 # 57.0: code 4 margin 2.4, code 5 1.378, code 3 0.034
 # 59.25: code 3 margin 2.284, code 4 1.35
@@ -358,8 +429,8 @@ def test_shift_window_ends(tmp_path):
     records = read_table(table)
     for code, (low, high) in SHIFTED_WINDOWS.items():
         assert window_ends(records, code) == pytest.approx((low, high), abs=MHZ)
-    assert records["shift"] == [["-0.040", "command_line"]]
-    assert "# shift -0.040, taken from the command line" in table.read_text()
+    assert records["shift"] == [["-0.040", "option"]]
+    assert records["width"] == [["0.100", "option"]]
 
 
 def test_shift_figures_and_picks(tmp_path):
@@ -395,7 +466,7 @@ def test_shift_sign(tmp_path):
 
 @pytest.mark.parametrize("shift", ["nan", "inf", "-inf", "0.5", "-0.5", "0.21", "-0.21"])
 def test_invalid_shift(tmp_path, shift):
-    result, table = run_trim(tmp_path, "known.txt", f"--shift={shift}")
+    result, table = run_trim(tmp_path, "known.txt", "--width", "0.06", f"--shift={shift}")
     assert_refused(result, table, 2)
     assert "shift" in result.stderr
     assert "overlap_ghz" not in result.stdout
@@ -404,3 +475,141 @@ def test_invalid_shift(tmp_path, shift):
 @pytest.mark.parametrize("shift", [-0.2, 0.0, 0.2])
 def test_shift_limits_inclusive(shift):
     assert gonlock_trim.check_shift(shift) == shift
+
+
+# Model parameter file
+
+# The narrowest corner is slow_hot, w = 0.1136 and s = 0.0123, so each window
+# is 2 f0 (1.0123 -+ 0.0568), that is 1.911 f0 to 2.1382 f0:
+#   code 4: 1.911 * 30.0 = 57.33 to 2.1382 * 30.0 = 64.146
+# typ would give 55.62 to 63.9 and fast_cold 54.18 to 63.3. A doubled width
+# would give 53.922 to 67.554 and a shift of the wrong sign 55.854 to 62.67.
+MODEL_WINDOW_4 = (57.33, 64.146)
+
+# 57 GHz is picked into code 6 (53.1258 to 59.44196), min(3.8742, 2.44196),
+# ahead of code 5 (55.2279 to 61.79398) at 1.7721. 66 GHz is picked into
+# code 2 (62.22216 to 69.619792), min(3.77784, 3.619792), ahead of code 3
+# (to 66.92566) at 0.92566 and code 1 (from 65.3562) at 0.6438.
+# Judged overlaps from code 6 to code 2: 6|5 4.21406, 5|4 4.46398,
+# 4|3 64.146 - 59.8143 = 4.3317, 3|2 4.7035.
+MODEL_OVERLAP = 4.21406
+MODEL_EDGE_MARGIN = 2.44196
+
+
+@pytest.mark.parametrize("model", ["model_parameters.txt", "model_parameters_reversed.txt"])
+def test_model_takes_narrowest_corner(tmp_path, model):
+    result, table = run_trim(tmp_path, "known.txt", "--model", str(CASES / model))
+    assert result.returncode == 0, result.stderr
+    assert stdout_lines(result, "width") == ["width 0.1136 model slow_hot"]
+    assert stdout_lines(result, "shift") == ["shift 0.0123 model slow_hot"]
+    assert figure(result, "overlap_ghz") == pytest.approx(MODEL_OVERLAP, abs=MHZ)
+    assert figure(result, "edge_margin_ghz") == pytest.approx(MODEL_EDGE_MARGIN, abs=MHZ)
+
+    records = read_table(table)
+    assert records["width"] == [["0.1136", "model", "slow_hot"]]
+    assert records["shift"] == [["0.0123", "model", "slow_hot"]]
+    assert window_ends(records, 4) == pytest.approx(MODEL_WINDOW_4, abs=MHZ)
+    assert f"# lock window from {CASES / model}" in table.read_text()
+
+
+def test_model_matches_options(tmp_path):
+    model, model_table = run_trim(tmp_path, "known.txt",
+                                  "--model", str(CASES / "model_parameters.txt"),
+                                  table=tmp_path / "model.txt")
+    option, option_table = run_trim(tmp_path, "known.txt", "--width", "0.1136", "--shift", "0.0123",
+                                    table=tmp_path / "option.txt")
+    assert model.returncode == 0, model.stderr
+    assert option.returncode == 0, option.stderr
+    for keyword in ("code", "pick", "handover", "probe"):
+        assert read_table(model_table)[keyword] == read_table(option_table)[keyword]
+
+
+def test_parse_model_columns_by_name():
+    for case in ("model_parameters.txt", "model_parameters_reversed.txt"):
+        corners = gonlock_trim.parse_model((CASES / case).read_text(), case)
+        by_name = {corner.name: (corner.width, corner.shift) for corner in corners}
+        assert by_name == {"slow_hot": (0.1136, 0.0123),
+                           "typ": (0.138, -0.004),
+                           "fast_cold": (0.152, -0.021)}
+        assert gonlock_trim.narrowest_corner(corners).name == "slow_hot"
+
+
+def test_narrowest_tie_ignores_order():
+    first = gonlock_trim.Corner("typ", 0.1, 0.01, 3)
+    second = gonlock_trim.Corner("slow_hot", 0.1, -0.01, 4)
+    assert gonlock_trim.narrowest_corner([first, second]).name == "slow_hot"
+    assert gonlock_trim.narrowest_corner([second, first]).name == "slow_hot"
+
+
+def test_default_model_beside_script(tmp_path):
+    # Run a copy from another directory, so only the script's own location
+    # can lead it to model/parameters.txt
+    script, elsewhere = copy_script(tmp_path, "model_parameters_reversed.txt")
+    result, table = run_trim(tmp_path, "known.txt", script=script, cwd=elsewhere)
+    assert result.returncode == 0, result.stderr
+    records = read_table(table)
+    assert records["width"] == [["0.1136", "model", "slow_hot"]]
+    assert records["shift"] == [["0.0123", "model", "slow_hot"]]
+    assert window_ends(records, 4) == pytest.approx(MODEL_WINDOW_4, abs=MHZ)
+    model = script.parent.parent / "model" / "parameters.txt"
+    assert f"# lock window from {model}" in table.read_text()
+
+
+def test_default_model_missing(tmp_path):
+    script, elsewhere = copy_script(tmp_path)
+    result, table = run_trim(tmp_path, "known.txt", script=script, cwd=elsewhere)
+    assert_refused(result, table, 2)
+    assert "cannot read the model file" in result.stderr
+    assert str(Path("model") / "parameters.txt") in result.stderr
+    assert "overlap_ghz" not in result.stdout
+
+
+def test_options_skip_default_model(tmp_path):
+    script, elsewhere = copy_script(tmp_path, "model_nan_width.txt")
+    result, table = run_trim(tmp_path, "known.txt", "--width", "0.1", "--shift", "-0.04",
+                             script=script, cwd=elsewhere)
+    assert result.returncode == 0, result.stderr
+    records = read_table(table)
+    assert records["width"] == [["0.100", "option"]]
+    assert window_ends(records, 4) == pytest.approx((54.6, 60.6), abs=MHZ)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("model_missing_column.txt", "model_missing_column.txt:2: the header line has no column shift"),
+    ("model_nan_width.txt", "model_nan_width.txt:4: corner typ: width 'nan' is not finite"),
+    ("model_repeated_corner.txt",
+     "model_repeated_corner.txt:5: corner slow_hot is repeated (first on line 3)"),
+    ("model_no_header.txt",
+     "model_no_header.txt:2: the header line has no column corner, width, shift"),
+    ("model_empty.txt", "model_empty.txt: no header line of column names"),
+    ("model_no_rows.txt", "model_no_rows.txt: no corner rows"),
+    ("model_percent_width.txt",
+     "model_percent_width.txt:5: corner fast_cold: width 15.2 must lie between 0 and 1"),
+    ("model_shift_range.txt",
+     "model_shift_range.txt:3: corner slow_hot: shift 0.4 must lie between -0.2 and 0.2"),
+    ("model_nonnumeric_shift.txt", "model_nonnumeric_shift.txt:4: corner typ: shift '-' is not a number"),
+    ("model_short_row.txt", "model_short_row.txt:4: expected 5 fields as in the header, got 4"),
+])
+def test_invalid_model(tmp_path, case, message):
+    result, table = run_trim(tmp_path, "known.txt", "--model", str(CASES / case))
+    assert_refused(result, table, 2)
+    assert message in result.stderr
+    assert "overlap_ghz" not in result.stdout
+    assert not stdout_lines(result, "width")
+
+
+def test_missing_model_file(tmp_path):
+    result, table = run_trim(tmp_path, "known.txt", "--model", str(CASES / "no_such_model.txt"))
+    assert_refused(result, table, 2)
+    assert "cannot read the model file" in result.stderr
+    assert "no_such_model.txt" in result.stderr
+    assert "overlap_ghz" not in result.stdout
+
+
+def test_out_names_model_file(tmp_path):
+    model = tmp_path / "parameters.txt"
+    shutil.copy(CASES / "model_parameters.txt", model)
+    result, _ = run_trim(tmp_path, "known.txt", "--model", str(model), table=model)
+    assert result.returncode == 2
+    assert "--out names the model file" in result.stderr
+    assert model.read_text() == (CASES / "model_parameters.txt").read_text()

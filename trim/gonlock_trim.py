@@ -7,13 +7,9 @@ import re
 import sys
 from dataclasses import dataclass
 
-# Lock window, provisional until the timed model is characterised
-# Taken from the narrowest corner, slow_hot, where the middle code locks from
-# 55.95 to 60.92 GHz at 0 dBm against 2 f0 = 57.68 GHz (lockrange bench,
-# schematic): 8.5 % wide, its middle 1.3 % above 2 f0.
-DEFAULT_WIDTH = 0.085
-DEFAULT_SHIFT = 0.013
-PROVISIONAL_NOTE = "provisional: taken from a constant until the model is characterised"
+ROOT = os.path.dirname(os.path.dirname(os.path.realpath(__file__)))
+DEFAULT_MODEL = os.path.join(ROOT, "model", "parameters.txt")
+MODEL_COLUMNS = ("corner", "width", "shift")
 MAX_SHIFT = 0.2
 
 CODES = range(8)
@@ -56,13 +52,33 @@ class Window:
         return min(frequency - self.low, self.high - frequency)
 
 
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    width: float
+    shift: float
+    line: int
+
+
+@dataclass(frozen=True)
+class WindowModel:
+    width: float
+    shift: float
+    source: str
+    origin: str
+
+    def lines(self):
+        return [f"width {fraction_text(self.width)} {self.source}",
+                f"shift {fraction_text(self.shift)} {self.source}"]
+
+
 @dataclass
 class Assessment:
     overlap: float | None
     edge_margin: float
     low_edge_margin: float
     high_edge_margin: float
-    used_codes: list
+    judged_codes: list
     reasons: list
 
     @property
@@ -152,6 +168,84 @@ def check_shift(shift):
     return shift
 
 
+def read_number(text, name):
+    if NON_FINITE.fullmatch(text):
+        raise InputError([f"{name} {text!r} is not finite"])
+    if not NUMBER.fullmatch(text):
+        raise InputError([f"{name} {text!r} is not a number"])
+    return float(text)
+
+
+def parse_model(text, source="model"):
+    header = None
+    columns = {}
+    corners = {}
+    errors = []
+
+    for number, raw in enumerate(text.splitlines(), start=1):
+        where = f"{source}:{number}"
+        fields = raw.split("#", 1)[0].split()
+        if not fields:
+            continue
+
+        # Find the columns by name
+        if header is None:
+            header = fields
+            missing = [name for name in MODEL_COLUMNS if name not in fields]
+            repeated = [name for name in MODEL_COLUMNS if fields.count(name) > 1]
+            if missing:
+                errors.append(f"{where}: the header line has no column "
+                              + ", ".join(missing))
+            if repeated:
+                errors.append(f"{where}: the header line repeats column "
+                              + ", ".join(repeated))
+            if errors:
+                raise InputError(errors)
+            columns = {name: fields.index(name) for name in MODEL_COLUMNS}
+            continue
+
+        # Check one corner
+        if len(fields) != len(header):
+            errors.append(f"{where}: expected {len(header)} fields as in the header, "
+                          f"got {len(fields)}")
+            continue
+        name = fields[columns["corner"]]
+        if name in corners:
+            errors.append(f"{where}: corner {name} is repeated "
+                          f"(first on line {corners[name].line})")
+            continue
+        try:
+            width = check_width(read_number(fields[columns["width"]], "width"))
+            shift = check_shift(read_number(fields[columns["shift"]], "shift"))
+        except InputError as error:
+            errors.append(f"{where}: corner {name}: {error}")
+            continue
+        corners[name] = Corner(name, width, shift, number)
+
+    if header is None:
+        errors.append(f"{source}: no header line of column names")
+    elif not corners and not errors:
+        errors.append(f"{source}: no corner rows")
+    if errors:
+        raise InputError(errors)
+    return list(corners.values())
+
+
+def narrowest_corner(corners):
+    # Break an exact tie by name, so the order of the rows never matters
+    return min(corners, key=lambda corner: (corner.width, corner.name))
+
+
+def read_window_model(path):
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError([f"cannot read the model file {path}: {error}"]) from error
+    corner = narrowest_corner(parse_model(text, path))
+    return WindowModel(corner.width, corner.shift, f"model {corner.name}", path)
+
+
 def make_windows(f0_by_code, width, shift):
     """Return the input windows, 2 f0 (1 + s - w/2) to 2 f0 (1 + s + w/2), in frequency order."""
     windows = [Window(code, f0,
@@ -161,91 +255,63 @@ def make_windows(f0_by_code, width, shift):
     return sorted(windows, key=lambda window: window.low)
 
 
-def is_used(window):
-    """Return whether a window reaches into 56.5 to 66.5 GHz.
+def best_window(windows, frequency):
+    """Return the window with the largest margin at a frequency, whether it holds it or not.
 
-    A window that lies wholly outside 56.5 to 66.5 GHz (touching an end
-    counts as outside) never holds a band frequency with margin, so its
-    code is not used and its overlaps with its neighbours are not judged.
-    Judging them would reject a part for a gap that no input in the band
-    can fall into (for example between codes 0 and 1 when both lie above
-    66.5 GHz).
+    A negative margin tells how far the frequency lies outside the nearest
+    window. On an exact tie the lower code wins.
     """
-    return (window.high > BAND_LOW_GHZ - MIN_EDGE_MARGIN_GHZ
-            and window.low < BAND_HIGH_GHZ + MIN_EDGE_MARGIN_GHZ)
+    return max(windows, key=lambda window: (window.margin(frequency), -window.code))
 
 
-def edge_margins(windows):
-    """Return the margins of 57 and 66 GHz inside their outermost windows.
-
-    The margin of 57 GHz is measured from the low end of the lowest window
-    that reaches up to 57 GHz, and that of 66 GHz from the high end of the
-    highest window that reaches down to 66 GHz. A negative margin tells how
-    far the band edge lies outside. Each is measured from the outer end
-    because the inner end is covered by the next window, whose overlap is
-    judged on its own.
-    """
-    reaching_low = [window for window in windows if window.high >= BAND_LOW_GHZ]
-    if reaching_low:
-        low_margin = BAND_LOW_GHZ - min(window.low for window in reaching_low)
-    else:
-        low_margin = max(window.high for window in windows) - BAND_LOW_GHZ
-
-    reaching_high = [window for window in windows if window.low <= BAND_HIGH_GHZ]
-    if reaching_high:
-        high_margin = max(window.high for window in reaching_high) - BAND_HIGH_GHZ
-    else:
-        high_margin = BAND_HIGH_GHZ - min(window.low for window in windows)
-
-    return low_margin, high_margin
+def pick_window(windows, frequency):
+    """Return the window that holds a frequency with the largest margin, or None."""
+    best = best_window(windows, frequency)
+    return best if best.margin(frequency) >= 0.0 else None
 
 
 def assess(windows):
-    reasons = []
-    used = [window for window in windows if is_used(window)]
+    """Judge a part from its windows, sorted by frequency.
 
-    # Judge neighbouring used windows
+    Each band edge is judged in the window that the pick gives it. Only the
+    overlaps between neighbours from the window of 57 GHz to that of 66 GHz
+    are judged, because no input in the band is picked into any other
+    window. An overlap that reaches into the guard band beside an edge is
+    left out when the edge itself sits in the next window inward.
+    """
+    reasons = []
+
+    # Judge band edges
+    low_window = best_window(windows, BAND_LOW_GHZ)
+    high_window = best_window(windows, BAND_HIGH_GHZ)
+    low_margin = low_window.margin(BAND_LOW_GHZ)
+    high_margin = high_window.margin(BAND_HIGH_GHZ)
+    for edge, window, margin in ((BAND_LOW_GHZ, low_window, low_margin),
+                                 (BAND_HIGH_GHZ, high_window, high_margin)):
+        if margin < 0.0:
+            reasons.append(f"{edge:g} GHz lies in no window, {-margin:.3f} GHz "
+                           f"outside that of code {window.code}")
+        elif margin < MIN_EDGE_MARGIN_GHZ - TOLERANCE_GHZ:
+            reasons.append(f"{edge:g} GHz lies {margin:.3f} GHz inside the window of "
+                           f"code {window.code}, less than {MIN_EDGE_MARGIN_GHZ:.3f} GHz")
+
+    # Judge neighbours between the two edge windows
+    first, last = sorted((windows.index(low_window), windows.index(high_window)))
+    judged = windows[first:last + 1]
     overlaps = []
-    for lower, upper in zip(used, used[1:]):
+    for lower, upper in zip(judged, judged[1:]):
         overlap = lower.high - upper.low
         overlaps.append(overlap)
         if overlap < MIN_OVERLAP_GHZ - TOLERANCE_GHZ:
             reasons.append(f"codes {lower.code} and {upper.code} overlap by "
                            f"{overlap:.3f} GHz, less than {MIN_OVERLAP_GHZ:.3f} GHz")
 
-    # Judge band edges
-    low_margin, high_margin = edge_margins(windows)
-    for edge, margin in ((BAND_LOW_GHZ, low_margin), (BAND_HIGH_GHZ, high_margin)):
-        if margin < MIN_EDGE_MARGIN_GHZ - TOLERANCE_GHZ:
-            reasons.append(f"{edge:g} GHz lies {margin:.3f} GHz inside its outermost "
-                           f"window, less than {MIN_EDGE_MARGIN_GHZ:.3f} GHz")
-
-    if not used:
-        reasons.append("no window reaches the band")
-
     return Assessment(overlap=min(overlaps) if overlaps else None,
                       edge_margin=min(low_margin, high_margin),
                       low_edge_margin=low_margin,
                       high_edge_margin=high_margin,
-                      used_codes=[window.code for window in used],
+                      judged_codes=[window.code for window in judged],
                       reasons=reasons)
-
-
-def pick_window(windows, frequency):
-    """Return the window that holds a frequency with the largest margin.
-
-    On an exact tie the lower code wins. Return None when no window holds
-    the frequency.
-    """
-    best = None
-    for window in windows:
-        margin = window.margin(frequency)
-        if margin < 0.0:
-            continue
-        if (best is None or margin > best.margin(frequency)
-                or (margin == best.margin(frequency) and window.code < best.code)):
-            best = window
-    return best
 
 
 def pick_code(windows, frequency):
@@ -283,24 +349,17 @@ def fraction_text(value):
     return text if float(text) == value else repr(value)
 
 
-def source_note(name, value, source):
-    if source == "constant":
-        return f"# {name} {fraction_text(value)}, {PROVISIONAL_NOTE}"
-    return f"# {name} {fraction_text(value)}, taken from the command line"
-
-
-def format_table(windows, model, assessment, picks):
+def format_table(windows, window_model, assessment, picks):
     """Return the code table as text.
 
     Lines starting with # are comments. Every other line is a keyword and
     fields separated by single spaces, so a Tcl script can read it with
     split and lindex. Frequencies are in GHz (f0 with four decimals, input
     frequencies with three). Each code's window runs from
-    2 f0 (1 + S - W/2) to 2 f0 (1 + S + W/2). The model is a list of
-    (name, value, source) for width and shift.
+    2 f0 (1 + S - W/2) to 2 f0 (1 + S + W/2).
 
-        width W SOURCE            relative lock width, SOURCE is constant or
-                                  command_line
+        width W SOURCE            relative lock width, SOURCE is "model CORNER"
+                                  or "option"
         shift S SOURCE            relative centre shift, SOURCE as for width
         overlap_ghz X             smallest judged overlap, or none
         edge_margin_ghz Y         smaller margin of 57 and 66 GHz
@@ -310,9 +369,8 @@ def format_table(windows, model, assessment, picks):
         probe F CODE              follows each handover twice, for the inputs
                                   0.1 GHz below and above it
     """
-    lines = ["# gonlock trim table"]
-    lines += [source_note(name, value, source) for name, value, source in model]
-    lines += [f"{name} {fraction_text(value)} {source}" for name, value, source in model]
+    lines = ["# gonlock trim table", f"# lock window from {window_model.origin}"]
+    lines += window_model.lines()
     lines.append("overlap_ghz " + ("none" if assessment.overlap is None else ghz(assessment.overlap)))
     lines.append(f"edge_margin_ghz {ghz(assessment.edge_margin)}")
 
@@ -353,19 +411,23 @@ def parse_arguments(argv):
         prog="gonlock_trim.py",
         description="Check a gonlock part from its free-running frequencies "
                     "and write its code table.",
-        epilog="Exit status: 0 table written, 1 table not writable, 2 invalid input, "
+        epilog="The lock window is taken from the narrowest corner of the model file "
+               "unless --width and --shift are given. "
+               "Exit status: 0 table written, 1 table not writable, 2 invalid input, "
                "3 part rejected. "
                "The figures overlap_ghz and edge_margin_ghz are printed "
                "whenever the measurements are valid.")
     parser.add_argument("measurements",
                         help="file of 'CODE F0_GHZ' lines, codes 0 to 7, # starts a comment")
     parser.add_argument("--out", required=True, help="code table to write")
+    parser.add_argument("--model", default=None, metavar="FILE",
+                        help="model parameter file, one row a corner "
+                             "(default model/parameters.txt in the repository)")
     parser.add_argument("--width", type=float, default=None,
-                        help=f"relative lock width (default {DEFAULT_WIDTH:.3f}, provisional)")
+                        help="relative lock width, given with --shift instead of the model file")
     parser.add_argument("--shift", type=float, default=None,
                         help=f"relative shift of the window centre from 2 f0, "
-                             f"-{MAX_SHIFT:g} to {MAX_SHIFT:g} "
-                             f"(default {DEFAULT_SHIFT:.3f}, provisional)")
+                             f"-{MAX_SHIFT:g} to {MAX_SHIFT:g}, given with --width")
     parser.add_argument("--pick", type=float, action="append", default=[], metavar="F",
                         help="extra input frequency in GHz to pick a code for (repeatable)")
     return parser.parse_args(argv)
@@ -377,11 +439,30 @@ def fail(message, status):
     return status
 
 
+def input_error(error):
+    return fail("\n".join(f"error: {message}" for message in error.messages), EXIT_INPUT)
+
+
+def choose_window_model(arguments):
+    if (arguments.width is None) != (arguments.shift is None):
+        raise InputError(["give --width and --shift together, or neither"])
+    if arguments.width is None:
+        return read_window_model(arguments.model or DEFAULT_MODEL)
+    if arguments.model is not None:
+        raise InputError(["--model cannot be given with --width and --shift"])
+    return WindowModel(check_width(arguments.width), check_shift(arguments.shift),
+                       "option", "--width and --shift")
+
+
 def run(arguments):
     # Check options
-    if os.path.exists(arguments.out) and os.path.exists(arguments.measurements) \
-            and os.path.samefile(arguments.out, arguments.measurements):
-        return fail("error: --out names the measurement file", EXIT_INPUT)
+    inputs = (("measurement", arguments.measurements),
+              ("model", arguments.model or DEFAULT_MODEL))
+    for name, path in inputs:
+        if os.path.exists(arguments.out) and os.path.exists(path) \
+                and os.path.samefile(arguments.out, path):
+            return fail(f"error: --out names the {name} file", EXIT_INPUT)
+
     # Remove the old table first, so a run that fails leaves no table from
     # another part for a testbench to read
     try:
@@ -389,22 +470,16 @@ def run(arguments):
     except OSError as error:
         return fail(f"error: cannot remove the old {arguments.out}: {error}", EXIT_WRITE)
 
-    # Choose the window model
-    width, width_source = DEFAULT_WIDTH, "constant"
-    if arguments.width is not None:
-        width, width_source = arguments.width, "command_line"
-    shift, shift_source = DEFAULT_SHIFT, "constant"
-    if arguments.shift is not None:
-        shift, shift_source = arguments.shift, "command_line"
-    model = [("width", width, width_source), ("shift", shift, shift_source)]
+    # Choose the lock window
     try:
-        check_width(width)
-        check_shift(shift)
+        window_model = choose_window_model(arguments)
         for frequency in arguments.pick:
             if not math.isfinite(frequency):
                 raise InputError([f"pick {frequency!r} is not a finite frequency"])
     except InputError as error:
-        return fail(f"error: {error}", EXIT_INPUT)
+        return input_error(error)
+    for line in window_model.lines():
+        print(line)
 
     # Read measurements
     try:
@@ -415,10 +490,10 @@ def run(arguments):
     try:
         f0_by_code = parse_measurements(text, arguments.measurements)
     except InputError as error:
-        return fail("\n".join(f"error: {message}" for message in error.messages), EXIT_INPUT)
+        return input_error(error)
 
     # Judge the part
-    windows = make_windows(f0_by_code, width, shift)
+    windows = make_windows(f0_by_code, window_model.width, window_model.shift)
     assessment = assess(windows)
     overlap = "none" if assessment.overlap is None else ghz(assessment.overlap)
     print(f"overlap_ghz = {overlap}")
@@ -429,10 +504,10 @@ def run(arguments):
 
     # Write table
     try:
-        table = format_table(windows, model, assessment,
+        table = format_table(windows, window_model, assessment,
                              list(DEFAULT_PICKS_GHZ) + arguments.pick)
     except InputError as error:
-        return fail(f"error: {error}", EXIT_INPUT)
+        return input_error(error)
     try:
         write_atomically(arguments.out, table)
     except OSError as error:

@@ -220,6 +220,31 @@ proc lock::edge {test inner outer resolution} {
     return $bracket
 }
 
+# Find one edge from a guess, walking in steps of the resolution
+# outward is +1 for an upper edge and -1 for a lower one. From a guess that
+# locks the walk goes outward until the lock is lost, from one that does not it
+# goes inward until it locks, so both ends of the last step are run.
+proc lock::seeded {test guess outward resolution {steps ""}} {
+    variable calls
+    variable walk_max
+    if {$steps eq ""} {
+        set steps $walk_max
+    }
+    if {$outward != 1 && $outward != -1} {
+        error "lock: outward direction $outward must be 1 or -1"
+    }
+    if {!($resolution > 0)} {
+        error "lock: resolution $resolution must be positive"
+    }
+    if {[locks $test $guess]} {
+        lassign [walk $test $guess $outward $resolution $steps 0] locked unlocked taken
+    } else {
+        lassign [walk $test $guess [expr {-$outward}] $resolution $steps 1] unlocked locked taken
+    }
+    set calls [expr {$taken + 1}]
+    return [dict create locked $locked unlocked $unlocked calls $calls]
+}
+
 # Find both edges around a centre that locks, running the centre once
 proc lock::edges {test centre lower upper resolution} {
     variable calls
@@ -337,6 +362,17 @@ proc lock::figure {name value} {
         set text [string range $text 1 end]
     }
     puts "$name = $text"
+}
+
+# Largest magnitude after ts
+proc lock::peak {wave ts} {
+    set peak 0.0
+    foreach {time value} $wave {
+        if {$time >= $ts && abs($value) > $peak} {
+            set peak [expr {abs($value)}]
+        }
+    }
+    return $peak
 }
 
 # Mean frequency from the rising crossings after ts

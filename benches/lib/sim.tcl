@@ -296,18 +296,30 @@ proc sim::locks {code args} {
     return [dict get $result locked]
 }
 
-# Free-running frequency of one code, Hz
+# Free-running frequency of one code, Hz, or 0 if it does not oscillate
 # Count from 1.5 ns, because the frequency from 1.5 to 2.6 ns agreed with the one
 # from 2.5 to 3.6 ns within 10 ppm on the extracted core at typical. Counting from
 # 1 ns put code 7 at slow_cold 600 ppm low, because it starts slowest.
 proc sim::free_running {code args} {
-    lassign [divider [format "free_c%d" $code] code $code from 1.5e-9 stop 2.6e-9 {*}$args] wave
-    return [lock::frequency $wave 1.5e-9]
+    set options [dict merge {from 1.5e-9 stop 2.6e-9} $args]
+    set from [dict get $options from]
+    lassign [divider [format "free_c%d" $code] code $code {*}$options] wave
+
+    # Return 0 for an output that stays in the noise
+    set peak [lock::peak $wave $from]
+    if {$peak < $lock::peak_min} {
+        puts [format "    code %d does not oscillate: peak %.1f mV" $code [expr {$peak * 1e3}]]
+        return 0.0
+    }
+    return [lock::frequency $wave $from]
 }
 
 # Centre of the lock search, twice the free-running frequency, GHz
 proc sim::centre {code} {
     set f0 [free_running $code]
+    if {$f0 == 0.0} {
+        error "code $code does not oscillate, so its lock search has no centre"
+    }
     lock::figure f0_ghz [expr {$f0 / 1e9}]
     return [expr {2.0 * $f0 / 1e9}]
 }

@@ -1,0 +1,39 @@
+# Model bench
+
+source [file join [file dirname [file normalize [info script]]] lib sim.tcl]
+source [file join [file dirname [file normalize [info script]]] lib model.tcl]
+sim::init
+set code 3
+
+# Measure every code's free-running frequency
+for {set c 0} {$c < 8} {incr c} {
+    set f0($c) [model::free_running $c]
+    lock::figure f0_code${c}_ghz [expr {$f0($c) / 1e9}]
+}
+
+# Characterise the tank and the injection at the middle code
+set parameters [model::characterise $code $f0($code)]
+foreach name {q eta swing_v shift} {
+    lock::figure $name [dict get $parameters $name]
+}
+
+# Find the model's edges in Icarus
+set model [model::edges $parameters]
+lock::figure model_lower_ghz [dict get $model lower]
+lock::figure model_upper_ghz [dict get $model upper]
+lock::figure width [model::width $model]
+
+# Find the transistors' edges to 0.25 GHz, walking from the model's
+set error 0.0
+foreach side {lower upper} outward {-1 1} {
+    set bracket [lock::seeded [list sim::locks $code] [dict get $model $side] $outward 0.25]
+    set locked [dict get $bracket locked]
+    set unlocked [dict get $bracket unlocked]
+    set edge [expr {($locked + $unlocked) / 2.0}]
+    puts [format "  %s edge between %.3f (locked) and %.3f GHz, model %.3f GHz" $side $locked $unlocked \
+        [dict get $model $side]]
+    lock::figure ${side}_ghz $edge
+    set error [expr {max($error, abs($edge - [dict get $model $side]))}]
+}
+lock::figure edge_error_ghz $error
+puts [format "  %d runs, %.0f s of ngspice" $sim::runs $sim::seconds]
