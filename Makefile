@@ -60,6 +60,13 @@ layout:
 layout-png: layout
 	klayout -zz -r layout/png.py
 
+# Write the datasheet's plots into doc/, outside CI
+# The output plot takes the waveform of the divide bench's 61.5 GHz run at typical.
+.PHONY: datasheet
+datasheet: layout-png
+	$(SIGNOFF) sim signoff/gonlock.toml divide --corner typ --samples 0 --out build/datasheet
+	python3 doc/plots.py
+
 # Run the benches at the crossed corners, outside CI
 .PHONY: crossed coils
 crossed:

@@ -61,9 +61,9 @@ that covers it. Tests are named by file, benches by sign-off bench and row.
      - Serious
      - 57 and 66 GHz must each lie 0.5 GHz inside a window. The width is to
        come from the narrowest characterised corner of the model.
-     - tests/test_trim.py, the edge_66 and edge_57 cases. The width and a
-       centre shift are provisional constants from slow_hot until the model
-       exists.
+     - tests/test_trim.py, the edge_66, edge_57, guard_low, guard_high and
+       model-file cases. The trim reads the width and centre shift of the
+       narrowest corner from model/parameters.txt, made by make model-params.
    * - R8
      - A timestep search inside the coarse bracket could never fail.
      - Serious
@@ -84,7 +84,8 @@ that covers it. Tests are named by file, benches by sign-off bench and row.
      - The model went silent without input.
      - Minor
      - The model runs at f0 after two missing input periods.
-     - Not built yet. Listed in signoff/pending under model.
+     - model/gonlock_tb.sv, the free-running case after the input stops
+       (make model-test, in Icarus and Verilator).
    * - R12
      - Wake-up was judged only from 3 to 4 ns.
      - Minor
@@ -232,8 +233,15 @@ named.
      - A circuit fault in a core file never reaches the simulated netlist
        once the core is drawn.
      - Serious
-     - Circuit faults go into blocks that stay schematic.
-     - Not built yet, listed in signoff/pending.
+     - Circuit faults go into blocks that stay schematic, aimed at
+       lock_typical. The coil's series resistance typed ten times too large
+       stops the oscillation. A tail reference mirror ten times too narrow
+       still locked 61.5 GHz at typical with 256 mV of swing, so the fault
+       that moves the tail current is the mirror ten times too wide, which
+       moved f0 to 28.8 GHz.
+     - tests/faults/coil_series_r_tenfold.patch and
+       tests/faults/tail_mirror_wide.patch, the faults check of
+       signoff/gonlock.toml.
    * - V9
      - The tail current rose 49 % under drive against the plan's 25 %.
      - Minor

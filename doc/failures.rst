@@ -209,3 +209,28 @@ from 1 ns, before a run near its window's edge had settled. The defaults are
 now taken by value, and tests/sim.test checks that a free-running run leaves
 the next run's window at 2.5 ns. An earlier reading blamed a move of the
 lock window to 2 ns, which was undone at the same time.
+
+Model lock width too wide
+-------------------------
+
+The first timed model used the width (2/pi)(Iinj/Iosc)/Q alone, with Q from
+an ac run of the tank (pair bases at ac ground) and Iinj/Iosc from the fin
+component of the tail current in a locked run at 0 dBm. On the extracted
+core it gave 17.2 to 18.6 % of input range against 11.8 to 14.9 % from the
+transistors at code 3, and its upper edge at typical fell 1.3 GHz outside
+the transistors' edge. The error was worst at slow_hot, where the formula
+gave its widest window (Q 3.5) while the transistors gave their narrowest.
+Only the tank swing in the same locked run followed the ratio (0.58 V at
+slow_hot, 0.76 to 0.86 V elsewhere). The model now scales the width by
+k = 0.23 + 0.73 A/V, a line fitted through the four corners that leaves
+k within 0.04 of each. The tank's Q, the tail's fin component and the
+pair's own fin current were each tried as the cause and none tracked it.
+
+Slow start taken for no oscillation
+-----------------------------------
+
+The model bench stopped at slow_hot, where code 6 reached only 11 mV of
+output by 1.8 ns, still growing from 4 mV at 1 ns, and the free-running run
+refused it against the 50 mV lock threshold. A free-running output now
+counts as oscillating when its last 0.2 ns peak above 2 mV. A tank that
+cannot oscillate (the coil fault) stayed below 0.6 mV there.

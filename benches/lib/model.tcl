@@ -75,8 +75,8 @@ meas tran tank_min min tank $window
 }
 
 # Free-running frequency of one code for the model, Hz
-# Count from 1 to 1.8 ns, which is within 0.1 % of a count from 1.5 to 2.6 ns
-# and takes a third less time.
+# Count from 1 to 1.8 ns, which agreed with a count from 1.5 to 2.6 ns within
+# 0.01 % at code 3 at every corner and takes a quarter less time.
 proc model::free_running {code} {
     set f0 [sim::free_running $code from 1.0e-9 stop 1.8e-9]
     if {$f0 == 0.0} {

@@ -306,8 +306,12 @@ proc sim::free_running {code args} {
     lassign [divider [format "free_c%d" $code] code $code {*}$options] wave
 
     # Return 0 for an output that stays in the noise
-    set peak [lock::peak $wave $from]
-    if {$peak < $lock::peak_min} {
+    # A slow start counts, so the peak is taken over the last 0.2 ns against 2 mV. Code 6
+    # at slow_hot grew from 4 to 11 mV over 1 to 1.8 ns, while the start-up noise of a
+    # tank that cannot oscillate stayed below 0.6 mV.
+    set stop [dict get $options stop]
+    set peak [lock::peak $wave [expr {$stop - 0.2e-9}]]
+    if {$peak < 2e-3} {
         puts [format "    code %d does not oscillate: peak %.1f mV" $code [expr {$peak * 1e3}]]
         return 0.0
     }

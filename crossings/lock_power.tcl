@@ -1,0 +1,144 @@
+# Lock power sweep
+
+source [file join [file dirname [file normalize [info script]]] scratch.tcl]
+cd $scratch::root
+
+set work build/lock_power
+set table doc/lock_power.csv
+set bench lock_power
+set corner_name typ
+
+# Take the job count
+if {[llength $argv] > 1 || ([llength $argv] == 1
+        && !([string is integer -strict [lindex $argv 0]] && [lindex $argv 0] >= 1))} {
+    puts stderr "usage: tclsh crossings/lock_power.tcl ?JOBS?, where JOBS is a whole number of runs at a time (4 by default)"
+    exit 2
+}
+set scratch::width [expr {[llength $argv] ? [lindex $argv 0] : 4}]
+
+# Refuse to run without the drawn core
+if {![file exists build/gds/gonlock_core.gds]} {
+    puts stderr "build/gds/gonlock_core.gds is missing; run make layout first"
+    exit 1
+}
+if {[file mtime build/gds/gonlock_core.gds] < [file mtime layout/gonlock_core.py]} {
+    puts "warning: build/gds/gonlock_core.gds is older than layout/gonlock_core.py"
+}
+
+# List the input frequencies, GHz
+set frequencies {61.5}
+for {set fin 55} {$fin <= 69} {incr fin} {
+    lappend frequencies $fin
+}
+set frequencies [lsort -real $frequencies]
+
+# Name a frequency as the bench does, 61.5 as 61p5
+proc label {fin} {
+    return [string map {. p} [format %g $fin]]
+}
+
+# Deal the frequencies into shares of two
+# Dealing in turn pairs a band edge, which often does not lock at 0 dBm and
+# costs one run, with a frequency from the middle, which costs a whole search.
+set count [expr {([llength $frequencies] + 1) / 2}]
+set shares [lrepeat $count {}]
+set index 0
+foreach fin $frequencies {
+    lset shares [expr {$index % $count}] end+1 $fin
+    incr index
+}
+
+# Write a configuration for each share
+# The bench goes in ahead of divide, the first bench of signoff/gonlock.toml, and
+# no row is added, because signoff sim prints a command's figures without one.
+set limits [scratch::read_limits signoff/gonlock.limits.toml]
+set corner [scratch::locked_corner $limits $corner_name]
+set anchor "\[\[bench\]\]\nname = \"divide\"\n"
+set cells {["gonlock_core", "gonlock_bias", "gonlock_buffer", "gonlock_coil"]}
+file mkdir $work
+foreach share $shares {
+    set name f[join [lmap fin $share {label $fin}] _]
+    set configuration $work/$name.toml
+    set text [join [list {[[bench]]} "name = \"$bench\"" \
+        "command = \"tclsh benches/lock_power.tcl $share\"" "cell = $cells" "" ""] \n]
+    scratch::write_configuration $configuration $limits [list $corner] {} [list $anchor $text$anchor]
+    scratch::add $name $configuration $bench $corner_name $work/$name {--samples 0}
+    set share_of($name) $share
+}
+
+# Run every share
+set done [scratch::run_queue]
+
+# Read each run's log
+# A share whose frequencies all fail at 0 dBm prints no figure, and scratch.tcl
+# then calls it failed, so each run is judged here by its exit code and its log.
+set results [dict create]
+set problems {}
+set runs 0
+set seconds 0.0
+foreach name [lsort [array names share_of]] {
+    set job [dict get $done $name]
+    set log $work/$name/spec/$bench/$corner_name/command.log
+    if {[dict get $job exit] ne "0"} {
+        lappend problems "$name: signoff sim exited with [dict get $job exit]\
+            ([join [dict get $job result errors] {; }]), see $log"
+        continue
+    }
+    if {![file readable $log]} {
+        lappend problems "$name: no log at $log"
+        continue
+    }
+    set text [scratch::read_text $log]
+
+    # Take the figure or the lack of lock for each frequency
+    foreach fin $share_of($name) {
+        set figures [regexp -all -inline -line "^lock_[label $fin]_dbm = (\\S+)\$" $text]
+        set unlocked [regexp -all -line [format {^\s*%.2f GHz: no lock at 0 dBm$} $fin] $text]
+        set floor [regexp -all -line [format {^\s*%.2f GHz: locks at -30 dBm} $fin] $text]
+        if {[llength $figures] == 2 && !$unlocked && [string is double -strict [lindex $figures 1]]} {
+            dict set results $fin [dict create dbm [lindex $figures 1] floor $floor]
+        } elseif {[llength $figures] == 0 && $unlocked == 1} {
+            dict set results $fin [dict create dbm "" floor 0]
+        } else {
+            lappend problems "$name: $fin GHz has [expr {[llength $figures] / 2}] figures and\
+                $unlocked lines of no lock, not one of either, see $log"
+        }
+    }
+
+    # Add up the runs and the time spent in ngspice
+    if {![regexp -line {^\s*(\d+) runs, (\d+) s of ngspice$} $text -> count spent]} {
+        lappend problems "$name: no count of runs at the end of $log"
+        continue
+    }
+    incr runs $count
+    set seconds [expr {$seconds + $spent}]
+}
+
+# Stop on any failure, leaving the old table in place
+if {[llength $problems]} {
+    foreach problem $problems {
+        puts stderr "error: $problem"
+    }
+    puts stderr "[llength $problems] failures, $table not written"
+    exit 1
+}
+
+# Write the table
+set lines [list "# Input power to lock at code 3, typical corner, extracted core at [scratch::revision]" \
+    "# Generated by crossings/lock_power.tcl (make lock-power); do not edit"]
+foreach fin $frequencies {
+    set result [dict get $results $fin]
+    if {[dict get $result dbm] eq ""} {
+        lappend lines "# [format %g $fin] GHz does not lock at 0 dBm, so its lock_dbm is empty"
+    } elseif {[dict get $result floor]} {
+        lappend lines "# [format %g $fin] GHz still locks at -30 dBm, the floor of the search"
+    }
+}
+lappend lines fin_ghz,lock_dbm
+foreach fin $frequencies {
+    lappend lines "[format %g $fin],[dict get $results $fin dbm]"
+}
+scratch::write_text $table "[join $lines \n]\n"
+puts [format "%d ngspice runs, %.1f CPU minutes of ngspice, %.1f minutes of wall time" \
+    $runs [expr {$seconds / 60}] [expr {$scratch::wall / 60}]]
+puts "wrote $table"

@@ -1,0 +1,593 @@
+gonlock datasheet
+=================
+
+gonlock is an injection-locked divide-by-two prescaler, a hard macro on IHP
+SG13G2 for the first divider of a 60 GHz PLL. After a production trim it
+locks any input from 57 to 66 GHz at 0 dBm from a 50 ohm source and drives
+fin/2 differentially into the clock input of a CML latch.
+
+An npn13G2 LC oscillator runs near half the input frequency. The input
+drives the tail transistor under the cross-coupled pair, and the tail
+current at fin mixes down to fin/2 in the switching pair and pulls the
+oscillator into lock. The tank is made lossy on purpose, because the
+locking range grows as (2/pi)(Iinj/Iosc)/Q. A 3-bit capacitor bank sets the
+free-running frequency, and the code table that the trim writes for each
+part gives the code to use at each input frequency. The macro holds no
+clocked logic.
+
+Block diagram
+-------------
+
+::
+
+                vcc
+                 |
+            gonlock_coil (200 pH, Q 10 at 30 GHz, centre tap on vcc)
+              tankp     tankn
+                 |         |   tank runs, 1.9 pH a side
+      +----------+---------+----------------------+
+      | gonlock_core (drawn)                      |
+      |  pair: Q1 Q2, bases cross-coupled by Cc   |----> gonlock_buffer ---> outp, outn
+      |  shunt rppd across the tank (sets Q)      |      (emitter followers, tapped
+      |  fixed MIM from each tank node to vss     |       at the coil side)
+      |  bank: 3 bits of cap_cmim, lv switches    |<--- code2..0
+      |  varactor: lv pmos, AC-coupled            |<--- vfine
+      |  injector: Q3 at node P, AC-coupled <-----|---- rfin
+      +------------------^------------------------+
+                         | vtail vbase voff vvar vlow  vbuf
+                    gonlock_bias  <--- iref, en
+
+The core (pair, injector, bank, varactor, tank shunt and fixed MIM) is
+drawn from the PDK's parameterized cells and has an area of 6038 um2. Only
+the core is drawn. The bias block, the output buffer and the coil are
+verified as schematics around the extracted core.
+
+.. figure:: gonlock_core_layout.png
+   :width: 80 %
+
+   The drawn core.
+
+Pins
+----
+
+Every pin except vcc and iref is a gate or well load, so the DC currents
+given for them are leakage. The enabled supply current comes from the power
+bench at typ, locked at 61.5 GHz. The disabled figures come from the idle
+bench at fast_hot with en low, iref gated, code 7 and vfine at 1.2 V. Both
+are from the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 26 32 18
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+     - DC current
+   * - vcc, vss
+     - supply
+     - 1.71 to 1.89 V
+     - Main supply and ground
+     - 13.0 mA enabled at typ, 0.011 uA disabled
+   * - rfin
+     - input
+     - 0 dBm from 50 ohm, 57 to 66 GHz
+     - Divider input, AC-coupled inside
+     - none
+   * - outp, outn
+     - output
+     - about vcc - 0.9 V common mode
+     - fin/2 into the next stage's CML latch
+     - into the latch's AC coupling
+   * - en
+     - input
+     - vddl logic (1.14 to 1.26 V)
+     - High enables every bias path
+     - 0.000 uA
+   * - code2, code1, code0
+     - input
+     - vddl logic
+     - Bank code. A set bit switches capacitance in, so the frequency falls
+       as the code rises
+     - 0.013 uA or less each
+   * - vfine
+     - input
+     - 0 to 1.2 V
+     - Fine tune, held at 0.6 V for every lock figure
+     - 0.000 uA
+   * - iref
+     - input
+     - 100 uA into the pin, at most 100 fF outside
+     - Reference current, gated by the SoC together with en
+     - 100 uA enabled
+
+The outputs are verified into the clock input of an npn13G2 CML latch with
+its own AC coupling, bias and 1.8 V supply. A load with more capacitance
+than that latch lowers the swing, so check the swing with your own latch.
+Drive code and en from vddl, never from vcc, because the bank switches and
+the varactor are sg13_lv devices. The benches drive both through 1 kohm
+with 20 ps edges.
+
+Operating conditions
+--------------------
+
+The macro is verified at the four corners below. The junction temperature
+range is -20 to 85 C. Device stress is checked at both ends of it at every
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vcc (V)
+     - Junction (C)
+     - res, cap, hbt
+     - vddl (V)
+   * - typ
+     - tt
+     - 1.8
+     - 27
+     - typ
+     - 1.2
+   * - slow_cold
+     - ss
+     - 1.71
+     - -20
+     - wcs
+     - 1.14
+   * - slow_hot
+     - ss
+     - 1.71
+     - 85
+     - wcs
+     - 1.14
+   * - fast_hot
+     - ff
+     - 1.89
+     - 85
+     - bcs
+     - 1.26
+
+The input is a sine of 0 dBm available power (0.632 V peak open circuit)
+behind 50 ohm. vfine is held at 0.6 V. The iref source is modelled as
+100 uA with 1 Mohm and 100 fF in parallel.
+
+Coil
+----
+
+The coil is not part of the macro. The macro was verified with the lumped
+coil below, defined at the core's tank pins. The series resistance is
+split between the two halves and sets Q, with a temperature coefficient
+tc1 of 3.9e-3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Differential inductance
+     - 200 pH
+   * - Q
+     - 10 at 30 GHz and 27 C
+   * - Coupling k between the halves
+     - 0
+   * - Common-mode inductance
+     - 50 pH
+   * - Capacitance to vss
+     - 6 fF a side
+   * - Centre tap
+     - vcc
+
+The wiring between the coil's pins and the tank is carried as 1.9 pH of
+series inductance a side. Your coil should keep the same differential
+inductance and Q. Its common-mode inductance also matters, because the fin
+current of the tail flows into the tank's common mode. The lock range, the
+output swing and the device stress were also run with the halves coupled,
+at 67.6 pH (k = -0.15, a single turn) and 16.7 pH (k = +0.5, two turns) of
+common mode (see the Coil variants page). Those runs were made on the
+schematic core, before the fixed MIM was re-sized for the extracted core.
+
+Power-up and trim
+-----------------
+
+Operation
+~~~~~~~~~
+
+Every path from vcc to vss passes a device that en turns off, so with en
+low and iref gated the macro draws leakage only. To start the divider:
+
+1. Apply vcc and vddl with en low and iref off.
+2. Hold vfine at 0.6 V, and set code2..0 to the code that the part's code
+   table picks for the input frequency.
+3. Apply the input, then raise en and start iref together.
+
+The output is locked from 3 ns after the enable edge. This was verified at
+61.5 GHz with the trimmed code, with the input present and the code set
+before en rose. Lower en and gate iref to power the macro down between
+bursts. Change the code only while en is low, because a code change while
+enabled has not been run on the transistors.
+
+Production trim
+~~~~~~~~~~~~~~~
+
+Each part is trimmed once in production. The tester measures the
+free-running output frequency f0 of every code at 27 C and 1.8 V (vddl at
+1.2 V), with en high, vfine at 0.6 V and no input on rfin. It writes one
+line a code, the code and f0 in GHz, and ``#`` starts a comment. The trim
+procedure then reads that file and writes the part's code table::
+
+   python3 trim/gonlock_trim.py measurements.txt --out table.txt
+
+It stops with an error and writes no table when a code is missing or
+repeated, when a value is not a finite number, when an f0 lies outside 25
+to 40 GHz, or when f0 does not fall from each code to the next, which
+points to swapped code wires or tester records.
+
+Each code gets the input window from 2 f0 (1 + s - w/2) to
+2 f0 (1 + s + w/2). The relative lock width w and the centre shift s are
+taken from the corner with the smallest w in model/parameters.txt, the
+timed model's parameters. The part is rejected when 57 or 66 GHz lies less
+than 0.5 GHz inside the window that holds it, or when two windows next to
+each other in frequency, from the window of 57 GHz to that of 66 GHz,
+overlap by less than 0.5 GHz. Each input frequency then gets the
+code whose window holds it with the largest margin, and the lower code on
+an exact tie. The procedure exits with one of these statuses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Status
+     - Meaning
+   * - 0
+     - Part accepted, table written
+   * - 1
+     - Table could not be written
+   * - 2
+     - Invalid input, no table
+   * - 3
+     - Part rejected, no table
+
+The table picks codes for 57, 59.25, 61.5, 63.75 and 66 GHz. You can add
+your own channel frequencies with ``--pick F``, once for each. Lines that
+start with ``#`` are comments, and every other line is a keyword followed
+by fields separated by single spaces. Frequencies are in GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Contents
+   * - ``width W SOURCE``
+     - Relative lock width, from ``model CORNER`` or ``option``
+   * - ``shift S SOURCE``
+     - Relative shift of the window centre from 2 f0
+   * - ``overlap_ghz X``
+     - Smallest judged overlap of neighbouring windows
+   * - ``edge_margin_ghz Y``
+     - Smaller margin of 57 and 66 GHz inside their windows
+   * - ``code CODE F0 LOW HIGH``
+     - One line a code: f0 and the input window
+   * - ``pick F CODE``
+     - Code picked for input frequency F
+   * - ``handover F BELOW ABOVE``
+     - Frequency at which the pick moves from code BELOW to code ABOVE
+   * - ``probe F CODE``
+     - Two after each handover, the codes picked 0.1 GHz below and above it
+
+For example, the test part in the trim procedure's own tests has these
+f0 values::
+
+   0 36.3
+   1 34.2
+   2 32.56
+   3 31.3
+   4 30.0
+   5 28.9
+   6 27.8
+   7 26.4
+
+With w = 0.06 and s = 0 given as options (``--width 0.06 --shift 0``), it
+gives this table::
+
+   # gonlock trim table
+   # lock window from --width and --shift
+   width 0.060 option
+   shift 0.000 option
+   overlap_ghz 1.078
+   edge_margin_ghz 0.934
+   code 0 36.3000 70.422 74.778
+   code 1 34.2000 66.348 70.452
+   code 2 32.5600 63.166 67.074
+   code 3 31.3000 60.722 64.478
+   code 4 30.0000 58.200 61.800
+   code 5 28.9000 56.066 59.534
+   code 6 27.8000 53.932 57.268
+   code 7 26.4000 51.216 54.384
+   pick 57.000 5
+   pick 59.250 4
+   pick 61.500 3
+   pick 63.750 3
+   pick 66.000 2
+   handover 58.867 5 4
+   probe 58.767 5
+   probe 58.967 4
+   handover 61.261 4 3
+   probe 61.161 4
+   probe 61.361 3
+   handover 63.822 3 2
+   probe 63.722 3
+   probe 63.922 2
+
+Timed model
+-----------
+
+model/gonlock.sv is a timed SystemVerilog model of the macro for chip
+simulation in Icarus Verilog and Verilator. It runs at a 1 fs time unit
+and precision. It has no supply, iref or vfine pins, and it models the
+macro at 0 dBm only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``rfin``
+     - input
+     - Input clock. Its rising edges are timed
+   * - ``en``
+     - input
+     - High enables the outputs
+   * - ``code[2:0]``
+     - input
+     - Bank code
+   * - ``outp``, ``outn``
+     - output
+     - Complementary fin/2, both low while en is low
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+   * - ``F0_CODE0_GHZ`` to ``F0_CODE7_GHZ``
+     - Free-running output frequency of each code, GHz
+   * - ``Q``
+     - Loaded tank Q
+   * - ``ETA``
+     - Injection ratio Iinj/Iosc at 0 dBm
+   * - ``SWING_V``
+     - Differential tank swing in lock at 0 dBm, V peak
+   * - ``SHIFT``
+     - Relative shift of the window centre under drive
+
+The model times each input period from two rising edges of rfin and judges
+it whenever the period or the code changes. The window is centred on
+fc = f0 (1 + SHIFT) of output frequency, and its relative width is
+w = k (2/pi) ETA/Q, where k = 0.23 + 0.73 SWING_V/(1 V) accounts for the
+transistors locking over less than the ideal width, and less still at a
+small swing. With the detuning d = fc - fin/2 and dL = fc w/2, an input
+locks when d is no larger than dL in magnitude, and the outputs then
+toggle on rfin's rising edges at exactly fin/2. Outside the window the
+outputs beat at fin/2 + sign(d) sqrt(d^2 - dL^2). When rfin stops for two periods, the
+outputs run at the code's f0. An unknown code runs as code 3. outp starts
+low as en rises.
+
+The model locks at once, so it does not show the 3 ns wake-up of the
+transistors. A chip simulation that relies on the divided clock must allow
+that time after en rises.
+
+The parameters for each corner are in model/parameters.txt, one row a
+corner, made by ``make model-params`` from block runs of the extracted core
+at that corner. f0 comes from free-running runs, Q from an ac run of the
+tank with the pair's bases held at ac ground, and ETA and SWING_V from a
+locked run at twice f0. Instantiate the model with the columns of the
+corner you simulate (f0_code0_ghz to f0_code7_ghz, q, eta, swing_v and
+shift)::
+
+   gonlock #(
+       .F0_CODE0_GHZ(f0_code0_ghz), /* ... */ .F0_CODE7_GHZ(f0_code7_ghz),
+       .Q(q), .ETA(eta), .SWING_V(swing_v), .SHIFT(shift)
+   ) u_prescaler (
+       .rfin(rfin), .en(en), .code(code), .outp(clk_p), .outn(clk_n)
+   );
+
+The model's own testbench, model/gonlock_tb.sv, checks reset with unknown
+inputs, free running, lock on both sides of the centre, the beat on both
+sides of the window, a stopped input, en and every code. To run it in
+Icarus::
+
+   iverilog -g2012 -o gonlock_tb.vvp model/gonlock.sv model/gonlock_tb.sv
+   vvp -n gonlock_tb.vvp
+
+and in Verilator::
+
+   verilator --binary --timing --no-sched-zero-delay --top-module gonlock_tb \
+       -o gonlock_tb model/gonlock.sv model/gonlock_tb.sv
+   obj_dir/gonlock_tb
+
+``make model-test`` runs both. Verilator is two-state, so an unknown input
+reads as 0 there. model/gonlock_edges.sv sweeps the input of one code in
+0.01 GHz steps and prints the model's lock edges as ``lower_ghz = X`` and
+``upper_ghz = Y``. Its parameters are those of the model with ``F0_GHZ``
+for the code's f0, and ``LOW_GHZ`` and ``HIGH_GHZ`` for the sweep::
+
+   iverilog -g2012 -o edges.vvp -P gonlock_edges.F0_GHZ=30.96 \
+       -P gonlock_edges.LOW_GHZ=51.92 -P gonlock_edges.HIGH_GHZ=71.92 \
+       model/gonlock.sv model/gonlock_edges.sv
+   vvp -n edges.vvp
+
+Plots
+-----
+
+``make datasheet`` redraws the layout picture, runs the divide bench at typ
+and writes the plots below with doc/plots.py. The lock power plot reads
+doc/lock_power.csv, which ``make lock-power`` writes and which must be
+made first.
+
+.. figure:: datasheet_windows.png
+
+   Lock windows of all eight codes at each corner from the timed model,
+   with the transistors' edges at code 3 from the extracted layout, found
+   to 0.25 GHz.
+
+.. figure:: datasheet_lock_power.png
+
+   Input power needed to lock against input frequency at code 3 and typ,
+   from the extracted layout. Each power is found by bisection to 2 dB
+   between 0 and -30 dBm, and an input that 0 dBm does not lock is marked
+   at 0 dBm.
+
+.. figure:: datasheet_output.png
+
+   Differential output into the latch load at 61.5 GHz, code 3, 0 dBm and
+   typ, from the extracted layout.
+
+Results
+-------
+
+Each row below is a row of the specification, judged by the sign-off run
+of the whole macro (``signoff run signoff/gonlock.toml``). Where a row is
+judged at several corners, the figure is that of the worst corner. Source
+is model, schematic or extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 14 14 8 8 7 7
+
+   * - Row
+     - Requirement
+     - Limit
+     - Judged at
+     - Figure
+     - Corner
+     - Source
+     - Run
+   * - timestep
+     - Shift of the lock edges when the maximum step is halved
+     - below 0.24 GHz
+     - typ
+     - pending
+     - pending
+     - pending
+     - pending
+   * - lock_typical
+     - Locks 61.5 GHz at 0 dBm with code 3
+     - drift below 10 deg
+     - typ
+     - pending
+     - pending
+     - pending
+     - pending
+   * - lock_centred
+     - Locks twice its own f0 from noise, code 3
+     - drift below 10 deg
+     - every corner
+     - pending
+     - pending
+     - pending
+     - pending
+   * - trimmed_lock
+     - Locks 57, 59.25, 61.5, 63.75 and 66 GHz at 0 dBm with the trimmed code
+     - drift below 10 deg
+     - every corner
+     - pending
+     - pending
+     - pending
+     - pending
+   * - trim_overlap
+     - Overlap of adjacent code windows, so the trim accepts the part
+     - at least 0.5 GHz
+     - every corner
+     - pending
+     - pending
+     - pending
+     - pending
+   * - lock_range
+     - Locking range at code 3, vfine fixed, 0 dBm, untrimmed
+     - at least 5 %
+     - every corner
+     - pending
+     - pending
+     - pending
+     - pending
+   * - lock_range_mismatch
+     - Locking range at code 3 under mismatch
+     - at least 5 %
+     - typ, four seeds
+     - pending
+     - pending
+     - pending
+     - pending
+   * - wake_lock
+     - Locked at 61.5 GHz from 3 ns after the enable edge, trimmed code
+     - drift below 10 deg
+     - every corner
+     - pending
+     - pending
+     - pending
+     - pending
+   * - output_swing
+     - Differential output peak into the latch load at every locked test
+       frequency
+     - at least 250 mV
+     - every corner
+     - pending
+     - pending
+     - pending
+     - pending
+   * - power
+     - Enabled power, locked at 61.5 GHz
+     - at most 28 mW
+     - typ
+     - pending
+     - pending
+     - pending
+     - pending
+   * - idle_current
+     - Disabled supply current with iref gated
+     - at most 2 uA
+     - fast_hot
+     - pending
+     - pending
+     - pending
+     - pending
+   * - model_agreement
+     - Model lock edges at code 3 against the transistors
+     - within 1 GHz
+     - every corner
+     - pending
+     - pending
+     - pending
+     - pending
+   * - lv_stress
+     - Largest voltage between any two terminals of an sg13_lv device
+     - at most 1.32 V
+     - every corner at -20 and 85 C
+     - pending
+     - pending
+     - pending
+     - pending
+   * - sensitivity (stretch)
+     - Input power needed to lock 61.5 GHz with the trimmed code
+     - -10 dBm or better
+     - every corner
+     - pending
+     - pending
+     - pending
+     - pending
+   * - lock_range_wide (stretch)
+     - Locking range at code 3
+     - at least 8 %
+     - every corner
+     - pending
+     - pending
+     - pending
+     - pending
+
+Not met
+-------
+
+To be completed from the final sign-off run.
