@@ -38,6 +38,11 @@ model-test:
 model-params: layout
 	SIGNOFF="$(SIGNOFF)" tclsh model/characterise.tcl $(JOBS)
 
+# Record the input power to lock at code 3 against input frequency, outside CI
+.PHONY: lock-power
+lock-power: layout
+	SIGNOFF="$(SIGNOFF)" tclsh crossings/lock_power.tcl $(JOBS)
+
 # Run what CI runs
 check: test layout
 	@for config in $(CONFIGS); do \

@@ -437,8 +437,8 @@ made first.
 
    Input power needed to lock against input frequency at code 3 and typ,
    from the extracted layout. Each power is found by bisection to 2 dB
-   between 0 and -30 dBm, and an input that 0 dBm does not lock is marked
-   at 0 dBm.
+   between 0 and -30 dBm. An input that 0 dBm does not lock is marked at
+   0 dBm, and one that still locks at -30 dBm is marked at that floor.
 
 .. figure:: datasheet_output.png
 

@@ -22,6 +22,7 @@ MODEL_COLUMNS = ("corner", "q", "eta", "swing_v", "shift", "model_lower_ghz", "m
                  "lower_ghz", "upper_ghz") \
     + tuple(f"f0_code{code}_ghz" for code in CODES)
 WINDOW_NS = (2.5, 2.7)
+FLOOR_DBM = -30.0
 
 FIGURE_SIZE = (6.4, 4.0)
 DPI = 100
@@ -73,9 +74,14 @@ def read_parameters(path):
         # Read one corner
         if len(fields) != len(header):
             raise PlotError(f"{where}: {len(fields)} fields against {len(header)} in the header")
+        # Take a dash as a code that does not free-run at that corner
         row = {"corner": fields[header.index("corner")]}
         for name in MODEL_COLUMNS[1:]:
-            row[name] = number(fields[header.index(name)], f"{where} {name}")
+            text = fields[header.index(name)]
+            if text == "-" and name.startswith("f0_code"):
+                row[name] = None
+            else:
+                row[name] = number(text, f"{where} {name}")
         rows.append(row)
 
     if not rows:
@@ -143,6 +149,9 @@ def plot_windows(parameters, build, path):
     windows = {}
     for row in rows:
         for code in CODES:
+            if row[f"f0_code{code}_ghz"] is None:
+                print(f"  {row['corner']:10s} code {code}: does not free-run, so it has no window")
+                continue
             lower, upper = model_edges(row, code, build)
             windows[row["corner"], code] = (lower, upper)
             print(f"  {row['corner']:10s} code {code}: {lower:.2f} to {upper:.2f} GHz")
@@ -157,9 +166,14 @@ def plot_windows(parameters, build, path):
     ticks = []
     for index, row in enumerate(rows):
         top = -index * (len(CODES) + gap)
+        anchor = min(lower for (corner, _), (lower, _) in windows.items() if corner == row["corner"])
         for code in CODES:
-            lower, upper = windows[row["corner"], code]
             y = top - code
+            if (row["corner"], code) not in windows:
+                axes.text(anchor, y, f"{code}  does not free-run", fontsize=5.5,
+                          ha="left", va="center", color="#c0392b")
+                continue
+            lower, upper = windows[row["corner"], code]
             axes.barh(y, upper - lower, left=lower, height=0.7, color=CODE_COLOURS[code],
                       label="timed model, code 0 to 7" if index == 0 and code == 3 else None)
             left = min(lower, row["lower_ghz"]) if code == 3 else lower
@@ -230,6 +244,13 @@ def plot_lock_power(table, path):
     if locked:
         axes.plot([fin for fin, _ in locked], [power for _, power in locked], marker="o",
                   markersize=4, color="#1f4e8c", label="locks from this power up")
+
+    # Mark inputs that still lock at the floor, whose power is only an upper bound
+    floored = [fin for fin, power in locked if power <= FLOOR_DBM + 1e-9]
+    if floored:
+        axes.plot(floored, [FLOOR_DBM] * len(floored), linestyle="none", marker="v",
+                  markersize=7, color="#1f4e8c",
+                  label=f"still locks at {FLOOR_DBM:g} dBm, the floor of the search")
     if unlocked:
         axes.plot(unlocked, [0.0] * len(unlocked), linestyle="none", marker="x", markersize=6,
                   markeredgewidth=1.5, color="#c0392b", label="no lock at 0 dBm")

@@ -101,6 +101,64 @@ the extracted core. Every row held at every crossing and with both coils,
 but the idle run at one crossing was refused for its unit, which the idle
 bench now declares (doc/crossed_corners.rst).
 
+## Timed model
+
+model/gonlock.sv is a timed SystemVerilog model of the macro for chip
+simulation, at 1 fs resolution in Icarus Verilog and Verilator. It takes
+rfin, en and code, and drives outp and outn as logic. It measures fin from
+rfin's rising edges. Inside its lock window it toggles outp on every rising
+edge of rfin, so it runs at exactly fin/2. Outside the window it beats at the
+pulled frequency fin/2 + sign(d) sqrt(d^2 - dL^2), with d = f0 - fin/2. When
+rfin stops for two periods it runs at f0, and with en low both outputs sit
+low. The one-sided output range is dL = f0 w / 2 with the relative input
+width
+
+    w = k (2/pi) (Iinj/Iosc) / Q,   k = 0.23 + 0.73 A / 1 V
+
+where A is the tank's differential swing in lock. The factor k is the
+correction that the transistors show: the plain formula gave windows 19 to
+58 % too wide, the most at the lowest swing (doc/failures.rst).
+
+Its parameters come from block runs of the extracted core at each corner,
+made by the model bench (benches/model.tcl): f0 of every code from
+free-running runs, Q from an ac run of the tank with the pair's bases held
+at ac ground, and Iinj/Iosc and A from a locked run at twice f0 and 0 dBm,
+where Iinj is the fin component of the tail transistor's collector current
+and Iosc its mean. The bench then finds the model's edges at code 3 in
+Icarus (model/gonlock_edges.sv), walks the transistors' edges to 0.25 GHz
+from them, and prints the larger edge error as model_agreement's figure.
+`make model-params` runs it at every corner and writes
+model/parameters.txt, which the trim reads. The lock-range and timestep
+benches start their edge searches from the model's edges in the same way.
+
+| Parameter | Meaning |
+|---|---|
+| F0_CODE0_GHZ to F0_CODE7_GHZ | Free-running output frequency of each code |
+| Q | Loaded tank Q at code 3 |
+| ETA | Iinj/Iosc at 0 dBm |
+| SWING_V | Differential tank swing in lock, V peak |
+| SHIFT | Relative shift of the window's centre from 2 f0, 0 in every corner's set |
+
+At slow_hot code 7 does not free-run (its output stays near 1 mV to 1.8 ns)
+and code 6 starts slowly, so model/parameters.txt has no f0 for code 7
+there. The trim never picks code 7 for 57 to 66 GHz on an ss part.
+
+`make model-test` runs the model's testbench (model/gonlock_tb.sv) in Icarus
+and in Verilator: lock inside the window, beats on both sides, free-running
+before and after the input, every code, en low, and a reset case in Icarus
+that fails on any unknown output.
+
+## Trim
+
+The production trim (trim/gonlock_trim.py) takes the free-running frequency
+of each code, measured at 27 C and 1.8 V with injection off. It gives each
+code the input window 2 f0 (1 + s -+ w/2), with w and s from the narrowest
+corner in model/parameters.txt (slow_hot, w = 0.121, s = 0). A part is
+rejected when 57 or 66 GHz lies less than 0.5 GHz inside the window that
+holds it, or when two neighbouring windows between those two overlap by
+less than 0.5 GHz. Each test input gets the code whose window holds it with
+the most margin.
+
 ## Results
 
 Every figure below comes from the whole sign-off run that `make check`
@@ -155,7 +213,11 @@ means that every failure is listed in signoff/pending.
 | Command | What it does |
 |---|---|
 | `make` | Runs the whole macro at typical: the divide bench (free-running, 61.5 GHz with code 3, then twice f0) |
-| `make test` | Runs the tests of the trim procedure and of the lock measurement |
+| `make test` | Runs the model's testbench in Icarus and Verilator, and the tests of the trim procedure and of the lock measurement |
+| `make model-test` | Runs the model's testbench in Icarus and Verilator, and its edge finder once |
+| `make model-params` | Runs the model bench at every corner outside CI and writes model/parameters.txt |
+| `make lock-power` | Finds the input power to lock at code 3 from 55 to 69 GHz at typical outside CI, and writes doc/lock_power.csv |
+| `make datasheet` | Runs the divide bench at typical and writes the datasheet's plots (doc/datasheet_*.png) |
 | `make layout` | Draws the core into build/gds/gonlock_core.gds |
 | `make layout-png` | Draws the core and writes doc/gonlock_core_layout.png |
 | `make check` | Runs what CI runs: the tests, the layout, `signoff run` on every configuration in signoff/, then prints signoff/pending |
@@ -189,9 +251,10 @@ at its last point. A free-running run counts the frequency from 1.5 to
 
 | Bench | Runs | Rows |
 |---|---|---|
-| timestep | Edges at 0.2 ps to 0.05 GHz with the centre and both outer ends run, then at 0.1 ps: both bracket ends again, a walk outward and a bisection | timestep |
+| timestep | The model's block runs at code 3, edges walked at 0.2 ps from the model's in 0.25 GHz steps and bisected to 0.05 GHz, then at 0.1 ps: both bracket ends again, a walk outward and a bisection | timestep |
 | divide | Free-running, 61.5 GHz, twice f0, code 3, and an ac run of the tank's common-mode impedance | lock_typical, lock_centred |
-| lockrange | Free-running, the centre and both outer ends (8 GHz either side of twice f0), then a bisection of each edge to 0.25 GHz, code 3 | lock_range, lock_range_mismatch, lock_range_wide |
+| lockrange | The model's block runs at code 3 (free-running, the tank's ac run and a locked run at twice f0), then each edge walked from the model's in 0.25 GHz steps | lock_range, lock_range_mismatch, lock_range_wide |
+| model | Free-running runs of all eight codes, the tank's ac run, a locked run at twice f0 at code 3, the model's edges in Icarus, then the transistors' edges walked from them to 0.25 GHz | model_agreement |
 | trim | Eight free-running runs at 27 C and 1.8 V, the trim procedure, the five test inputs and the inputs either side of each handover at the corner's own temperature and supply, and a wake-up. Prints the lowest buffer sink Vce | trimmed_lock, trim_overlap, wake_lock, output_swing |
 | power | One locked run at 61.5 GHz and one without drive, for the tail current | power |
 | idle | One transient with en low, iref off, every code bit set and vfine at 1.2 V, summing the current of every source | idle_current |
@@ -199,8 +262,8 @@ at its last point. A free-running run counts the frequency from 1.5 to
 | sensitivity | The trim, then a bisection on input power to 1 dB | sensitivity |
 | core | Free-running and twice f0 at code 3, with the drawn core alone listed (signoff/gonlock_core.toml) | core_lock |
 
-An edge search fails with a message that names the end when its centre
-does not lock or an outer end does.
+An edge search fails when twice f0 does not lock, or when a walk does not
+change its lock state within 40 steps.
 
 ## Run costs
 
