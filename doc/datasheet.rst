@@ -186,7 +186,7 @@ inductance and Q. Its common-mode inductance also matters, because the fin
 current of the tail flows into the tank's common mode. The lock range, the
 output swing and the device stress were also run with the halves coupled,
 at 67.6 pH (k = -0.15, a single turn) and 16.7 pH (k = +0.5, two turns) of
-common mode (see the Coil variants page). Those runs were made on the
+common mode (doc/coil_variants.rst). Those runs were made on the
 schematic core, before the fixed MIM was re-sized for the extracted core.
 
 Power-up and trim
@@ -203,9 +203,9 @@ low and iref gated the macro draws leakage only. To start the divider:
    table picks for the input frequency.
 3. Apply the input, then raise en and start iref together.
 
-The output is locked from 3 ns after the enable edge. This was verified at
-61.5 GHz with the trimmed code, with the input present and the code set
-before en rose. Lower en and gate iref to power the macro down between
+The output is locked from 3 ns after the enable edge. The row wake_lock
+checks this at 61.5 GHz with the trimmed code at every corner, with the
+input present and the code set before en rises. Lower en and gate iref to power the macro down between
 bursts. Change the code only while en is low, because a code change while
 enabled has not been run on the transistors.
 
@@ -374,6 +374,11 @@ toggle on rfin's rising edges at exactly fin/2. Outside the window the
 outputs beat at fin/2 + sign(d) sqrt(d^2 - dL^2). When rfin stops for two periods, the
 outputs run at the code's f0. An unknown code runs as code 3. outp starts
 low as en rises.
+
+At slow_hot, code 7 does not free-run on the transistors (its output stays
+near 1 mV), so model/parameters.txt gives it no f0 there and the model
+must not be run with code 7 at that corner. The trim never picks code 7
+for 57 to 66 GHz on an ss part.
 
 The model locks at once, so it does not show the 3 ns wake-up of the
 transistors. A chip simulation that relies on the divided clock must allow

@@ -4,46 +4,62 @@ namespace eval model {
     variable pi [expr {acos(-1)}]
 }
 
-# Loaded Q of the tank at one code, the pair's bases held at ac ground
-# A differential ac current into the coil pins gives the tank impedance. Its
-# peak and the two points 3 dB below it give Q = f / bandwidth.
-proc model::q {code} {
-    set body [sim::macro 0 0 $code on 0.6]
-    set bp [sim::inner xpair.bp]
-    set bn [sim::inner xpair.bn]
-    append body "
-cacp $bp 0 100p
-cacn $bn 0 100p
-iq xdut.tankp xdut.tankn dc 0 ac 1
+# Measures of a tank's impedance between two nodes, fed 1 A of ac current
+# The peak and the two points 3 dB below it give Q = f / bandwidth.
+proc model::q_measure {plus minus} {
+    return "
 .control
 ac lin 801 20e9 45e9
-let zd = mag(v(xdut.tankp) - v(xdut.tankn))
+let zd = mag(v($plus) - v($minus))
 meas ac z_peak max zd from=20e9 to=45e9
 let z_half = z_peak / sqrt(2)
 meas ac f_low when zd=z_half rise=1
 meas ac f_high when zd=z_half fall=last
 .endc
 "
-    set text [sim::run q_c$code $body]
-    if {![regexp -line {^z_peak\s*=\s*(\S+)\s+at=\s*(\S+)} $text -> peak frequency]} {
+}
+
+# Q, peak impedance and resonance (GHz) from the log of those measures
+proc model::q_read {text} {
+    if {![regexp -line {^z_peak\s*=\s*(\S+)\s+at=\s*(\S+)} $text -> peak frequency]
+            || ![string is double -strict $peak] || ![string is double -strict $frequency]} {
         error "no peak of the tank impedance in the ngspice log"
     }
     set low [sim::value $text f_low]
     set high [sim::value $text f_high]
-    set q [expr {$frequency / ($high - $low)}]
-    puts [format "  tank at code %d: %.1f ohm peak at %.3f GHz, 3 dB from %.3f to %.3f GHz, Q %.2f" \
-        $code $peak [expr {$frequency / 1e9}] [expr {$low / 1e9}] [expr {$high / 1e9}] $q]
-    return [dict create q $q peak_ohm $peak resonance [expr {$frequency / 1e9}]]
+    if {!($low < $frequency && $frequency < $high)} {
+        error "the 3 dB points $low and $high Hz do not enclose the peak at $frequency Hz"
+    }
+    return [dict create q [expr {$frequency / ($high - $low)}] peak_ohm $peak \
+        resonance [expr {$frequency / 1e9}] low [expr {$low / 1e9}] high [expr {$high / 1e9}]]
 }
 
-# Injection ratio in a locked run at 0 dBm, fin in Hz
-# The fin component of the injector's collector current over whole input
-# periods of the lock window, against its mean there.
-proc model::injection {name fin code} {
-    set probe "@q.[sim::inner xinj.xq3].qnpn13g2\[ic\]"
-    set periods [expr {int(($sim::stop - $sim::from) * $fin)}]
-    set to [expr {$sim::from + $periods / $fin}]
-    set window "from=$sim::from to=$to"
+# Loaded Q of the tank at one code, the pair's bases held at ac ground
+proc model::q {code} {
+    set body [sim::macro 0 0 $code on 0.6]
+    append body "
+cacp [sim::inner xpair.bp] 0 100p
+cacn [sim::inner xpair.bn] 0 100p
+iq xdut.tankp xdut.tankn dc 0 ac 1
+[q_measure xdut.tankp xdut.tankn]"
+    set tank [q_read [sim::run q_c$code $body]]
+    puts [format "  tank at code %d: %.1f ohm peak at %.3f GHz, 3 dB from %.3f to %.3f GHz, Q %.2f" \
+        $code [dict get $tank peak_ohm] [dict get $tank resonance] [dict get $tank low] \
+        [dict get $tank high] [dict get $tank q]]
+    return $tank
+}
+
+# Measures of a current's fin component and a differential swing
+# The window from "from" is cut to whole input periods, and the cos and sin
+# integrals over it give the fin component. Returns the measures and the
+# window's end.
+proc model::injection_measure {probe plus minus fin from stop} {
+    set periods [expr {int(($stop - $from) * $fin)}]
+    if {$periods < 1} {
+        error "the window from $from to $stop s holds no whole period of $fin Hz"
+    }
+    set to [expr {$from + $periods / $fin}]
+    set window "from=$from to=$to"
     set omega [expr {2.0 * $model::pi * $fin}]
     set measure "
 let tail = $probe
@@ -52,25 +68,37 @@ let tail_sin = tail * sin($omega * time)
 meas tran tail_dc avg tail $window
 meas tran tail_c integ tail_cos $window
 meas tran tail_s integ tail_sin $window
-let tank = v(xdut.tankp) - v(xdut.tankn)
+let tank = v($plus) - v($minus)
 meas tran tank_max max tank $window
 meas tran tank_min min tank $window
 "
-    set result [sim::judge $name $fin code $code save "$probe v(xdut.tankp) v(xdut.tankn)" measure $measure]
-    set text [dict get $result log]
-    set span [expr {$to - $sim::from}]
+    return [list $measure $to]
+}
+
+# Mean, fin amplitude, their ratio and the swing from the log of those measures
+proc model::injection_read {text from to} {
+    set span [expr {$to - $from}]
     set iosc [sim::value $text tail_dc]
+    if {!($iosc > 0.0)} {
+        error "mean current $iosc A is not positive"
+    }
     set c [expr {2.0 * [sim::value $text tail_c] / $span}]
     set s [expr {2.0 * [sim::value $text tail_s] / $span}]
     set iinj [expr {hypot($c, $s)}]
-    puts [format "  injector at %.3f GHz: %.3f mA mean, %.3f mA at fin, ratio %.3f" \
-        [expr {$fin / 1e9}] [expr {$iosc * 1e3}] [expr {$iinj * 1e3}] [expr {$iinj / $iosc}]]
     set swing [expr {([sim::value $text tank_max] - [sim::value $text tank_min]) / 2.0}]
-    puts [format "  tank swing %.1f mV peak" [expr {$swing * 1e3}]]
-    dict set result tank_v $swing
-    dict set result eta [expr {$iinj / $iosc}]
-    dict set result iosc $iosc
-    dict set result iinj $iinj
+    return [dict create iosc $iosc iinj $iinj eta [expr {$iinj / $iosc}] tank_v $swing]
+}
+
+# Injection ratio and tank swing in a locked run at 0 dBm, fin in Hz
+# The fin component of the injector's collector current against its mean.
+proc model::injection {name fin code} {
+    set probe "@q.[sim::inner xinj.xq3].qnpn13g2\[ic\]"
+    lassign [injection_measure $probe xdut.tankp xdut.tankn $fin $sim::from $sim::stop] measure to
+    set result [sim::judge $name $fin code $code save "$probe v(xdut.tankp) v(xdut.tankn)" measure $measure]
+    set result [dict merge $result [injection_read [dict get $result log] $sim::from $to]]
+    puts [format "  injector at %.3f GHz: %.3f mA mean, %.3f mA at fin, ratio %.3f, tank swing %.1f mV peak" \
+        [expr {$fin / 1e9}] [expr {[dict get $result iosc] * 1e3}] [expr {[dict get $result iinj] * 1e3}] \
+        [dict get $result eta] [expr {[dict get $result tank_v] * 1e3}]]
     return $result
 }
 

@@ -1,0 +1,132 @@
+# Model measurement tests
+
+package require tcltest 2
+namespace import ::tcltest::*
+configure -verbose {body pass error} {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches lib sim.tcl]
+source [file join $here .. benches lib model.tcl]
+set work [makeDirectory model_work]
+set sim::dir $work
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Run a deck in ngspice and return its log
+proc spice {name text} {
+    set deck [file join $::work $name.sp]
+    set log [file join $::work $name.log]
+    set file [open $deck w]
+    puts $file "* $name\n$text\n.end"
+    close $file
+    exec ngspice -b -o $log $deck > /dev/null 2>@1
+    set file [open $log r]
+    set result [read $file]
+    close $file
+    return $result
+}
+
+# Tank Q
+
+test q-1.1 {a parallel RLC of 150 ohm, 200 pH and 140.72 fF has Q 3.979 at 30 GHz} -body {
+    set text [spice rlc "
+iq a b dc 0 ac 1
+r a b 150
+l a b 200p
+c a b 140.72f
+rga a 0 1e12
+rgb b 0 1e12
+[model::q_measure a b]"]
+    set tank [model::q_read $text]
+    list [near [dict get $tank q] 3.9788 0.01] [near [dict get $tank resonance] 30.0 0.02] \
+        [near [dict get $tank peak_ohm] 150.0 0.5]
+} -result {1 1 1}
+
+test q-1.2 {twice the resistance doubles Q} -body {
+    set text [spice rlc2 "
+iq a b dc 0 ac 1
+r a b 300
+l a b 200p
+c a b 140.72f
+rga a 0 1e12
+rgb b 0 1e12
+[model::q_measure a b]"]
+    near [dict get [model::q_read $text] q] 7.9576 0.02
+} -result 1
+
+test q-1.3 {a log without the lower 3 dB point fails} -body {
+    list [catch {model::q_read "z_peak = 1.5e+02 at= 3.0e+10\nf_high = 3.4e+10\n"} message] $message
+} -result {1 {no value for f_low in the ngspice log}}
+
+test q-1.4 {3 dB points that do not enclose the peak fail} -body {
+    catch {model::q_read "z_peak = 1.5e+02 at= 3.0e+10\nf_low = 3.1e+10\nf_high = 3.4e+10\n"}
+} -result 1
+
+# Injection ratio and swing
+
+test injection-1.1 {5 mA mean and 7 mA at 61.5 GHz give a ratio of 1.4, and 0.4 V a side a swing of 0.8 V} -body {
+    lassign [model::injection_measure i(vsense) p m 61.5e9 2.5e-9 3.6e-9] measure to
+    set text [spice injection "
+bt 0 n i = 5e-3 + 7e-3 * cos(2 * 3.141592653589793 * 61.5e9 * time + 0.7)
+vsense n 0 dc 0
+bp p 0 v = 0.4 * sin(2 * 3.141592653589793 * 30.75e9 * time)
+bm m 0 v = -0.4 * sin(2 * 3.141592653589793 * 30.75e9 * time)
+.control
+tran 0.2p 3.6n 0 0.2p
+$measure
+.endc"]
+    set result [model::injection_read $text 2.5e-9 $to]
+    list [near [dict get $result iosc] 5e-3 1e-5] [near [dict get $result iinj] 7e-3 3e-5] \
+        [near [dict get $result eta] 1.4 0.007] [near [dict get $result tank_v] 0.8 0.002]
+} -result {1 1 1 1}
+
+test injection-1.2 {a component at fin/2 is not counted at fin} -body {
+    lassign [model::injection_measure i(vsense) p m 61.5e9 2.5e-9 3.6e-9] measure to
+    set text [spice half "
+bt 0 n i = 5e-3 + 7e-3 * cos(2 * 3.141592653589793 * 30.75e9 * time)
+vsense n 0 dc 0
+bp p 0 v = 0.4
+bm m 0 v = 0
+.control
+tran 0.2p 3.6n 0 0.2p
+$measure
+.endc"]
+    set result [model::injection_read $text 2.5e-9 $to]
+    expr {[dict get $result eta] < 0.02}
+} -result 1
+
+test injection-1.3 {the window is cut to 67 whole periods of 61.5 GHz} -body {
+    lassign [model::injection_measure i(v) p m 61.5e9 2.5e-9 3.6e-9] measure to
+    list [near $to [expr {2.5e-9 + 67 / 61.5e9}] 1e-18] [string match "*from=2.5e-9 to=$to*" $measure]
+} -result {1 1}
+
+test injection-1.4 {a window shorter than one period fails} -body {
+    catch {model::injection_measure i(v) p m 61.5e9 2.5e-9 2.51e-9}
+} -result 1
+
+test injection-1.5 {a log without the sine integral fails} -body {
+    list [catch {model::injection_read "tail_dc = 5e-3\ntail_c = 1e-12\ntank_max = 0.8\ntank_min = -0.8\n" 0 1e-9} message] $message
+} -result {1 {no value for tail_s in the ngspice log}}
+
+test injection-1.6 {a mean current of zero fails} -body {
+    catch {model::injection_read "tail_dc = 0\ntail_c = 1e-12\ntail_s = 0\ntank_max = 0.8\ntank_min = -0.8\n" 0 1e-9}
+} -result 1
+
+# Model edges in Icarus
+
+test edges-1.1 {the model's edges at code 3 lie at 2 f0 (1 -+ w/2)} -body {
+    set parameters [dict create f0_ghz 31.0 q 3.5 eta 0.9 swing_v 0.7 shift 0.0]
+    set edges [model::edges $parameters]
+    set w [expr {(0.23 + 0.73 * 0.7) * (2.0 / acos(-1)) * 0.9 / 3.5}]
+    list [near [dict get $edges lower] [expr {62.0 * (1 - $w / 2)}] 0.02] \
+        [near [dict get $edges upper] [expr {62.0 * (1 + $w / 2)}] 0.02] \
+        [near [model::width $edges] $w 0.001]
+} -result {1 1 1}
+
+test edges-1.2 {a model with no injection has no window and fails} -body {
+    catch {model::edges [dict create f0_ghz 31.0 q 3.5 eta 0.0 swing_v 0.7 shift 0.0]}
+} -result 1
+
+cleanupTests

@@ -247,7 +247,8 @@ too small" (doc/failures.rst). Transients use trapezoidal integration,
 reltol 1e-4 and a 0.2 ps maximum step, and end a ninth of a step after
 their nominal stop, because a stop on the step grid once stopped ngspice
 at its last point. A free-running run counts the frequency from 1.5 to
-2.6 ns.
+2.6 ns (1 to 1.8 ns for the model's codes), and a code whose output stays
+below 2 mV over the run's last 0.2 ns counts as not oscillating.
 
 | Bench | Runs | Rows |
 |---|---|---|
@@ -289,8 +290,9 @@ four jobs) and timestep at typical (25 runs).
 | spice/ | One block a file: gonlock (top), core, pair, injector, bank, varactor, bias, buffer, coil |
 | layout/ | The core's KLayout script and the picture's generator |
 | benches/ | The Tcl benches, the latch load, the bench drivers, the lock measurement and the simulation runner |
-| crossings/ | The scripts behind `make crossed` and `make coils` |
+| model/ | The timed model, its testbench and edge finder, the characterisation script and its output, model/parameters.txt |
+| crossings/ | The scripts behind `make crossed`, `make coils` and `make lock-power` |
 | trim/ | The production trim procedure (Python) |
 | signoff/ | gonlock.toml and gonlock_core.toml, the locked limits copies and the pending list |
-| tests/ | Tests of the trim procedure and the lock measurement, their inputs in tests/cases/, and the planted layout fault in tests/faults/ |
-| doc/ | The design review table, the design failure notes, the crossed-corner and coil records, and the layout picture |
+| tests/ | Tests of the trim procedure and the lock measurement, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | The datasheet and its plots (doc/plots.py), the design review table, the design failure notes, the crossed-corner, coil and lock power records, and the layout picture |
