@@ -43,11 +43,16 @@ model-params: layout
 lock-power: layout
 	SIGNOFF="$(SIGNOFF)" tclsh crossings/lock_power.tcl $(JOBS)
 
+# Run six sign-off jobs at a time
+# At eight on this machine's eight cores, a 3.6 ns run of the divide bench took 55 s,
+# against 42 s with the machine otherwise idle.
+JOBS_SIGNOFF ?= 6
+
 # Run what CI runs
 check: test layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || status=1; \
+		$(SIGNOFF) run -j $(JOBS_SIGNOFF) $$config || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $${status:-0}

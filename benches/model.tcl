@@ -8,7 +8,7 @@ set code 3
 # Measure every code's free-running frequency
 # A code whose tank cannot oscillate at this corner has no f0 and no window in the model.
 for {set c 0} {$c < 8} {incr c} {
-    set f0($c) [sim::free_running $c from 1.0e-9 stop 1.8e-9]
+    set f0($c) [sim::free_running $c]
     if {$f0($c) > 0.0} {
         lock::figure f0_code${c}_ghz [expr {$f0($c) / 1e9}]
     } elseif {$c == $code} {

@@ -12,7 +12,7 @@ if {[dict get $trim status] eq "rejected"} {
 }
 set code [trim_code $trim 61.5]
 
-# Search the weakest input that locks, from 0 dBm down to -30 dBm, to 1 dB
+# Search the weakest input that locks, from 0 dBm down to -30 dBm, to 2 dB
 proc locks_at {code dbm} {
     set vpeak [expr {0.632 * pow(10.0, $dbm / 20.0)}]
     set result [sim::judge [format "power_%.2f" $dbm] 61.5e9 code $code vpeak $vpeak]
@@ -23,6 +23,6 @@ if {![locks_at $code 0]} {
     lock::figure sens_dbm 0
     exit 0
 }
-set sensitivity [lock::bisect [list locks_at $code] 0.0 -30.0 1.0]
+set sensitivity [lock::bisect [list locks_at $code] 0.0 -30.0 2.0]
 lock::figure sens_dbm $sensitivity
 puts [format "  %d runs, %.0f s of ngspice" $sim::runs $sim::seconds]

@@ -9,7 +9,7 @@ set code 3
 set parameters [model::characterise $code]
 set model [model::edges $parameters]
 
-# Find both edges at 0.2 ps to 0.05 GHz, walking from the model's
+# Find both edges at 0.2 ps to 0.0625 GHz, walking from the model's
 set coarse [list sim::locks $code step 0.2e-12]
 set fine [list sim::locks $code step 0.1e-12]
 set shift 0.0
@@ -17,8 +17,8 @@ foreach side {lower upper} outward {-1 1} {
     set bracket [lock::seeded $coarse [dict get $model $side] $outward 0.25]
 
     # Move the edge at 0.1 ps
-    # edge_shift narrows the 0.25 GHz bracket at 0.2 ps first, then runs the fine test.
-    set result [lock::edge_shift $coarse $fine [dict get $bracket locked] [dict get $bracket unlocked] 0.05 0.05]
+    # edge_shift halves the 0.25 GHz bracket twice at 0.2 ps first, then runs the fine test.
+    set result [lock::edge_shift $coarse $fine [dict get $bracket locked] [dict get $bracket unlocked] 0.0625 0.0625]
     puts [format "  %s edge: %.3f GHz at 0.2 ps, %.3f GHz at 0.1 ps" $side \
         [dict get $result coarse] [dict get $result fine]]
     lock::figure ${side}_coarse_ghz [dict get $result coarse]

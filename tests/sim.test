@@ -32,11 +32,11 @@ test window-1.1 {a free-running run leaves the lock window of later runs alone} 
     dict get $::decks fixed
 } -result {tran 0.2e-12 3.60002222222e-09 2.5e-9 0.2e-12}
 
-test window-1.2 {a free-running run counts from 1.5 ns and ends at 2.6 ns} -setup {
+test window-1.2 {a free-running run counts from 1 ns and ends at 1.8 ns} -setup {
     set ::decks {}
 } -body {
     sim::free_running 0
     dict get $::decks free_c0
-} -result {tran 0.2e-12 2.60002222222e-09 1.5e-9 0.2e-12}
+} -result {tran 0.2e-12 1.80002222222e-09 1.0e-9 0.2e-12}
 
 cleanupTests

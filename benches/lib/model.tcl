@@ -103,10 +103,8 @@ proc model::injection {name fin code} {
 }
 
 # Free-running frequency of one code for the model, Hz
-# Count from 1 to 1.8 ns, which agreed with a count from 1.5 to 2.6 ns within
-# 0.01 % at code 3 at every corner and takes a quarter less time.
 proc model::free_running {code} {
-    set f0 [sim::free_running $code from 1.0e-9 stop 1.8e-9]
+    set f0 [sim::free_running $code]
     if {$f0 == 0.0} {
         error "code $code does not oscillate"
     }

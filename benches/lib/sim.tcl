@@ -297,11 +297,12 @@ proc sim::locks {code args} {
 }
 
 # Free-running frequency of one code, Hz, or 0 if it does not oscillate
-# Count from 1.5 ns, because the frequency from 1.5 to 2.6 ns agreed with the one
-# from 2.5 to 3.6 ns within 10 ppm on the extracted core at typical. Counting from
-# 1 ns put code 7 at slow_cold 600 ppm low, because it starts slowest.
+# Count from 1 to 1.8 ns. At code 3 this agreed with a count from 1.5 to 2.6 ns
+# within 0.01 % at every corner on the extracted core, and code 7 at slow_cold,
+# which starts slowest, read 0.06 % low. Every use (the trim's windows, twice f0
+# for a lock test, the model's f0) tolerates far more.
 proc sim::free_running {code args} {
-    set options [dict merge {from 1.5e-9 stop 2.6e-9} $args]
+    set options [dict merge {from 1.0e-9 stop 1.8e-9} $args]
     set from [dict get $options from]
     lassign [divider [format "free_c%d" $code] code $code {*}$options] wave
 

@@ -198,6 +198,18 @@ frequency at code 3 with the extracted core at every corner (worst 0.18 deg at s
 The planted layout fault, a tank wire shifted off its contact
 (tests/faults/tank_wire_off_contact.patch), is caught by lvs.
 
+Two circuit faults are planted in blocks that stay schematic, because a
+patch on a core file would not reach the extracted netlist that every row
+simulates. Each is a patch applied to a copy, and both aim at lock_typical,
+which runs the divide bench at typical alone. The coil's series resistance
+typed ten times too large (tests/faults/coil_series_r_tenfold.patch) lowers
+the model's Q, and the tail reference pmos typed ten times too wide
+(tests/faults/tail_mirror_wide.patch) raises the tail current, the model's
+Iosc. The coil fault stops the oscillation, and the mirror fault moved f0 to
+28.8 GHz so that 61.5 GHz no longer locked, in single divide runs at
+typical. A tail reference ten times too narrow still locked 61.5 GHz with
+256 mV of swing there, so it was not used.
+
 The stress bench also prints the peak forward collector-base voltage of the
 pair and of Q3. Q3 reaches 0.361 V forward at most (slow_cold, -20 C), inside the plan's 0.5 V. The pair reaches
 0.87 V (fast_hot, -20 C) against the plan's 0.4 V, which is listed in signoff/pending.
@@ -252,7 +264,7 @@ below 2 mV over the run's last 0.2 ns counts as not oscillating.
 
 | Bench | Runs | Rows |
 |---|---|---|
-| timestep | The model's block runs at code 3, edges walked at 0.2 ps from the model's in 0.25 GHz steps and bisected to 0.05 GHz, then at 0.1 ps: both bracket ends again, a walk outward and a bisection | timestep |
+| timestep | The model's block runs at code 3, edges walked at 0.2 ps from the model's in 0.25 GHz steps and halved twice to 0.0625 GHz, then at 0.1 ps: both bracket ends again, a walk outward and a bisection | timestep |
 | divide | Free-running, 61.5 GHz, twice f0, code 3, and an ac run of the tank's common-mode impedance | lock_typical, lock_centred |
 | lockrange | The model's block runs at code 3 (free-running, the tank's ac run and a locked run at twice f0), then each edge walked from the model's in 0.25 GHz steps | lock_range, lock_range_mismatch, lock_range_wide |
 | model | Free-running runs of all eight codes, the tank's ac run, a locked run at twice f0 at code 3, the model's edges in Icarus, then the transistors' edges walked from them to 0.25 GHz | model_agreement |
@@ -260,7 +272,7 @@ below 2 mV over the run's last 0.2 ns counts as not oscillating.
 | power | One locked run at 61.5 GHz and one without drive, for the tail current | power |
 | idle | One transient with en low, iref off, every code bit set and vfine at 1.2 V, summing the current of every source | idle_current |
 | stress | Codes 7 and 0, each through a disable and enable, at vfine 0 and 1.2 V | lv_stress |
-| sensitivity | The trim, then a bisection on input power to 1 dB | sensitivity |
+| sensitivity | The trim, then a bisection on input power to 2 dB | sensitivity |
 | core | Free-running and twice f0 at code 3, with the drawn core alone listed (signoff/gonlock_core.toml) | core_lock |
 
 An edge search fails when twice f0 does not lock, or when a walk does not
