@@ -54,7 +54,7 @@ Every pin except vcc and iref is a gate or well load, so the DC currents
 given for them are leakage. The enabled supply current comes from the power
 bench at typ, locked at 61.5 GHz. The disabled figures come from the idle
 bench at fast_hot with en low, iref gated, code 7 and vfine at 1.2 V. Both
-are from the extracted layout.
+are from the extracted layout, in the sign-off run named under Results.
 
 .. list-table::
    :header-rows: 1
@@ -436,7 +436,8 @@ made first.
 
    Lock windows of all eight codes at each corner from the timed model,
    with the transistors' edges at code 3 from the extracted layout, found
-   to 0.25 GHz.
+   to 0.25 GHz. Both come from model/parameters.txt, which make
+   model-params wrote at commit 3fe34d8.
 
 .. figure:: datasheet_lock_power.png
 
@@ -444,155 +445,148 @@ made first.
    from the extracted layout. Each power is found by bisection to 2 dB
    between 0 and -30 dBm. An input that 0 dBm does not lock is marked at
    0 dBm, and one that still locks at -30 dBm is marked at that floor.
+   make lock-power wrote doc/lock_power.csv at commit 3fe34d8.
 
 .. figure:: datasheet_output.png
 
    Differential output into the latch load at 61.5 GHz, code 3, 0 dBm and
-   typ, from the extracted layout.
+   typ, from the extracted layout. It comes from the divide bench that make
+   datasheet runs, on the same circuit and layout files as the Results run.
 
 Results
 -------
 
-Each row below is a row of the specification, judged by the sign-off run
-of the whole macro (``signoff run signoff/gonlock.toml``). Where a row is
-judged at several corners, the figure is that of the worst corner. Source
-is model, schematic or extracted layout.
+Every figure below comes from the whole sign-off of the macro
+(``signoff run signoff/gonlock.toml``) that ``bash .ci/run`` made on a clean
+clone at commit c648868, which ended with SIGNOFF PASS. Each row simulates
+the extracted core with the coil, bias and buffer schematics. Where a row
+is judged at several corners, the figure is that of the worst corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 26 14 14 8 8 7 7
+   :widths: 16 30 14 14 12 14
 
    * - Row
      - Requirement
      - Limit
      - Judged at
      - Figure
-     - Corner
-     - Source
-     - Run
+     - Worst corner
    * - timestep
      - Shift of the lock edges when the maximum step is halved
      - below 0.24 GHz
      - typ
-     - pending
-     - pending
-     - pending
-     - pending
+     - 0.062 GHz
+     - typ
    * - lock_typical
      - Locks 61.5 GHz at 0 dBm with code 3
      - drift below 10 deg
      - typ
-     - pending
-     - pending
-     - pending
-     - pending
+     - 0.01 deg
+     - typ
    * - lock_centred
      - Locks twice its own f0 from noise, code 3
      - drift below 10 deg
      - every corner
-     - pending
-     - pending
-     - pending
-     - pending
+     - 0.18 deg
+     - slow_cold
    * - trimmed_lock
-     - Locks 57, 59.25, 61.5, 63.75 and 66 GHz at 0 dBm with the trimmed code
+     - Locks 57, 59.25, 61.5, 63.75 and 66 GHz at 0 dBm with the trimmed code, and the inputs 0.1 GHz either side of each handover
      - drift below 10 deg
      - every corner
-     - pending
-     - pending
-     - pending
-     - pending
+     - 0.18 deg
+     - slow_cold
    * - trim_overlap
      - Overlap of adjacent code windows, so the trim accepts the part
      - at least 0.5 GHz
      - every corner
-     - pending
-     - pending
-     - pending
-     - pending
+     - 4.683 GHz
+     - slow_cold, slow_hot
    * - lock_range
      - Locking range at code 3, vfine fixed, 0 dBm, untrimmed
      - at least 5 %
      - every corner
-     - pending
-     - pending
-     - pending
-     - pending
+     - 11.26 % (55.98 to 62.66 GHz)
+     - slow_hot
    * - lock_range_mismatch
      - Locking range at code 3 under mismatch
      - at least 5 %
      - typ, four seeds
-     - pending
-     - pending
-     - pending
-     - pending
+     - 13.66 %
+     - typ, seed 1
    * - wake_lock
      - Locked at 61.5 GHz from 3 ns after the enable edge, trimmed code
      - drift below 10 deg
      - every corner
-     - pending
-     - pending
-     - pending
-     - pending
+     - 4.31 deg
+     - slow_hot
    * - output_swing
-     - Differential output peak into the latch load at every locked test
-       frequency
+     - Differential output peak into the latch load at every locked test frequency
      - at least 250 mV
      - every corner
-     - pending
-     - pending
-     - pending
-     - pending
+     - 477 mV
+     - slow_hot, 57 GHz
    * - power
      - Enabled power, locked at 61.5 GHz
      - at most 28 mW
      - typ
-     - pending
-     - pending
-     - pending
-     - pending
+     - 23.48 mW
+     - typ
    * - idle_current
-     - Disabled supply current with iref gated
+     - Disabled supply current with iref gated, summed over every pin
      - at most 2 uA
      - fast_hot
-     - pending
-     - pending
-     - pending
-     - pending
+     - 0.033 uA
+     - fast_hot
    * - model_agreement
      - Model lock edges at code 3 against the transistors
      - within 1 GHz
      - every corner
-     - pending
-     - pending
-     - pending
-     - pending
+     - 0.625 GHz
+     - fast_hot
    * - lv_stress
      - Largest voltage between any two terminals of an sg13_lv device
      - at most 1.32 V
      - every corner at -20 and 85 C
-     - pending
-     - pending
-     - pending
-     - pending
+     - 1.285 V
+     - fast_hot, -20 C
    * - sensitivity (stretch)
-     - Input power needed to lock 61.5 GHz with the trimmed code
+     - Input power needed to lock 61.5 GHz with the trimmed code, to 2 dB
      - -10 dBm or better
      - every corner
-     - pending
-     - pending
-     - pending
-     - pending
+     - -15.0 dBm
+     - slow_cold
    * - lock_range_wide (stretch)
      - Locking range at code 3
      - at least 8 %
      - every corner
-     - pending
-     - pending
-     - pending
-     - pending
+     - 11.26 %
+     - slow_hot
+
+The model's figure compares the timed model with the extracted layout. The
+trim overlap is the trim procedure's reading of production measurements
+made on the extracted layout. At typical the lock range is 13.65 %
+(57.47 to 65.89 GHz), the supply current 13.0 mA, and the sensitivity at
+61.5 GHz -22.5 dBm.
+
+The drawn core's own sign-off (``signoff run signoff/gonlock_core.toml``)
+passes DRC and LVS, and its row core_lock locks twice the free-running
+frequency at code 3 at every corner.
 
 Not met
 -------
 
-To be completed from the final sign-off run.
+Every row of the specification is met. These budgets of the design plan
+are not, and you should know them:
+
+* The pair's forward collector-base voltage reaches 0.87 V at fast_hot and
+  -20 C, against the plan's 0.4 V. It is not a row of the specification.
+* The tank runs from the coil pins to the bank are 24 to 60 um long against
+  the plan's 10 um. Their 1.9 pH a side is included in every simulation.
+* At one crossed corner (ss with bcs passives, -20 C) the buffer sinks' Vce
+  fell to 0.27 V at the output trough, against the plan's 0.3 V
+  (make crossed, schematic).
+* At slow_hot code 7 does not free-run and code 6 starts slowly. The trim
+  does not pick either for 57 to 66 GHz on an ss part.
+* The sensitivity search does not run its -30 dBm end, so a part that
+  still locked there would read near -30 dBm.

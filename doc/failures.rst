@@ -234,3 +234,19 @@ output by 1.8 ns, still growing from 4 mV at 1 ns, and the free-running run
 refused it against the 50 mV lock threshold. A free-running output now
 counts as oscillating when its last 0.2 ns peak above 2 mV. A tank that
 cannot oscillate (the coil fault) stayed below 0.6 mV there.
+
+Run cost over budget with the model bench
+-----------------------------------------
+
+The first whole run with the model bench and both circuit faults passed
+every row but took 228 CPU minutes in 37 minutes of wall time, eight jobs
+at a time, against the budget of 200. Seeding the edge searches from the
+model had cut the lock-range bench from 15 runs a point to 8 to 10, but the
+model bench added 15 to 17 runs at each corner. The trim (23 to 25 runs a
+corner) and the sensitivity bench, which trims too, took over a third of
+the total. Free-running runs now count from 1 to 1.8 ns instead of 1.5 to
+2.6 ns, the timestep edges are halved to 0.0625 GHz instead of 0.05 GHz, the
+sensitivity is bisected to 2 dB instead of 1 dB, and the sign-off runs six
+jobs at a time, because a run of the divide bench took 55 s at eight jobs
+against 42 s alone. The next whole run, at commit c648868, took 175 CPU
+minutes in 34 minutes.

@@ -69,9 +69,9 @@ At typical, code 0 runs free at 34.32 GHz (68.6 GHz of input), code 3 at
 30.96 GHz (61.9 GHz) and code 7 at 27.41 GHz (54.8 GHz), on the extracted
 core, from the trim bench's free-running runs in the last CI run. The
 fixed MIM was sized on the extracted core, which ran 6 % below the
-schematic with the first MIM. The trim then leaves 66 GHz 3.0 GHz inside
-code 0's window at the slow corners and 57 GHz 1.1 GHz inside code 7's
-window at fast_hot, and adjacent windows overlap by 2.5 GHz or more.
+schematic with the first MIM. With the model's width, the trim leaves 57
+and 66 GHz at least 2.59 GHz inside the windows that hold them at every
+corner, and the judged windows overlap by 4.68 GHz or more.
 The fixed MIM goes from each tank node to vss rather than across the tank,
 so it also loads the tank's common mode, which the pair drives with the
 tail current at fin. The common-mode impedance is about 11 ohm at 61.5 GHz
@@ -163,34 +163,38 @@ the most margin.
 
 Every figure below comes from the whole sign-off run that `make check`
 makes (`signoff run signoff/gonlock.toml`), from `bash .ci/run` on a clean
-clone at commit a69e4e0, on the extracted core with the coil, bias and
-buffer schematics. A clean clone at commit 457877d gave the same figures. The timed model
-is not built yet. Where a row is judged at several corners, the worst
-corner is given.
+clone at commit c648868, on the extracted core with the coil, bias and
+buffer schematics. Its last line for the macro is SIGNOFF PASS. Where a row
+is judged at several corners, the worst corner is given. The datasheet
+(doc/datasheet.rst) gives the same rows for the SoC team, with the plots.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| timestep | lock edges move less than 0.24 GHz when the step is halved | 0.031 GHz | typ | extracted layout |
+| timestep | lock edges move less than 0.24 GHz when the step is halved | 0.062 GHz | typ | extracted layout |
 | lock_typical | 61.5 GHz locks with code 3, drift below 10 deg | 0.01 deg | typ | extracted layout |
 | lock_centred | twice f0 locks from noise, code 3 | 0.18 deg | slow_cold | extracted layout |
-| trimmed_lock | the five test inputs and the inputs beside each handover lock with the trimmed code | 0.19 deg | slow_cold | extracted layout |
-| trim_overlap | adjacent windows overlap by at least 0.5 GHz | 2.548 GHz | slow_cold, slow_hot | extracted layout, trim procedure |
-| lock_range | at least 5 % at code 3 | 11.36 % (56.07 to 62.82 GHz) | slow_hot | extracted layout |
-| lock_range_mismatch | at least 5 %, four seeds at typ | 13.74 % | typ, seed 4 | extracted layout |
+| trimmed_lock | the five test inputs and the inputs beside each handover lock with the trimmed code | 0.18 deg | slow_cold | extracted layout |
+| trim_overlap | adjacent windows overlap by at least 0.5 GHz | 4.683 GHz | slow_cold, slow_hot | extracted layout, trim procedure |
+| lock_range | at least 5 % at code 3 | 11.26 % (55.98 to 62.66 GHz) | slow_hot | extracted layout |
+| lock_range_mismatch | at least 5 %, four seeds at typ | 13.66 % | typ, seed 1 | extracted layout |
 | wake_lock | locked from 3 ns after en | 4.31 deg | slow_hot | extracted layout |
-| output_swing | at least 250 mV differential peak | 421 mV | slow_hot, 57 GHz | extracted layout |
+| output_swing | at least 250 mV differential peak | 477 mV | slow_hot, 57 GHz | extracted layout |
 | power | at most 28 mW, locked at 61.5 GHz | 23.48 mW (13.0 mA) | typ | extracted layout |
 | idle_current | at most 2 uA disabled, summed over every pin | 0.033 uA | fast_hot | extracted layout |
 | lv_stress | at most 1.32 V on any sg13_lv device | 1.285 V | fast_hot, -20 C | extracted layout |
-| model_agreement | model edges within 1 GHz | not built | | listed in signoff/pending |
-| lock_range_wide (stretch) | at least 8 % | 11.36 % | slow_hot | extracted layout |
-| sensitivity (stretch) | -10 dBm or better | -12.2 dBm (-15.9 to -22.5 dBm at the other corners) | fast_hot | extracted layout |
+| model_agreement | model edges within 1 GHz of the transistors' at code 3 | 0.625 GHz | fast_hot | model against extracted layout |
+| lock_range_wide (stretch) | at least 8 % | 11.26 % | slow_hot | extracted layout |
+| sensitivity (stretch) | -10 dBm or better | -15.0 dBm (-22.5 to -26.2 dBm at the other corners) | slow_cold | extracted layout |
 
-The lock range at code 3 is 13.78 % at typical (57.43 to 65.93 GHz) and
-14.51 % at fast_hot. The tank's common-mode impedance at 61.5 GHz is 9.9
-to 11.9 ohm over the corners. The tail current is 5.40 mA without drive and
-6.63 mA locked at 0 dBm at typical, a 23 % rise. The lowest buffer sink Vce
-at an output trough is 0.318 V, at slow_cold.
+The lock range at code 3 is 13.65 % at typical (57.47 to 65.89 GHz) and
+14.17 % at fast_hot. The model's edges lie 0.125 to 0.625 GHz from the
+transistors', and the model is wider than the transistors at fast_hot's
+upper edge (69.01 against 68.38 GHz). The tank's common-mode impedance at
+61.5 GHz is 9.9 to 11.9 ohm over the corners. The tail current is 5.40 mA
+without drive and 6.63 mA locked at 0 dBm at typical, a 23 % rise. The
+lowest buffer sink Vce at an output trough is 0.318 V, at slow_cold. The
+trim reads w = 0.121 from slow_hot, and at slow_hot it picks codes 4 to 0
+for 57 to 66 GHz.
 
 The drawn core's own configuration (`signoff run signoff/gonlock_core.toml`)
 passes DRC and LVS, and its row core_lock locks twice the free-running
@@ -280,20 +284,18 @@ change its lock state within 40 steps.
 
 ## Run costs
 
-One 3.6 ns run of the macro at a 0.2 ps maximum step takes about 33 s of
-CPU with the extracted core against 28 s on the schematic, from the core
-bench's centred run at typical timed with few other runs on this machine
-(8 virtual cores). A whole CI run
-(`bash .ci/run` on a clean clone, with an empty HOME) took 225 CPU minutes
-in 35 minutes of wall time with the sign-off's default of eight jobs at a
-time (commit 457877d, partly beside other runs), and 216 CPU minutes in 55
-minutes with four at a time (commit a69e4e0), both over the budget of 200
-CPU minutes. The run at commit e76fff9, alone on the machine at the
-default parallelism, took 196 CPU minutes in 29 minutes, inside the budget
-by 4 minutes, so the cost stays listed in signoff/pending. On a 2-core machine a
-whole run would take about 110 minutes of wall time. The longest bench
-points are trim at each corner (23 to 25 runs, 900 to 960 s of ngspice at
-four jobs) and timestep at typical (25 runs).
+The last whole CI run (`bash .ci/run` on a clean clone of commit c648868,
+with an empty HOME, alone on this machine's eight cores and six sign-off
+jobs at a time) took 175 CPU minutes (10445 s user, 78 s system) in
+34 minutes of wall time, within the budget of 200 CPU minutes. On a 2-core
+machine with cores as fast, it would take about 90 minutes. Its ngspice time by bench was
+trim 51 minutes, lock range 31, model 25, sensitivity 23, stress 15,
+timestep 14 and divide 6. The longest bench point is timestep at typical,
+19 runs and 833 s of ngspice. One 3.6 ns run of the divide bench takes 42 s
+with the machine otherwise idle and 55 s with eight jobs at a time.
+
+The run before it, at commit 03a1b2b with eight jobs at a time, took 228
+CPU minutes in 37 minutes, and doc/failures.rst says what was cut.
 
 ## Repository
 
