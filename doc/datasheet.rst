@@ -380,8 +380,10 @@ near 1 mV), so model/parameters.txt gives it no f0 there and the model
 must not be run with code 7 at that corner. The trim never picks code 7
 for 57 to 66 GHz on an ss part.
 
-The model locks at once, so it does not show the 3 ns wake-up of the
-transistors. A chip simulation that relies on the divided clock must allow
+A change from lock to a beat, or from a stopped input to f0, takes effect
+up to two input periods late, and a new pulled frequency applies from the
+half period in progress. The model locks at once, so it does not show the
+3 ns wake-up of the transistors. A chip simulation that relies on the divided clock must allow
 that time after en rises.
 
 The parameters for each corner are in model/parameters.txt, one row a
