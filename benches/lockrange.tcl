@@ -7,7 +7,6 @@ set code 3
 
 # Characterise the model at the middle code, locking twice f0
 set parameters [model::characterise $code]
-lock::figure f0_ghz [dict get $parameters f0_ghz]
 set model [model::edges $parameters]
 
 # Walk each edge to 0.25 GHz from the model's
@@ -18,6 +17,5 @@ foreach side {lower upper} outward {-1 1} {
 }
 
 # Range against the middle of the edges
-set range [expr {200.0 * ($edge(upper) - $edge(lower)) / ($edge(upper) + $edge(lower))}]
-lock::figure range_pct $range
+lock::figure range_pct [expr {100.0 * [model::width [array get edge]]}]
 puts [format "  %d runs, %.0f s of ngspice" $sim::runs $sim::seconds]

@@ -86,15 +86,19 @@ class Assessment:
         return not self.reasons
 
 
+def data_lines(text, source):
+    """Yield (number, where, raw, fields) for each line that holds more than a comment."""
+    for number, raw in enumerate(text.splitlines(), start=1):
+        fields = raw.split("#", 1)[0].split()
+        if fields:
+            yield number, f"{source}:{number}", raw, fields
+
+
 def parse_measurements(text, source="measurements"):
     f0_by_code = {}
     errors = []
 
-    for number, raw in enumerate(text.splitlines(), start=1):
-        where = f"{source}:{number}"
-        fields = raw.split("#", 1)[0].split()
-        if not fields:
-            continue
+    for number, where, raw, fields in data_lines(text, source):
         if len(fields) != 2:
             errors.append(f"{where}: expected 'CODE F0_GHZ', got {raw.strip()!r}")
             continue
@@ -182,12 +186,7 @@ def parse_model(text, source="model"):
     corners = {}
     errors = []
 
-    for number, raw in enumerate(text.splitlines(), start=1):
-        where = f"{source}:{number}"
-        fields = raw.split("#", 1)[0].split()
-        if not fields:
-            continue
-
+    for number, where, raw, fields in data_lines(text, source):
         # Find the columns by name
         if header is None:
             header = fields

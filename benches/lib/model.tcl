@@ -102,15 +102,6 @@ proc model::injection {name fin code} {
     return $result
 }
 
-# Free-running frequency of one code for the model, Hz
-proc model::free_running {code} {
-    set f0 [sim::free_running $code]
-    if {$f0 == 0.0} {
-        error "code $code does not oscillate"
-    }
-    return $f0
-}
-
 # Lock edges of the timed model at one code's f0, GHz
 # parameters holds f0_ghz, q, eta, swing_v and shift. The sweep runs 10 GHz
 # either side of twice f0 in steps of 0.01 GHz.
@@ -144,11 +135,11 @@ proc model::edges {parameters} {
 }
 
 # Model parameters of one code from its block runs
-# Runs the code's free-running frequency, the tank's Q and a locked run at
-# twice f0, which must lock. Frequencies in the result are in GHz.
+# Runs the code's free-running frequency (unless f0 is given, in Hz), the tank's
+# Q and a locked run at twice f0, which must lock. Frequencies in the result are in GHz.
 proc model::characterise {code {f0 ""}} {
     if {$f0 eq ""} {
-        set f0 [free_running $code]
+        set f0 [expr {[sim::centre $code] * 0.5e9}]
     }
     set centre [expr {2.0 * $f0}]
     set tank [q $code]
@@ -160,7 +151,7 @@ proc model::characterise {code {f0 ""}} {
         swing_v [dict get $injection tank_v] shift 0.0 peak_mv [dict get $injection peak_mv]]
 }
 
-# Relative lock width of the model from its edges
+# Relative width of a lock window from its edges, against its middle
 proc model::width {edges} {
     set lower [dict get $edges lower]
     set upper [dict get $edges upper]
