@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each note gives what failed, its cause and the fix. Figures come from the
-schematic at the corner named.
+schematic at the corner named, unless the note names the extracted core.
 
 Bias mirror collapsed at slow_cold
 ----------------------------------
@@ -233,7 +233,10 @@ The model bench stopped at slow_hot, where code 6 reached only 11 mV of
 output by 1.8 ns, still growing from 4 mV at 1 ns, and the free-running run
 refused it against the 50 mV lock threshold. A free-running output now
 counts as oscillating when its last 0.2 ns peak above 2 mV. A tank that
-cannot oscillate (the coil fault) stayed below 0.6 mV there.
+cannot oscillate (the coil fault) stayed below 0.6 mV there. Code 7 at
+slow_hot stayed near 1 mV and does not free-run at all, so the model bench
+reports it as such and model/parameters.txt gives it no f0 there
+(signoff/pending, code7_start). These figures are from the extracted core.
 
 Run cost over budget with the model bench
 -----------------------------------------

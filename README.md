@@ -117,7 +117,8 @@ width
 
 where A is the tank's differential swing in lock. The factor k is the
 correction that the transistors show: the plain formula gave windows 19 to
-58 % too wide, the most at the lowest swing (doc/failures.rst).
+58 % too wide against the extracted core's edges in the model bench's runs,
+the most at the lowest swing (doc/failures.rst).
 
 Its parameters come from block runs of the extracted core at each corner,
 made by the model bench (benches/model.tcl): f0 of every code from
