@@ -165,7 +165,8 @@ the most margin.
 Every figure below comes from the whole sign-off run that `make check`
 makes (`signoff run signoff/gonlock.toml`), from `bash .ci/run` on a clean
 clone at commit c648868, on the extracted core with the coil, bias and
-buffer schematics. Its last line for the macro is SIGNOFF PASS. Where a row
+buffer schematics, and the run at commit 933770d gave the same figures.
+Its last line for the macro is SIGNOFF PASS. Where a row
 is judged at several corners, the worst corner is given. The datasheet
 (doc/datasheet.rst) gives the same rows for the SoC team, with the plots.
 
@@ -285,15 +286,18 @@ change its lock state within 40 steps.
 
 ## Run costs
 
-The last whole CI run (`bash .ci/run` on a clean clone of commit c648868,
+The last whole CI run (`bash .ci/run` on a clean clone of commit 933770d,
 with an empty HOME, alone on this machine's eight cores and six sign-off
-jobs at a time) took 175 CPU minutes (10445 s user, 78 s system) in
-34 minutes of wall time, within the budget of 200 CPU minutes. On a 2-core
-machine with cores as fast, it would take about 90 minutes. Its ngspice time by bench was
-trim 51 minutes, lock range 31, model 25, sensitivity 23, stress 15,
-timestep 14 and divide 6. The longest bench point is timestep at typical,
-19 runs and 833 s of ngspice. One 3.6 ns run of the divide bench takes 42 s
-with the machine otherwise idle and 55 s with eight jobs at a time.
+jobs at a time) took 168 CPU minutes (10024 s user, 74 s system) in
+33 minutes of wall time, within the budget of 200 CPU minutes, and gave
+the same figures as the run at c648868 (175 CPU minutes in 34 minutes). On
+a 2-core machine with cores as fast, it would take about 85 minutes. The
+ngspice time by bench at c648868 was trim 51 minutes, lock range 31, model
+25, sensitivity 23, stress 15, timestep 14 and divide 6. The longest bench
+point in the last run was trim at fast_hot, 25 runs and 794 s of ngspice,
+with timestep at typical next (19 runs, 792 s). One 3.6 ns run of the
+divide bench takes 42 s with the machine otherwise idle and 55 s with eight
+jobs at a time.
 
 The run before it, at commit 03a1b2b with eight jobs at a time, took 228
 CPU minutes in 37 minutes, and doc/failures.rst says what was cut.
