@@ -50,8 +50,50 @@ foreach {measure base collector} $junctions {
     lappend nodes v($base) v($collector)
     lappend measures "let wave_$measure = v($base) - v($collector)" "meas tran $measure max wave_$measure"
 }
+
+# npn13G2 devices of the signal path, as {group name instance collector base emitter}
+set npns [list \
+    [list pair q1 [sim::inner xpair.xq1] xdut.corep [sim::inner xpair.bp] [sim::inner p]] \
+    [list pair q2 [sim::inner xpair.xq2] xdut.coren [sim::inner xpair.bn] [sim::inner p]] \
+    [list inj q3 [sim::inner xinj.xq3] [sim::inner p] [sim::inner xinj.b3] 0] \
+    [list follower followp xdut.xbuf.xfollowp vcc xdut.tankp outp] \
+    [list follower follown xdut.xbuf.xfollown vcc xdut.tankn outn] \
+    [list sink sinkp xdut.xbuf.xsinkp outp xdut.vbuf xdut.xbuf.emitp] \
+    [list sink sinkn xdut.xbuf.xsinkn outn xdut.vbuf xdut.xbuf.emitn] \
+]
+
+# Measure each npn's peak Vce, the base voltage and current at that peak, and its peak reverse Vcb
+# ngspice passes a measured value on to a later command with seven digits, which can
+# round above the peak, so the peak time is taken where Vce first comes within 10 uV
+# of its peak.
+foreach npn $npns {
+    lassign $npn group name instance collector base emitter
+    lassign [lmap net [list $collector $base $emitter] {
+        expr {$net eq "0" ? "0" : "v($net)"}
+    }] vc vb ve
+    set probe "@q.$instance.qnpn13g2\[ic\]"
+    lappend nodes {*}[lsearch -all -inline -not -exact [list $vc $vb $ve] 0] $probe
+    lappend measures \
+        "let vce_$name = $vc - $ve" \
+        "let vcb_$name = $vc - $vb" \
+        "let ic_$name = $probe" \
+        "meas tran ${name}_vce max vce_$name" \
+        "let level_$name = ${name}_vce - 1e-5" \
+        "meas tran ${name}_time when vce_$name=level_$name" \
+        "meas tran ${name}_vb find $vb at=${name}_time" \
+        "meas tran ${name}_ic find ic_$name at=${name}_time" \
+        "meas tran ${name}_vcb max vcb_$name"
+}
 set save [join [lsort -unique $nodes] " "]
 set measure [join $measures \n]
+
+# Count an npn as on above 10 uA
+# The kit's ic carries no charging current, so an off device reads near zero or below.
+set on_current 10e-6
+set groups {}
+foreach npn $npns {
+    dict set groups [lindex $npn 0] {vce -Inf ic 0.0 vcb -Inf}
+}
 
 # Cycle each bank extreme through a disable and enable, at both ends of vfine
 # Each run is locked before the disable and again after the enable, and each gave
@@ -81,7 +123,35 @@ foreach {name options} $runs {
     set worst [expr {max($worst, $peak)}]
     set worst_pair [expr {max($worst_pair, $pair)}]
     set worst_q3 [expr {max($worst_q3, $q3)}]
+
+    # Report each npn and keep the worst of its group
+    foreach npn $npns {
+        lassign $npn group device
+        set vce [sim::value $text ${device}_vce]
+        set time [sim::value $text ${device}_time]
+        set vb [sim::value $text ${device}_vb]
+        set ic [sim::value $text ${device}_ic]
+        set vcb [sim::value $text ${device}_vcb]
+        set state [expr {$ic > $on_current ? "on" : "off"}]
+        puts [format "  %s %s: Vce peak %.3f V at %.3f ns, base %.3f V, ic %.3f mA (%s), reverse Vcb peak %.3f V" \
+            $name $device $vce [expr {$time * 1e9}] $vb [expr {$ic * 1e3}] $state $vcb]
+        if {$vce > [dict get $groups $group vce]} {
+            dict set groups $group vce $vce
+            dict set groups $group ic $ic
+        }
+        if {$vcb > [dict get $groups $group vcb]} {
+            dict set groups $group vcb $vcb
+        }
+    }
+    flush stdout
 }
 lock::figure lv_max_v $worst
 lock::figure pair_vbc_v $worst_pair
 lock::figure q3_vbc_v $worst_q3
+
+# Print the npn figures by group, against BVceo 1.4 V and BVcbo 3.8 V
+dict for {group peak} $groups {
+    lock::figure ${group}_vce_v [dict get $peak vce]
+    lock::figure ${group}_ic_at_vce_ma [expr {[dict get $peak ic] * 1e3}]
+    lock::figure ${group}_vcb_rev_v [dict get $peak vcb]
+}
