@@ -24,8 +24,11 @@ module gonlock #(
     input  logic       rfin,
     input  logic       en,
     input  logic [2:0] code,
+    input  logic       quad,
     output logic       outp,
-    output logic       outn
+    output logic       outn,
+    output logic       outi,
+    output logic       outq
 );
 
     // Constants
@@ -117,16 +120,34 @@ module gonlock #(
     // Free-running side state
     logic free_q = 1'b0;        // phase toggled by the oscillator
     real  t_free_toggle = 0.0;
+    logic free_run = 1'b0;      // the oscillator toggles the phase, not the input
+    real  quarter = 0.0;        // quarter of the output period, pulled, at f0 or at fin/2, fs
 
     // Enable state
     logic start_q = 1'b0;       // phase taken as en rises, so that outp starts low
     logic en_q = 1'b0;          // en high and known
+    logic quad_q = 1'b0;        // en and quad high and known
+
+    // Quadrature side state
+    // Each holds outi's level under a count of its changes, which tells whether two copies
+    // hold the same change. The count wraps harmlessly, as only equality is asked of it.
+    logic [32:0] i_now = '0;    // outi now
+    logic [32:0] i_fall = '0;   // outi as rfin last fell
+    logic [32:0] i_late = '0;   // outi a quarter period ago
+    logic use_late = 1'b0;      // outq shows the late copy, else the one from the fall
 
     // Outputs
     // Each phase has one writer, and any one of them toggles the output.
     wire phase = lock_q ^ free_q ^ start_q;
     assign outp = en_q && phase;
     assign outn = en_q && !phase;
+
+    // Quadrature outputs
+    // outi follows outp. outq copies outi on rfin's falls while the input toggles the
+    // phase, and a quarter period late while the oscillator does. It copies outi rather
+    // than the phase, so that it starts low after en rises and first rises after outi.
+    assign outi = quad_q && phase;
+    assign outq = quad_q && (use_late ? i_late[0] : i_fall[0]);
 
     // Check the parameters
     initial begin
@@ -140,10 +161,12 @@ module gonlock #(
     end
 
     // Start from outp low as en rises
-    // The outputs open after the phase has settled, in the same time step.
+    // The outputs open after the phase has settled, in the same time step. quad is a
+    // strap that changes only while en is low, so it is taken with en.
     always begin
         if (en === 1'b1) start_q = lock_q ^ free_q;
         en_q <= en === 1'b1;
+        quad_q <= en === 1'b1 && quad === 1'b1;
         @(en);
     end
 
@@ -204,11 +227,15 @@ module gonlock #(
 
             if (live && locked) begin
                 // Look again once the input would count as stopped
+                quarter = half_pull / 2.0;
+                free_run = 1'b0;
                 #(t_last + 2.0 * t_in + 1.0 - now);
             end else begin
                 // Take the pulled frequency while the input is live, f0 otherwise
                 half = live ? half_pull : half_fs(f0_ghz(code));
                 limit = 2.0 * t_in;
+                quarter = half / 2.0;
+                free_run = 1'b1;
                 seen = judged;
                 code_seen = code;
 
@@ -229,6 +256,36 @@ module gonlock #(
                 t_free_toggle = target - half;
             end
         end
+    end
+
+    // Quadrature side
+    // In lock outi toggles on rfin's rises, so its copy on the falls lags it by half an
+    // input period, a quarter of the output's. The late copy lags it by a quarter of the
+    // output period, pulled or free-running, and follows outi in lock too.
+    // Each late copy waits in its own process, so that every change of outi arrives even
+    // when outi changes again within the wait. An intra-assignment delay would not do it
+    // in Verilator, which dropped changes that came within the wait. A wait that rounds to
+    // no time is skipped, as Verilator refuses #0 under --no-sched-zero-delay.
+    task automatic copy_late(input logic [32:0] seen, input real wait_fs);
+        if (wait_fs >= 0.5) #(wait_fs);
+        i_late = seen;
+    endtask
+
+    always @(outi) begin
+        i_now = {i_now[32:1] + 32'd1, outi};
+        fork
+            copy_late(i_now, quarter);
+        join_none
+    end
+    always @(negedge rfin) begin
+        if (rfin === 1'b0) i_fall <= i_now;
+    end
+
+    // Pass from one copy to the other only when both hold the same change of outi, so
+    // that outq neither skips nor repeats one. Where rfin is high for more than half its
+    // period, the late copy can hold the locking rise's change before the fall's copy does.
+    always_latch begin
+        if (i_fall == i_late) use_late = free_run;
     end
 
 endmodule
