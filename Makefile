@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Run the whole macro at typical
 all: divide
 
-divide:
+divide: layout
 	$(SIGNOFF) sim signoff/gonlock.toml divide --corner typ
 
 # Run the unit tests of the trim procedure, the lock measurement and the model
@@ -79,9 +79,9 @@ datasheet: layout-png
 
 # Run the benches at the crossed corners, outside CI
 .PHONY: crossed coils
-crossed:
+crossed: layout
 	SIGNOFF="$(SIGNOFF)" tclsh crossings/corners.tcl $(RUNS)
 
 # Run lock range, swing and stress with coupled coils, outside CI
-coils:
+coils: layout
 	SIGNOFF="$(SIGNOFF)" tclsh crossings/coils.tcl $(RUNS)

@@ -2,9 +2,9 @@
 
 source [file join [file dirname [file normalize [info script]]] lib sim.tcl]
 
-# Take the coil, bias and buffer from their schematics
+# Take the coil, bias, buffer and quadrature stage from their schematics
 # signoff/gonlock_core.toml lists the core alone, so $SIGNOFF_NETLIST holds only its extraction.
-set sim::blocks {spice/gonlock_coil.sp spice/gonlock_bias.sp spice/gonlock_buffer.sp}
+set sim::blocks {spice/gonlock_coil.sp spice/gonlock_bias.sp spice/gonlock_buffer.sp spice/gonlock_quad.sp}
 sim::init
 set code 3
 

@@ -1,6 +1,6 @@
 * gonlock top level
 
-.subckt gonlock vcc vss rfin outp outn en code2 code1 code0 vfine iref
+.subckt gonlock vcc vss rfin outp outn en code2 code1 code0 vfine iref quad outip outin outqp outqn
 xcoil tankp tankn vcc vss gonlock_coil
 
 * tank runs inside the core, 1.9 pH a side
@@ -15,6 +15,7 @@ xcoil tankp tankn vcc vss gonlock_coil
 lrunp tankp corep 1.9p
 lrunn tankn coren 1.9p
 xcore corep coren rfin code2 code1 code0 vfine vtail vbase voff vvar vlow vss gonlock_core
-xbias vcc vss en iref vtail vbase voff vvar vlow vbuf gonlock_bias
+xbias vcc vss en iref vtail vbase voff vvar vlow vbuf quad vquad gonlock_bias
 xbuf vcc vss tankp tankn outp outn vbuf gonlock_buffer
+xquad vcc vss tankp tankn outip outin outqp outqn vquad gonlock_quad
 .ends gonlock

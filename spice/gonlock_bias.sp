@@ -1,6 +1,6 @@
 * gonlock bias
 
-.subckt gonlock_bias vcc vss en iref vtail vbase voff vvar vlow vbuf
+.subckt gonlock_bias vcc vss en iref vtail vbase voff vvar vlow vbuf quad vquad
 * reference diode, 100 uA from the pin
 xqd iref iref es vss npn13G2 Nx=1
 
@@ -40,4 +40,15 @@ xrv vvar vss vss rppd w=1u l=45.6u
 * Sitting close to vcc lifts node P, which keeps the injector out of saturation.
 xrvb vcc vbase vss rppd w=1u l=1.65u
 xqv vbase iref es vss npn13G2 Nx=1
+
+* quadrature gate, low only while en and quad are high
+* The pull-up is a mirror leg, so it draws nothing while en is low.
+xmpgate qgate pg vcc vcc sg13_hv_pmos w=2u l=0.45u ; 25 uA
+xsquad qgate quad vss vss sg13_hv_nmos w=2u l=0.45u ; sinks ten times the pull-up at 1.14 V
+
+* quadrature reference, 250 uA into one emitter, switched at its source
+xswq sq qgate vcc vcc sg13_hv_pmos w=40u l=0.45u ng=8 ; a few mV at 250 uA
+xmpq vquad pg sq vcc sg13_hv_pmos w=20u l=0.45u ng=5
+xqq vquad vquad eq vss npn13G2 Nx=1
+xreq eq vss vss rppd w=1u l=0.97u ; 320 ohm, as the buffer reference
 .ends gonlock_bias
