@@ -41,14 +41,15 @@ xrv vvar vss vss rppd w=1u l=45.6u
 xrvb vcc vbase vss rppd w=1u l=1.65u
 xqv vbase iref es vss npn13G2 Nx=1
 
-* quadrature gate, low only while en and quad are high
-* The pull-up is a mirror leg, so it draws nothing while en is low.
-xmpgate qgate pg vcc vcc sg13_hv_pmos w=2u l=0.45u ; 25 uA
-xsquad qgate quad vss vss sg13_hv_nmos w=2u l=0.45u ; sinks ten times the pull-up at 1.14 V
+* quadrature feed, 100 uA from iref while en and quad are high
+* A leg of its own with a small pmos diode follows iref faster than pg, which
+* every mirror loads, so that the stage runs before the 3 ns wake-up window opens.
+xqfq pq iref eqf vss npn13G2 Nx=1
+xsquad eqf quad es vss sg13_hv_nmos w=100u l=0.45u ng=20 ; 8 mV, so the leg runs 15 % under the 100 uA diode
+xmpqd pq pq vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2
 
-* quadrature reference, 250 uA into one emitter, switched at its source
-xswq sq qgate vcc vcc sg13_hv_pmos w=40u l=0.45u ng=8 ; a few mV at 250 uA
-xmpq vquad pg sq vcc sg13_hv_pmos w=20u l=0.45u ng=5
-xqq vquad vquad eq vss npn13G2 Nx=1
-xreq eq vss vss rppd w=1u l=0.97u ; 320 ohm, as the buffer reference
+* quadrature reference, 380 uA into two emitters
+xmpq vquad pq vcc vcc sg13_hv_pmos w=36u l=0.45u ng=9 ; 4.5 times the diode
+xqq vquad vquad eq vss npn13G2 Nx=2
+xreq eq vss vss rppd w=1u l=0.97u m=2 ; 160 ohm, the buffer reference's 80 mV
 .ends gonlock_bias

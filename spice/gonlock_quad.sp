@@ -3,10 +3,10 @@
 .subckt gonlock_quad vcc vss tankp tankn outip outin outqp outqn vquad
 
 * Follow the tank
-xfollowp vcc tankp drivep vss npn13G2 Nx=2 ; 3.2 mA rest, 1.2 mA peak into the filter
+xfollowp vcc tankp drivep vss npn13G2 Nx=2 ; 3.3 mA rest, 1.2 mA peak into the filter
 xfollown vcc tankn driven vss npn13G2 Nx=2
 
-* Sink 3.2 mA per side
+* Sink 3.3 mA per side
 * At 2.4 mA the followers slewed on the filter and raised the drive's third harmonic
 * from 2 % at the tank to 6 %, which the limiters turn into phase error.
 xsinkp drivep vqf emitp vss npn13G2 Nx=10 ; two Nx=10 a side, 0.16 mA an emitter
@@ -19,12 +19,12 @@ xdegenn emitn vss vss rppd w=1u l=0.97u m=20
 * Filter each sink group's bias
 * Sharing vquad carried each tail's ripple at fin into the others and moved
 * I against Q by several degrees.
-xrvqf vquad vqf vss rppd w=0.5u l=1.8u ; 1 kohm, 7 GHz corner with the MIM
-xcvqf vqf vss cap_cmim w=10u l=10u
+xrvqf vquad vqf vss rppd w=0.5u l=1.8u ; 1 kohm, 4 GHz corner with the MIM
+xcvqf vqf vss cap_cmim w=5u l=5u ; 40 fF, small enough to charge before the wake-up window
 xrvqi vquad vqi vss rppd w=0.5u l=1.8u
-xcvqi vqi vss cap_cmim w=10u l=10u
+xcvqi vqi vss cap_cmim w=5u l=5u
 xrvqq vquad vqq vss rppd w=0.5u l=1.8u
-xcvqq vqq vss cap_cmim w=10u l=10u
+xcvqq vqq vss cap_cmim w=5u l=5u
 
 * Return the joined Q inputs to the drive's level
 * Driven at its I inputs alone, each filter stage is an RC-CR pair whose outputs
