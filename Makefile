@@ -43,6 +43,11 @@ model-params: layout
 lock-power: layout
 	SIGNOFF="$(SIGNOFF)" tclsh crossings/lock_power.tcl $(JOBS)
 
+# Record the model's and the transistors' lock edges of every code at every corner, outside CI
+.PHONY: code-edges
+code-edges: layout
+	SIGNOFF="$(SIGNOFF)" tclsh crossings/code_edges.tcl $(or $(JOBS),4) $(RUNS)
+
 # Run six sign-off jobs at a time
 # At eight on this machine's eight cores, a 3.6 ns run of the divide bench took 55 s,
 # against 42 s with the machine otherwise idle.

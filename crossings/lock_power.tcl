@@ -54,7 +54,7 @@ foreach fin $frequencies {
 set limits [scratch::read_limits signoff/gonlock.limits.toml]
 set corner [scratch::locked_corner $limits $corner_name]
 set anchor "\[\[bench\]\]\nname = \"divide\"\n"
-set cells {["gonlock_core", "gonlock_bias", "gonlock_buffer", "gonlock_coil"]}
+set cells {["gonlock_core", "gonlock_bias", "gonlock_buffer", "gonlock_quad", "gonlock_coil"]}
 file mkdir $work
 foreach share $shares {
     set name f[join [lmap fin $share {label $fin}] _]
