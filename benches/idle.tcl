@@ -12,6 +12,7 @@ set sources {
     code2 {v.xc2.vlevel#branch -1}
     code1 {v.xc1.vlevel#branch -1}
     code0 {v.xc0.vlevel#branch -1}
+    quad {v.xquad.vlevel#branch -1}
     vfine {vfine#branch -1}
     iref {@i.xiref.iref[current] 1}
 }
@@ -25,9 +26,10 @@ dict for {pin source} $sources {
     lappend measures "meas tran idle_$pin avg $vector from=15e-9 to=20e-9"
 }
 
-# Hold en low with the reference gated, every code bit set and vfine at 1.2 V
-# Every bank switch gate is then high, the worst case for a path to vss.
-lassign [sim::divider idle code 7 enable off vfine 1.2 step 10e-12 from 15e-9 stop 20e-9 \
+# Hold en low with the reference gated, every code bit set, vfine at 1.2 V and quad high
+# Every bank switch gate is then high, the worst case for a path to vss, and the
+# quadrature feed's own switch is on, so only the enable switch blocks that leg.
+lassign [sim::divider idle code 7 enable off vfine 1.2 quad 1 step 10e-12 from 15e-9 stop 20e-9 \
     save [join $save " "] measure [join $measures \n]] wave text
 
 # Print each pin and the sum of magnitudes

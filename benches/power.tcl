@@ -19,6 +19,14 @@ set current [expr {-[sim::value $text supply_a]}]
 lock::figure supply_ma [expr {$current * 1e3}]
 lock::figure power_mw [expr {$current * $::env(SIGNOFF_VDD) * 1e3}]
 
+# Run locked in quadrature mode, with the I and Q latch loads
+lassign [sim::divider power_quad code 3 fin 61.5e9 quad 1] wave text
+set result [lock::drift $wave 61.5e9 $sim::from]
+lock::figure quad_drift_deg [dict get $result drift_deg]
+set current [expr {-[sim::value $text supply_a]}]
+lock::figure quad_supply_ma [expr {$current * 1e3}]
+lock::figure quad_power_mw [expr {$current * $::env(SIGNOFF_VDD) * 1e3}]
+
 # Run the same code without drive
 lassign [sim::divider power_undriven code 3 fin 61.5e9 vpeak 0 save $probe measure $measure] wave text
 set undriven [sim::value $text tail_a]

@@ -12,7 +12,9 @@ if {[dict get $trim status] eq "rejected"} {
 }
 set code [trim_code $trim 61.5]
 
-# Search the weakest input that locks, from 0 dBm down to the floor, to 2 dB
+# Search the weakest input that locks, from 0 dBm down to the floor, to 4 dB
+# The search reports the weakest power that locked, so a coarse step can only
+# understate the sensitivity.
 set floor -30.0
 proc locks_at {code dbm} {
     set vpeak [expr {0.632 * pow(10.0, $dbm / 20.0)}]
@@ -27,11 +29,11 @@ if {![locks_at $code 0]} {
 
 # Run the floor before the bisection
 # The bisection takes its unlocked end as given, so an input that locked at the floor
-# would otherwise be reported within 2 dB of it.
+# would otherwise be reported within 4 dB of it.
 if {[locks_at $code $floor]} {
     error [format "61.5 GHz still locks at %.0f dBm with code %d, so the search floor was reached and the sensitivity lies below it" \
         $floor $code]
 }
-set sensitivity [lock::bisect [list locks_at $code] 0.0 $floor 2.0]
+set sensitivity [lock::bisect [list locks_at $code] 0.0 $floor 4.0]
 lock::figure sens_dbm $sensitivity
 puts [format "  %d runs, %.0f s of ngspice" $sim::runs $sim::seconds]

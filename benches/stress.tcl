@@ -62,6 +62,42 @@ set npns [list \
     [list sink sinkn xdut.xbuf.xsinkn outn xdut.vbuf xdut.xbuf.emitn] \
 ]
 
+# Quadrature stage npns, as {group name instance collector base emitter}
+# Nets are named as in spice/gonlock_quad.sp and mapped through its ports below.
+set quad_npns {
+    {quad_follower qfollowp xfollowp vcc tankp drivep}
+    {quad_follower qfollown xfollown vcc tankn driven}
+    {quad_sink qsinkp xsinkp drivep vqf emitp}
+    {quad_sink qsinkpb xsinkpb drivep vqf emitp}
+    {quad_sink qsinkn xsinkn driven vqf emitn}
+    {quad_sink qsinknb xsinknb driven vqf emitn}
+    {quad_bias qlimitbias xqlimit vlimit vquad elimit}
+    {quad_amplifier qpreip xpreip preon baseip pretaili}
+    {quad_amplifier qprein xprein preop basein pretaili}
+    {quad_amplifier qpreqp xpreqp preqn baseqp pretailq}
+    {quad_amplifier qpreqn xpreqn preqp baseqn pretailq}
+    {quad_limiter qlimitip xlimitip outin preop taili}
+    {quad_limiter qlimitin xlimitin outip preon taili}
+    {quad_limiter qlimitqp xlimitqp outqn preqp tailq}
+    {quad_limiter qlimitqn xlimitqn outqp preqn tailq}
+    {quad_tail qpretaili xpretaili pretaili vqi preemiti}
+    {quad_tail qpretailq xpretailq pretailq vqq preemitq}
+    {quad_tail qtaili xtaili taili vqi emiti}
+    {quad_tail qtailq xtailq tailq vqq emitq}
+}
+foreach npn $quad_npns {
+    lassign $npn group name instance collector base emitter
+    set nets [lmap net [list $collector $base $emitter] {
+        switch -- $net {
+            vcc - outip - outin - outqp - outqn { set net }
+            vss { expr 0 }
+            tankp - tankn - vquad { string cat xdut. $net }
+            default { string cat xdut.xquad. $net }
+        }
+    }]
+    lappend npns [list $group $name xdut.xquad.$instance {*}$nets]
+}
+
 # Measure each npn's peak Vce, the base voltage and current at that peak, and its peak reverse Vcb
 # ngspice passes a measured value on to a later command with seven digits, which can
 # round above the peak, so the peak time is taken where Vce first comes within 10 uV
@@ -98,12 +134,21 @@ foreach npn $npns {
 # Cycle each bank extreme through a disable and enable, at both ends of vfine
 # Each run is locked before the disable and again after the enable, and each gave
 # more stress than a plain locked run of the same code, so those runs were dropped.
+# Code 7 runs with quad low and code 0 with quad high. At fast_hot both codes were run
+# in both modes, and the largest lv voltages were (quad low, then quad high):
+#   code 7: 1.2832 and 1.2830 V at -20 C, 1.2805 and 1.2815 V at 85 C
+#   code 0: 1.2078 and 1.2136 V at -20 C, 1.1367 and 1.1440 V at 85 C
+# Code 0 stresses more with quad high at both temperatures. Code 7 sets lv_max_v and
+# moves by 1 mV or less between the modes, so it keeps quad low, which gives the larger
+# figure at -20 C, where the row is worst. That run also holds the quadrature stage off
+# beside a running tank, which gave the stage's bias device (xqlimit) 1.89 V of Vce,
+# against 1.76 V with quad high.
 set worst 0.0
 set worst_pair -Inf
 set worst_q3 -Inf
 set runs {
     cycle_code7 {code 7 vfine 0 fin 61.5e9 enable {cycle 1.2e-9 2.4e-9} stop 4.8e-9}
-    cycle_code0 {code 0 vfine 1.2 fin 61.5e9 enable {cycle 1.2e-9 2.4e-9} stop 4.8e-9}
+    cycle_code0_quad {code 0 vfine 1.2 fin 61.5e9 enable {cycle 1.2e-9 2.4e-9} stop 4.8e-9 quad 1}
 }
 foreach {name options} $runs {
     lassign [sim::divider $name {*}$options from 0 save $save measure $measure] wave text

@@ -14,6 +14,11 @@ if {[dict get $trim status] eq "rejected"} {
     lock::figure drift_deg 360
     lock::figure wake_drift_deg 360
     lock::figure swing_mv 0
+    lock::figure quad_phase_error_deg 180
+    lock::figure quad_imbalance_db 99
+    lock::figure quad_swing_mv 0
+    lock::figure quad_drift_deg 360
+    lock::figure quad_h3_pct 100
     exit 0
 }
 
@@ -63,4 +68,33 @@ set result [lock::worst $wave 61.5e9 $starts]
 puts [format "  wake-up, code %d: worst window from %.1f ns, drift %.2f deg %s" $code \
     [expr {([dict get $result start] - $edge) * 1e9}] [dict get $result drift_deg] [dict get $result reason]]
 lock::figure wake_drift_deg [dict get $result drift_deg]
+
+# Lock 57 and 66 GHz in quadrature mode with their trimmed codes
+set quadrature {}
+foreach fin {57 66} {
+    set code [trim_code $trim $fin]
+    set result [sim::judge [format "quad_%.3f_c%d" $fin $code] [expr {$fin * 1e9}] code $code quad 1]
+    lappend quadrature [dict get $result quad]
+}
+
+# Wake up at 61.5 GHz in quadrature mode and judge the same three windows
+set code [trim_code $trim 61.5]
+lassign [sim::divider wake_quad code $code fin 61.5e9 enable [list edge $edge] quad 1 \
+    from [expr {$edge + 3e-9}] stop [expr {$edge + 6.1e-9}]] wave text outputs
+set windows {}
+foreach start $starts {
+    set figures [sim::quadrature [lock::drift $wave 61.5e9 $start] $wave $outputs 61.5e9 $start]
+    puts [format "  quadrature wake-up, code %d, window from %.1f ns: drift %.2f deg, %s" $code \
+        [expr {($start - $edge) * 1e9}] [dict get $figures drift_deg] [sim::quadrature_line $figures]]
+    lappend windows $figures
+}
+lappend quadrature [sim::quadrature_worst $windows]
+
+# Print the worst of the three quadrature runs
+set worst [sim::quadrature_worst $quadrature]
+lock::figure quad_phase_error_deg [dict get $worst phase_error_deg]
+lock::figure quad_imbalance_db [dict get $worst imbalance_db]
+lock::figure quad_swing_mv [dict get $worst swing_mv]
+lock::figure quad_drift_deg [dict get $worst drift_deg]
+lock::figure quad_h3_pct [dict get $worst h3_pct]
 puts [format "  %d runs, %.0f s of ngspice" $sim::runs $sim::seconds]

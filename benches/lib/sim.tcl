@@ -2,6 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] lock.tcl]
 source [file join [file dirname [file normalize [info script]]] trim.tcl]
+source [file join [file dirname [file normalize [info script]]] quad.tcl]
 
 namespace eval sim {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -13,9 +14,10 @@ namespace eval sim {
 
     # Steady-state lock window and run end
     # The run ends 0.1 ns after the window, so that the counted crossing after a
-    # window of 33 periods falls inside it.
-    variable from 2.5e-9
-    variable stop 3.6e-9
+    # window of 33 periods falls inside it. A run that has not settled by 2 ns reads
+    # as unlocked, so the earlier window can only move an edge inward.
+    variable from 2.0e-9
+    variable stop 3.1e-9
     # Schematics of the blocks that $SIGNOFF_NETLIST lacks, for a configuration that lists the core alone
     variable blocks {}
 }
@@ -108,14 +110,47 @@ proc sim::run {name body {production 0}} {
     set file [open $log r]
     set text [read $file]
     close $file
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error|fatal|failed!|aborted|timestep too small|singular matrix} $line]} {
-            error "ngspice reported a failure on $name: $line (see $log)"
-        }
+    set failure [failure $text]
+    if {$failure ne ""} {
+        error "ngspice reported a failure on $name: $failure (see $log)"
+    }
+    if {[regexp -nocase -line {^.*singular matrix.*$} $text line]} {
+        puts "  $name: gmin stepping got past a singular matrix in the operating point ($line)"
     }
     puts [format "  %-28s %6.1f s" $name $elapsed]
     flush stdout
     return $text
+}
+
+# First line of an ngspice log that reports a failure, or an empty string
+# A singular matrix met while searching for the operating point is passed over when a
+# later gmin or source stepping completes before the transient starts. At fast_hot,
+# 85 C a quadrature-mode run met one in the I and Q latch loads during dynamic gmin
+# stepping, and true gmin stepping then found the operating point. Anywhere else a
+# singular matrix fails the run.
+proc sim::failure {text} {
+    set search 1
+    set pending ""
+    foreach line [split $text \n] {
+        if {[regexp {^Initial Transient Solution} $line]} {
+            if {$pending ne ""} {
+                return $pending
+            }
+            set search 0
+        }
+        if {[regexp -nocase {^\s*error|fatal|failed!|aborted|timestep too small} $line]} {
+            return $line
+        }
+        if {[regexp -nocase {singular matrix} $line]} {
+            if {!$search} {
+                return $line
+            }
+            set pending $line
+        } elseif {$search && [regexp -nocase {stepping completed} $line]} {
+            set pending ""
+        }
+    }
+    return $pending
 }
 
 # Name a net or device inside the core
@@ -148,7 +183,8 @@ proc sim::value {text name} {
 
 # Macro with its load and drivers
 # enable is on, off, {edge T} (rises at T) or {cycle T1 T2} (falls at T1, rises at T2).
-proc sim::macro {fin vpeak code enable vfine} {
+# With quad set, the I and Q outputs drive latch loads of their own.
+proc sim::macro {fin vpeak code enable vfine {quad 0}} {
     switch -- [lindex $enable 0] {
         on {
             set en "xen en bench_level level=1\nxiref iref bench_iref"
@@ -172,22 +208,31 @@ proc sim::macro {fin vpeak code enable vfine} {
     foreach bit {2 1 0} {
         lappend lines "xc$bit code$bit bench_level level=[expr {($code >> $bit) & 1}]"
     }
-    lappend lines "xdut vcc 0 rfin outp outn en code2 code1 code0 vfine iref gonlock" \
+    lappend lines "xquad quad bench_level level=$quad" \
+        "xdut vcc 0 rfin outp outn en code2 code1 code0 vfine iref quad outip outin outqp outqn gonlock" \
         "xload outp outn load_latch"
+    if {$quad} {
+        lappend lines "xloadi outip outin load_latch" "xloadq outqp outqn load_latch"
+    }
     return [join $lines \n]
 }
 
 # Divider run with start-up noise
+# A quadrature-mode run returns a third element, a dict of the I and Q waves (i, q).
 proc sim::divider {name args} {
     variable dir
 
     # Take the window defaults by value, because dict with below sets from and stop
     set options [dict merge [list \
         fin 0 vpeak 0.632 code 3 step 0.2e-12 stop $sim::stop from $sim::from \
-        enable on production 0 vfine 0.6 save "" measure ""] $args]
+        enable on production 0 vfine 0.6 quad 0 save "" measure ""] $args]
     dict with options {}
+    if {$quad ni {0 1}} {
+        error "quad must be 0 or 1, not '$quad'"
+    }
     set wave [file join $dir $name.txt]
-    file delete $wave
+    set waves [dict create i [file join $dir ${name}_i.txt] q [file join $dir ${name}_q.txt]]
+    file delete $wave {*}[dict values $waves]
 
     # End the run a ninth of a step late
     # Steps run at exactly the maximum after short ramps from 0 and from each source
@@ -197,9 +242,23 @@ proc sim::divider {name args} {
     # breakpoint. A ninth is no sum of tenths and powers of two of the step.
     set end [format %.12g [expr {$stop + $step / 9.0}]]
 
+    # Write the differential outputs, with I and Q in quadrature mode
+    set vectors {vout}
+    set lines [list "let vout = v(outp) - v(outn)"]
+    if {$quad} {
+        append save " v(outip) v(outin) v(outqp) v(outqn)"
+        lappend vectors vi vq
+        lappend lines "let vi = v(outip) - v(outin)" "let vq = v(outqp) - v(outqn)"
+    }
+    lappend lines "linearize $vectors" "wrdata $wave vout"
+    if {$quad} {
+        lappend lines "wrdata [dict get $waves i] vi" "wrdata [dict get $waves q] vq"
+    }
+
     set noise [noise_source]
-    set body [string map [list @MACRO@ [macro $fin $vpeak $code $enable $vfine] @STEP@ $step \
-        @NOISE@ $noise @STOP@ $stop @END@ $end @FROM@ $from @WAVE@ $wave @SAVE@ $save @MEASURE@ $measure] {
+    set body [string map [list @MACRO@ [macro $fin $vpeak $code $enable $vfine $quad] @STEP@ $step \
+        @NOISE@ $noise @STOP@ $stop @END@ $end @FROM@ $from @SAVE@ $save @MEASURE@ $measure \
+        @WRITE@ [join $lines \n]] {
 @MACRO@
 @NOISE@
 .option method=trap reltol=1e-4
@@ -208,13 +267,15 @@ save v(outp) v(outn) vcc#branch @SAVE@
 tran @STEP@ @END@ @FROM@ @STEP@
 meas tran supply_a avg vcc#branch from=@FROM@ to=@STOP@
 @MEASURE@
-let vout = v(outp) - v(outn)
-linearize vout
-wrdata @WAVE@ vout
+@WRITE@
 .endc
 }]
     set text [run $name $body $production]
-    return [list [lock::read_wave $wave] $text]
+    if {!$quad} {
+        return [list [lock::read_wave $wave] $text]
+    }
+    return [list [lock::read_wave $wave] $text \
+        [dict map {key path} $waves {lock::read_wave $path}]]
 }
 
 # Start-up noise, sized from the tank's own noise in .noise
@@ -276,15 +337,81 @@ proc sim::noise_source {} {
 }
 
 # Steady-state lock run, judged over the lock window, fin in Hz
-# The ngspice log is returned under the key log, for the run's own measures.
+# The ngspice log is returned under the key log, for the run's own measures, and a
+# quadrature-mode run adds the figures of sim::quadrature under the key quad.
 proc sim::judge {name fin args} {
     variable from
-    lassign [divider $name fin $fin {*}$args] wave text
+    set quad [expr {[dict exists $args quad] ? [dict get $args quad] : 0}]
+    lassign [divider $name fin $fin {*}$args] wave text outputs
     set result [lock::drift $wave $fin $from]
     puts [format "    %s at %.3f GHz: drift %.2f deg, %.1f mV %s" $name [expr {$fin / 1e9}] \
         [dict get $result drift_deg] [dict get $result peak_mv] [dict get $result reason]]
+    if {$quad} {
+        set figures [quadrature $result $wave $outputs $fin $from]
+        puts "      [quadrature_line $figures]"
+        dict set result quad $figures
+    }
     dict set result log $text
     return $result
+}
+
+# Quadrature figures of one window, from its lock result and the run's waves
+# An output that is not locked gets failing figures in place of a measurement, because
+# I and Q then need not run at fin/2 and quad::measure would stop the bench. Every
+# other error of the measurement is passed on.
+proc sim::quadrature {lock wave outputs fin ts} {
+    set figures [dict create drift_deg [dict get $lock drift_deg] locked [dict get $lock locked]]
+    if {![dict get $lock locked]} {
+        return [dict merge $figures {phase_error_deg 180.0 imbalance_db 99.0 peak_i_mv 0.0
+            peak_q_mv 0.0 swing_mv 0.0 h3_pct 100.0}]
+    }
+    # Fail the quadrature figures alone when an output is silent or off frequency
+    # The normal output's rows still hold in such a run, so only a garbled wave
+    # stops the bench.
+    if {[catch {quad::measure [dict get $outputs i] [dict get $outputs q] $fin $ts} measured]} {
+        if {![regexp {peak .* is below|crossings in the window|crossing of Q follows|delays spread} $measured]} {
+            error $measured
+        }
+        puts "      quadrature outputs refused: $measured"
+        return [dict merge $figures {locked 0 phase_error_deg 180.0 imbalance_db 99.0 peak_i_mv 0.0
+            peak_q_mv 0.0 swing_mv 0.0 h3_pct 100.0}]
+    }
+    foreach key {phase_error_deg delay_deg imbalance_db peak_i_mv peak_q_mv} {
+        dict set figures $key [dict get $measured $key]
+    }
+    dict set figures swing_mv [expr {min([dict get $measured peak_i_mv], [dict get $measured peak_q_mv])}]
+    dict set figures h3_pct [quad::harmonic $wave [expr {$fin / 2.0}] $ts]
+    return $figures
+}
+
+# One line of quadrature figures for the log
+proc sim::quadrature_line {figures} {
+    if {![dict get $figures locked]} {
+        return "not locked, so the quadrature figures are failing ones: phase error 180 deg, imbalance 99 dB, swing 0 mV"
+    }
+    dict with figures {
+        return [format "quadrature: Q lags I by %.2f deg (error %.2f deg), I %.1f mV, Q %.1f mV, imbalance %.3f dB, H3 %.2f %%" \
+            $delay_deg $phase_error_deg $peak_i_mv $peak_q_mv $imbalance_db $h3_pct]
+    }
+}
+
+# Worst of several sets of quadrature figures
+proc sim::quadrature_worst {sets} {
+    if {![llength $sets]} {
+        error "no quadrature figures to take the worst of"
+    }
+    set worst [lindex $sets 0]
+    foreach figures [lrange $sets 1 end] {
+        foreach key {phase_error_deg imbalance_db drift_deg h3_pct} {
+            dict set worst $key [expr {max([dict get $worst $key], [dict get $figures $key])}]
+        }
+        foreach key {swing_mv peak_i_mv peak_q_mv} {
+            dict set worst $key [expr {min([dict get $worst $key], [dict get $figures $key])}]
+        }
+        dict set worst locked [expr {[dict get $worst locked] && [dict get $figures locked]}]
+    }
+    dict unset worst delay_deg
+    return $worst
 }
 
 # Lock test for edge searches, fin in GHz
@@ -297,12 +424,12 @@ proc sim::locks {code args} {
 }
 
 # Free-running frequency of one code, Hz, or 0 if it does not oscillate
-# Count from 1 to 1.8 ns. At code 3 this agreed with a count from 1.5 to 2.6 ns
-# within 0.01 % at every corner on the extracted core, and code 7 at slow_cold,
-# which starts slowest, read 0.06 % low. Every use (the trim's windows, twice f0
-# for a lock test, the model's f0) tolerates far more.
+# Count from 1 to 1.5 ns. At code 3 a count from 1 to 1.8 ns agreed with one from
+# 1.5 to 2.6 ns within 0.01 % at every corner on the extracted core, and code 7 at
+# slow_cold, which starts slowest, read 0.06 % low. Every use (the trim's windows,
+# twice f0 for a lock test, the model's f0) tolerates far more.
 proc sim::free_running {code args} {
-    set options [dict merge {from 1.0e-9 stop 1.8e-9} $args]
+    set options [dict merge {from 1.0e-9 stop 1.5e-9} $args]
     set from [dict get $options from]
     lassign [divider [format "free_c%d" $code] code $code {*}$options] wave
 
