@@ -76,10 +76,11 @@ layout-png: layout
 	klayout -zz -r layout/png.py
 
 # Write the datasheet's plots into doc/, outside CI
-# The output plot takes the waveform of the divide bench's 61.5 GHz run at typical.
+# The output plots take the waveforms of the divide and quad benches' 61.5 GHz runs at typical.
 .PHONY: datasheet
 datasheet: layout-png
 	$(SIGNOFF) sim signoff/gonlock.toml divide --corner typ --samples 0 --out build/datasheet
+	$(SIGNOFF) sim signoff/gonlock.toml quad --corner typ --samples 0 --out build/datasheet_quad
 	python3 doc/plots.py
 
 # Run the benches at the crossed corners, outside CI

@@ -30,7 +30,7 @@ BAND_COLOUR = "#e8eef7"
 CODE_COLOURS = plt.get_cmap("viridis")([code / 7.0 * 0.85 for code in CODES])
 NOTE_SIZE = 7
 
-PLOTS = ("windows", "lock_power", "output")
+PLOTS = ("windows", "lock_power", "output", "quadrature")
 
 
 class PlotError(Exception):
@@ -194,7 +194,7 @@ def plot_windows(parameters, build, path):
     axes.set_axisbelow(True)
     axes.legend(fontsize=7, loc="lower center", bbox_to_anchor=(0.5, 1.0), ncol=3, frameon=False)
     figure.suptitle("Lock windows at 0 dBm, every code and corner", fontsize=10)
-    source_note(figure, "timed model (model/parameters.txt), transistors: extracted core")
+    source_note(figure, "timed model (model/parameters.txt), transistors: extracted core, schematic bias, buffer, quad stage, coil")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, path)
 
@@ -264,7 +264,7 @@ def plot_lock_power(table, path):
     axes.grid(color="0.85", linewidth=0.6)
     axes.set_axisbelow(True)
     axes.legend(fontsize=7, loc="lower right")
-    source_note(figure, "extracted layout: extracted core at typ, available power from 50 ohm")
+    source_note(figure, "extracted core, schematic bias, buffer and coil, before the quadrature stage: typ, 50 ohm source")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, path)
 
@@ -308,7 +308,37 @@ def plot_output(waveform, path):
     axes.set_title("Differential output into the latch load, 61.5 GHz in, code 3, 0 dBm",
                    fontsize=10)
     axes.grid(color="0.85", linewidth=0.6)
-    source_note(figure, "extracted layout: extracted core at typ, divide bench")
+    source_note(figure, "extracted core, schematic bias, buffer, quadrature stage and coil: typ, divide bench")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, path)
+
+
+def plot_quadrature(waveform_i, waveform_q, path):
+    start, stop = (limit * 1e-9 for limit in WINDOW_NS)
+    slack = 1e-14
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+
+    # Draw I and Q over the same window, in ps and mV
+    for waveform, label, colour in ((waveform_i, "outip - outin", "#1f4e8c"),
+                                    (waveform_q, "outqp - outqn", "#c0392b")):
+        times, values = read_waveform(waveform)
+        if not times or times[0] > start + slack or times[-1] < stop - slack:
+            raise PlotError(f"{waveform} does not cover {WINDOW_NS[0]} to {WINDOW_NS[1]} ns")
+        shown = [(time * 1e12, value * 1e3) for time, value in zip(times, values)
+                 if start - slack <= time <= stop + slack]
+        peak = max(abs(value) for _, value in shown)
+        print(f"  {label}: {len(shown)} points, peak {peak:.0f} mV")
+        axes.plot([time for time, _ in shown], [value for _, value in shown],
+                  color=colour, linewidth=1.2, label=label)
+
+    axes.axhline(0.0, color="0.5", linewidth=0.8)
+    axes.set_xlim(WINDOW_NS[0] * 1e3, WINDOW_NS[1] * 1e3)
+    axes.set_xlabel("Time (ps)")
+    axes.set_ylabel("Differential output (mV)")
+    axes.set_title("I and Q into their latch loads, 61.5 GHz in, code 3, 0 dBm", fontsize=10)
+    axes.legend(loc="upper right", fontsize=8)
+    axes.grid(color="0.85", linewidth=0.6)
+    source_note(figure, "extracted core, schematic bias, buffer, quadrature stage and coil: typ, quad bench")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, path)
 
@@ -325,6 +355,10 @@ def parse_arguments(argv):
                         default=os.path.join(ROOT, "build", "datasheet", "spec", "divide", "typ",
                                              "fixed.txt"),
                         help="divide bench's output waveform at 61.5 GHz, time and volts")
+    parser.add_argument("--quadrature",
+                        default=os.path.join(ROOT, "build", "datasheet_quad", "spec", "quad", "typ",
+                                             "quad"),
+                        help="quad bench's run at 61.5 GHz, without the _i.txt and _q.txt endings")
     parser.add_argument("--build", default=os.path.join(ROOT, "build", "datasheet"),
                         help="folder for the edge finder's build")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"), help="folder for the PNG files")
@@ -356,6 +390,10 @@ def main(argv=None):
         "output": (arguments.waveform, "output waveform",
                    lambda: plot_output(arguments.waveform,
                                        os.path.join(out, "datasheet_output.png"))),
+        "quadrature": (arguments.quadrature + "_q.txt", "Q output waveform",
+                       lambda: plot_quadrature(arguments.quadrature + "_i.txt",
+                                               arguments.quadrature + "_q.txt",
+                                               os.path.join(out, "datasheet_quadrature.png"))),
     }
 
     # Check every input first, because the windows take minutes of Icarus runs
