@@ -22,7 +22,7 @@ Block diagram
 
                 vcc
                  |
-            gonlock_coil (200 pH, Q 10 at 30 GHz, centre tap on vcc)
+            gonlock_coil (194 pH, Q 10 at 30 GHz, centre tap on vcc)
               tankp     tankn
                  |         |   tank runs, 1.9 pH a side
       +----------+---------+----------------------+
@@ -35,12 +35,18 @@ Block diagram
       |  injector: Q3 at node P, AC-coupled <-----|---- rfin
       +------------------^------------------------+
                          | vtail vbase voff vvar vlow  vbuf
-                    gonlock_bias  <--- iref, en
+                    gonlock_bias  <--- iref, en, quad
+                         | vquad, only while en and quad are high
+                 gonlock_quad (on tankp, tankn): followers, two-stage RC
+                 polyphase filter driven at its I inputs, amplifier and
+                 limiter for each of I and Q ---> outip, outin, outqp, outqn
 
 The core (pair, injector, bank, varactor, tank shunt and fixed MIM) is
 drawn from the PDK's parameterized cells and has an area of 6038 um2. Only
-the core is drawn. The bias block, the output buffer and the coil are
-verified as schematics around the extracted core.
+the core is drawn. The bias block, the output buffer, the quadrature stage
+and the coil are verified as schematics around the extracted core, so every
+transistor figure below is labelled "extracted core, schematic bias, buffer,
+quadrature stage and coil".
 
 .. figure:: gonlock_core_layout.png
    :width: 80 %
@@ -53,8 +59,9 @@ Pins
 Every pin except vcc and iref is a gate or well load, so the DC currents
 given for them are leakage. The enabled supply current comes from the power
 bench at typ, locked at 61.5 GHz. The disabled figures come from the idle
-bench at fast_hot with en low, iref gated, code 7 and vfine at 1.2 V. Both
-are from the extracted layout, in the sign-off run named under Results.
+bench at fast_hot with en low, iref gated, code 7, vfine at 1.2 V and quad
+high. Both are from the extracted core with the bias, buffer, quadrature
+stage and coil as schematics, in the sign-off run named under Results.
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +76,8 @@ are from the extracted layout, in the sign-off run named under Results.
      - supply
      - 1.71 to 1.89 V
      - Main supply and ground
-     - 13.0 mA enabled at typ, 0.011 uA disabled
+     - 13.0 mA enabled at typ, 27.0 mA in quadrature mode, 0.032 uA
+       disabled
    * - rfin
      - input
      - 0 dBm from 50 ohm, 57 to 66 GHz
@@ -101,6 +109,22 @@ are from the extracted layout, in the sign-off run named under Results.
      - 100 uA into the pin, at most 100 fF outside
      - Reference current, gated by the SoC together with en
      - 100 uA enabled
+   * - quad
+     - input
+     - vddl logic
+     - High selects the quadrature outputs as well. Change it only while en
+       is low
+     - 0.000 uA
+   * - outip, outin
+     - output
+     - about vcc - 0.3 V common mode
+     - I at fin/2 into its own CML latch, in quadrature mode
+     - into the latch's AC coupling
+   * - outqp, outqn
+     - output
+     - about vcc - 0.3 V common mode
+     - Q at fin/2, lagging I by 90 degrees, into its own CML latch
+     - into the latch's AC coupling
 
 The outputs are verified into the clock input of an npn13G2 CML latch with
 its own AC coupling, bias and 1.8 V supply. A load with more capacitance
@@ -168,13 +192,13 @@ tc1 of 3.9e-3.
    * - Quantity
      - Value
    * - Differential inductance
-     - 200 pH
+     - 194 pH
    * - Q
      - 10 at 30 GHz and 27 C
    * - Coupling k between the halves
      - 0
    * - Common-mode inductance
-     - 50 pH
+     - 48.5 pH
    * - Capacitance to vss
      - 6 fF a side
    * - Centre tap
@@ -187,7 +211,8 @@ current of the tail flows into the tank's common mode. The lock range, the
 output swing and the device stress were also run with the halves coupled,
 at 67.6 pH (k = -0.15, a single turn) and 16.7 pH (k = +0.5, two turns) of
 common mode (doc/coil_variants.rst). Those runs were made on the
-schematic core, before the fixed MIM was re-sized for the extracted core.
+schematic core with the 200 pH coil, before the fixed MIM was re-sized for
+the extracted core and before the quadrature stage was added.
 
 Power-up and trim
 -----------------
@@ -205,9 +230,30 @@ low and iref gated the macro draws leakage only. To start the divider:
 
 The output is locked from 3 ns after the enable edge. The row wake_lock
 checks this at 61.5 GHz with the trimmed code at every corner, with the
-input present and the code set before en rises. Lower en and gate iref to power the macro down between
-bursts. Change the code only while en is low, because a code change while
-enabled has not been run on the transistors.
+input present and the code set before en rises. Lower en and gate iref to
+power the macro down between bursts. Change the code only while en is low,
+because a code change while enabled has not been run on the transistors.
+
+Quadrature mode
+~~~~~~~~~~~~~~~
+
+With quad high, the quadrature stage gives I (outip, outin) and Q (outqp,
+outqn) at fin/2 as well as outp and outn, each into a CML latch clock input
+of its own. Q lags I: outqp's rising zero crossing comes a quarter of an
+output period after outip's. Two followers of the stage's own sit on the
+tank and drive a two-stage RC polyphase filter at its I inputs alone. Its Q
+inputs are joined and held at ac ground, so that each stage is an RC-CR pair
+whose outputs lie 90 degrees apart for any RC, and the spread of the
+resistors and MIMs shows up only as amplitude, which the limiters remove.
+The stage's phase error comes from mismatch and from the divider's third
+harmonic, which the quadrature runs print. An amplifier and a limiter for
+each of I and Q drive the latch loads.
+
+Set quad with the code, before en rises, and change it only while en is low.
+quad is a static strap and a gate load. With quad low the stage draws no
+current, and every row of the specification is judged in that mode. The
+quadrature outputs are running from 3 ns after the enable edge, like the
+normal output.
 
 Production trim
 ~~~~~~~~~~~~~~~
@@ -429,22 +475,24 @@ for the code's f0, and ``LOW_GHZ`` and ``HIGH_GHZ`` for the sweep::
 Plots
 -----
 
-``make datasheet`` redraws the layout picture, runs the divide bench at typ
-and writes the plots below with doc/plots.py. The lock power plot reads
+``make datasheet`` redraws the layout picture, runs the divide and quad
+benches at typ and writes the plots below with doc/plots.py. The lock power plot reads
 doc/lock_power.csv, which ``make lock-power`` writes and which must be
 made first.
 
 .. figure:: datasheet_windows.png
 
    Lock windows of all eight codes at each corner from the timed model,
-   with the transistors' edges at code 3 from the extracted layout, found
-   to 0.25 GHz. Both come from model/parameters.txt, which make
-   model-params wrote at commit 3fe34d8.
+   with the transistors' edges at code 3 on the extracted core with the
+   bias, buffer, quadrature stage and coil as schematics, found to
+   0.25 GHz. Both come from model/parameters.txt, which make model-params
+   wrote at commit c7cf520. doc/code_edges.rst compares every code.
 
 .. figure:: datasheet_lock_power.png
 
    Input power needed to lock against input frequency at code 3 and typ,
-   from the extracted layout. Each power is found by bisection to 2 dB
+   on the extracted core with the bias, buffer and coil as schematics,
+   before the quadrature stage was added, which moved f0 down by 1.6 %. Each power is found by bisection to 2 dB
    between 0 and -30 dBm. An input that 0 dBm does not lock is marked at
    0 dBm, and one that still locks at -30 dBm is marked at that floor.
    make lock-power wrote doc/lock_power.csv at commit 3fe34d8.
@@ -452,17 +500,27 @@ made first.
 .. figure:: datasheet_output.png
 
    Differential output into the latch load at 61.5 GHz, code 3, 0 dBm and
-   typ, from the extracted layout. It comes from the divide bench that make
-   datasheet runs, on the same circuit and layout files as the Results run.
+   typ, on the extracted core with the bias, buffer, quadrature stage and
+   coil as schematics. It comes from the divide bench that make datasheet
+   ran at commit c4702a2, on the same circuit and layout files as the
+   Results run.
+
+.. figure:: datasheet_quadrature.png
+
+   I and Q into their latch loads at 61.5 GHz, code 3, 0 dBm and typ, on
+   the extracted core with the bias, buffer, quadrature stage and coil as
+   schematics. Q lags I by 91.4 degrees, and both peak at 538 mV. It comes
+   from the quad bench that make datasheet ran at commit c4702a2.
 
 Results
 -------
 
 Every figure below comes from the whole sign-off of the macro
 (``signoff run signoff/gonlock.toml``) that ``bash .ci/run`` made on a clean
-clone at commit c648868, which ended with SIGNOFF PASS. Each row simulates
-the extracted core with the coil, bias and buffer schematics. Where a row
-is judged at several corners, the figure is that of the worst corner.
+clone at commit be257e6, which ended with SIGNOFF PASS. Each row simulates
+the extracted core with the bias, buffer, quadrature stage and coil as
+schematics. Where a row is judged at several corners, the figure is that of
+the worst corner.
 
 .. list-table::
    :header-rows: 1
@@ -478,117 +536,225 @@ is judged at several corners, the figure is that of the worst corner.
      - Shift of the lock edges when the maximum step is halved
      - below 0.24 GHz
      - typ
-     - 0.062 GHz
+     - 0.000 GHz
      - typ
    * - lock_typical
      - Locks 61.5 GHz at 0 dBm with code 3
      - drift below 10 deg
      - typ
-     - 0.01 deg
+     - 0.02 deg
      - typ
    * - lock_centred
      - Locks twice its own f0 from noise, code 3
      - drift below 10 deg
      - every corner
-     - 0.18 deg
+     - 0.24 deg
      - slow_cold
    * - trimmed_lock
      - Locks 57, 59.25, 61.5, 63.75 and 66 GHz at 0 dBm with the trimmed code, and the inputs 0.1 GHz either side of each handover
      - drift below 10 deg
      - every corner
-     - 0.18 deg
+     - 0.24 deg
      - slow_cold
    * - trim_overlap
      - Overlap of adjacent code windows, so the trim accepts the part
      - at least 0.5 GHz
      - every corner
-     - 4.683 GHz
-     - slow_cold, slow_hot
+     - 4.571 GHz
+     - slow_hot
    * - lock_range
      - Locking range at code 3, vfine fixed, 0 dBm, untrimmed
      - at least 5 %
      - every corner
-     - 11.26 % (55.98 to 62.66 GHz)
+     - 10.94 % (55.96 to 62.43 GHz)
      - slow_hot
    * - lock_range_mismatch
      - Locking range at code 3 under mismatch
      - at least 5 %
      - typ, four seeds
-     - 13.66 %
-     - typ, seed 1
+     - 13.43 %
+     - typ, seed 4
    * - wake_lock
      - Locked at 61.5 GHz from 3 ns after the enable edge, trimmed code
      - drift below 10 deg
      - every corner
-     - 4.31 deg
+     - 4.50 deg
      - slow_hot
    * - output_swing
      - Differential output peak into the latch load at every locked test frequency
      - at least 250 mV
      - every corner
-     - 477 mV
-     - slow_hot, 57 GHz
+     - 467 mV
+     - slow_hot
    * - power
      - Enabled power, locked at 61.5 GHz
      - at most 28 mW
      - typ
-     - 23.48 mW
+     - 23.41 mW
      - typ
    * - idle_current
      - Disabled supply current with iref gated, summed over every pin
      - at most 2 uA
      - fast_hot
-     - 0.033 uA
+     - 0.055 uA
      - fast_hot
    * - model_agreement
      - Model lock edges at code 3 against the transistors
      - within 1 GHz
      - every corner
-     - 0.625 GHz
-     - fast_hot
+     - 0.375 GHz
+     - typ, fast_hot
    * - lv_stress
      - Largest voltage between any two terminals of an sg13_lv device
      - at most 1.32 V
      - every corner at -20 and 85 C
      - 1.285 V
      - fast_hot, -20 C
+   * - quad_phase
+     - Quadrature phase error with the trimmed code at 57 and 66 GHz and at 61.5 GHz from 3 ns after the enable edge
+     - at most 3 deg
+     - every corner
+     - 2.40 deg
+     - typ, wake-up
+   * - quad_balance
+     - Amplitude imbalance of I and Q in the same runs
+     - at most 0.5 dB
+     - every corner
+     - 0.361 dB
+     - slow_hot
+   * - quad_swing
+     - Differential peak of I and of Q into their latch loads in the same runs
+     - at least 250 mV
+     - every corner
+     - 267 mV
+     - slow_hot
+   * - quad_phase_mismatch
+     - Quadrature phase error at 61.5 GHz, code 3, under mismatch
+     - at most 3 deg
+     - typ, four seeds
+     - 0.33 deg
+     - typ, seed 2
+   * - quad_power
+     - Enabled power in quadrature mode, locked at 61.5 GHz
+     - at most 50 mW
+     - typ
+     - 48.63 mW
+     - typ
    * - sensitivity (stretch)
-     - Input power needed to lock 61.5 GHz with the trimmed code, to 2 dB
+     - Input power needed to lock 61.5 GHz with the trimmed code, searched to 4 dB
      - -10 dBm or better
      - every corner
-     - -15.0 dBm
-     - slow_cold
+     - -11.2 dBm
+     - fast_hot
    * - lock_range_wide (stretch)
      - Locking range at code 3
      - at least 8 %
      - every corner
-     - 11.26 %
+     - 10.94 %
      - slow_hot
 
-The model's figure compares the timed model with the extracted layout. The
-trim overlap is the trim procedure's reading of production measurements
-made on the extracted layout. At typical the lock range is 13.65 %
-(57.47 to 65.89 GHz), the supply current 13.0 mA, and the sensitivity at
-61.5 GHz -22.5 dBm.
+The model's figure compares the timed model with the transistors. The trim
+overlap is the trim procedure's reading of production measurements made on
+the same circuit. At typical the lock range is 13.34 % (57.51 to
+65.73 GHz), the supply current 13.0 mA (27.0 mA in quadrature mode), and the
+sensitivity at 61.5 GHz -22.5 dBm. The quadrature phase error at typical is
+1.5 to 2.0 degrees in steady state and 2.40 degrees in the wake-up window
+from 3 ns. The normal output carries 3.6 to 4.9 % of third harmonic in the
+quadrature runs.
 
 The drawn core's own sign-off (``signoff run signoff/gonlock_core.toml``)
 passes DRC and LVS, and its row core_lock locks twice the free-running
 frequency at code 3 at every corner.
 
+Device stress
+-------------
+
+The stress bench cycles code 7 (quad low) and code 0 (quad high) through a
+disable and enable at every corner, at -20 and 85 C. The table gives each
+npn group's largest collector-emitter voltage, its collector current at
+that moment, and its largest reverse collector-base voltage, all at
+fast_hot (1.89 V) and -20 C, where they are highest. The npn13G2 is rated
+BVceo 1.4 V with an open base and BVcbo 3.8 V. A device whose base is held
+by a low impedance stands more than BVceo, and one that is off at its peak
+carries no avalanche current to run away with.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 14 14 38
+
+   * - Devices
+     - Vce peak
+     - Current then
+     - Reverse Vcb peak
+     - Base at the Vce peak
+   * - Pair (Q1, Q2)
+     - 1.561 V
+     - off
+     - 1.002 V
+     - Pulled low through the 54 fF coupling MIM from the other collector,
+       2.2 kohm to the bypassed vbase
+   * - Injector Q3
+     - 1.369 V
+     - 1.32 mA
+     - 0.537 V
+     - 1 kohm to vtail and the input divider MIMs
+   * - Buffer followers
+     - 1.437 V
+     - 0.62 mA
+     - 0.660 V
+     - The tank node, about 140 ohm differential at resonance
+   * - Buffer sinks
+     - 1.530 V
+     - 2.16 mA
+     - 0.685 V
+     - vbuf, the 250 uA diode reference, about 0.4 kohm with its
+       degeneration
+   * - Quadrature followers
+     - 1.467 V
+     - 1.34 mA
+     - 0.660 V
+     - The tank node
+   * - Quadrature sinks
+     - 1.486 V
+     - 1.57 mA
+     - 0.954 V
+     - vquad through 1 kohm and 40 fF
+   * - Quadrature amplifiers and limiters
+     - 1.120 V
+     - 0.51 mA
+     - 0.386 V
+     - AC-coupled filter output, 2 kohm to vlimit
+   * - Quadrature tails and bias leg
+     - 1.896 V
+     - off
+     - 1.421 V
+     - vquad, pulled low with quad low
+
+The buffer sinks and the quadrature stage's followers and sinks carry
+current above BVceo at this corner, which is listed under Not met.
+
 Not met
 -------
 
-Every row of the specification is met. These budgets of the design plan
-are not, and you should know them:
+Every row of the specification and every quadrature row is met. These
+budgets of the design plan and records are not, and you should know them:
 
-* The pair's forward collector-base voltage reaches 0.87 V at fast_hot and
-  -20 C, against the plan's 0.4 V. It is not a row of the specification.
+* The pair's forward collector-base voltage reaches 0.88 V at fast_hot
+  and -20 C, against the plan's 0.4 V. It is not a row of the specification.
+* Several npn devices carry current above the npn13G2's open-base BVceo of
+  1.4 V at 1.89 V and -20 C (see Device stress). Their bases are held by bias
+  lines, not left open, but the swing or supply that they see has not been
+  lowered.
+* The timed model gives every code the middle code's relative width. At
+  typical, code 0's lower edge lies about 0.6 GHz from the model's
+  (doc/code_edges.rst), so a chip simulation near an outer code's edge can be
+  off by that much. The model holds within 0.375 GHz at code 3 at every
+  corner.
 * The tank runs from the coil pins to the bank are 24 to 60 um long against
   the plan's 10 um. Their 1.9 pH a side is included in every simulation.
 * At one crossed corner (ss with bcs passives, -20 C) the buffer sinks' Vce
-  fell to 0.27 V at the output trough, against the plan's 0.3 V
-  (make crossed, schematic).
-* At slow_hot code 7 does not free-run and code 6 starts slowly. The trim
-  does not pick either for 57 to 66 GHz on an ss part.
-* The sensitivity search does not run its -30 dBm end, so a part that
-  still locked there would read near -30 dBm.
+  fell to 0.27 V at the output trough, against the plan's 0.3 V. That record
+  (make crossed) and the coil record (make coils) were made on the schematic
+  core before the quadrature stage, and have not been rerun.
+* At slow_hot code 7 does not free-run. The trim does not pick it for 57 to
+  66 GHz on an ss part.

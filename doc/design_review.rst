@@ -276,3 +276,104 @@ named.
        sink Vce there was 0.27 V, under the plan's 0.3 V.
      - make crossed, doc/crossed_corners.rst.
 
+   * - QP1
+     - The quadrature stage did not fit its current budget. Sized at their
+       least, followers, four more followers after the filter, two limiters
+       and bias took 13.3 mA, 47 mW in all.
+     - Serious
+     - No followers after the filter. The filter is driven by followers of
+       the stage's own on the tank, and each of I and Q has an amplifier
+       (1 mA) and a limiter (2.4 mA). The stage takes 14 mA, 48.63 mW in
+       all at typical in the power bench.
+     - power bench, quad_power.
+   * - QP2
+     - A filter with its I and Q inputs tied lets RC set the phase, 2.2
+       degrees at fast RC and 28.5 GHz.
+     - Serious
+     - The I inputs alone are driven. The Q inputs are joined, returned to
+       the drive's level through 4 kohm and held at ac ground by a 220 fF
+       MIM, because with them floating a load on the outputs moved I
+       against Q (doc/failures.rst). The quadrature runs print the normal
+       output's third harmonic.
+     - trim bench, quad_phase at every corner and quad_h3_pct. quad bench,
+       quad_phase_mismatch.
+   * - QP3
+     - The stage and two latch loads in every run would take one CI run
+       from 168 to about 290 CPU minutes.
+     - Serious
+     - Not fixed. One run with the stage was timed before any quadrature
+       row landed, the I/Q latch loads sit only in quadrature-mode runs, and
+       the lock window, the free-running runs and the sensitivity search were
+       cut, but the whole run took 298 CPU minutes, which is listed in
+       signoff/pending (run_cost).
+     - README.md, run costs of the whole sign-off.
+   * - QP4
+     - A follower behind the buffer's outputs has no headroom at slow_cold.
+     - Minor
+     - The drive followers hang on the tank nodes.
+     - trim bench, quad_swing at slow_cold.
+   * - QP5
+     - A quadrature-mode wake-up is the easier case, because the stage's
+       followers add negative resistance to the tank.
+     - Minor
+     - wake_lock keeps its quad-low run. A separate quadrature-mode wake-up
+       gives the I/Q figures from 3 ns, which made the stage's own bias
+       feed faster (doc/failures.rst).
+     - trim bench, wake_lock and quad_phase.
+   * - QP6
+     - The quadrature rows were not locked when the plan was read.
+     - Minor
+     - The five rows are in the locked limits and stand in signoff/pending
+       until met.
+     - signoff/pending.
+   * - X1
+     - The model holds only near the middle code. At typical code 0 locked
+       from 64.3 to 71.7 GHz against the model's 63.7 to 73.6 GHz.
+     - Serious
+     - ``make code-edges`` records the model's and the transistors' edges of
+       every code at every corner, and the edges that the code's own Q,
+       Iinj/Iosc and swing give. A test of it at typical (codes 0 and 6,
+       commit bc23281) put code 0's lower edge 0.625 GHz from the model's
+       and 0.32 GHz with its own parameters. The whole record has not been
+       made on the final design, and the model and the trim do not take each
+       code's own width yet, which is listed in signoff/pending.
+     - make code-edges.
+   * - X2
+     - Every macro figure was labelled as extracted, while the bias,
+       buffer and coil are schematics.
+     - Serious
+     - Every transistor figure in the README and the datasheet reads
+       "extracted core, schematic bias, buffer, quadrature stage and coil".
+     - README.md and doc/datasheet.rst.
+   * - X3
+     - No bench printed the npn collector-emitter peaks, and at 1.89 V and
+       -20 C the pair reached 1.67 V and the buffer sinks 1.51 V against a
+       BVceo of 1.4 V.
+     - Minor
+     - The stress bench prints each npn's peak Vce, its reverse Vcb and the
+       collector current at the Vce peak, at both temperatures, for the
+       pair, Q3, the buffer and the quadrature stage. The datasheet gives
+       them against BVceo and BVcbo. Devices that carry current above BVceo
+       are not yet brought under it, which is listed in signoff/pending.
+     - stress bench, the group figures such as sink_vce_v.
+   * - X4
+     - The crossed-corner and coil records were made on the schematic core.
+     - Minor
+     - Not fixed. Both targets now draw the core and would run on the
+       extracted core with the quadrature rows, but neither was rerun, so
+       both records are still the schematic ones and both are listed in
+       signoff/pending.
+     - make crossed, make coils.
+   * - X5
+     - The sensitivity search never ran its -30 dBm end.
+     - Minor
+     - The bench runs -30 dBm before the bisection and fails with a message
+       where 61.5 GHz still locks there.
+     - sensitivity bench.
+   * - X6
+     - ``make`` on a fresh clone stopped, because the divide target did not
+       draw the core first.
+     - Minor
+     - Every target that simulates depends on ``layout``.
+     - Makefile (divide, crossed, coils, model-params, lock-power,
+       code-edges, datasheet).

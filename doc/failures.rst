@@ -253,3 +253,103 @@ sensitivity is bisected to 2 dB instead of 1 dB, and the sign-off runs six
 jobs at a time, because a run of the divide bench took 55 s at eight jobs
 against 42 s alone. The next whole run, at commit c648868, took 175 CPU
 minutes in 34 minutes.
+
+Quadrature error from the shared sink bias
+------------------------------------------
+
+The first quadrature stage put every sink (followers, limiter tails and the
+limiter base bias) on vquad. Locked at 61.5 GHz with code 3 at typical, the
+fundamentals of I and Q were 88.7 degrees apart at the filter outputs but
+100.5 degrees apart at the limiter outputs, and the measured phase error was
+8.4 degrees. Ideal current sources in place of the limiter tails brought the
+outputs to 90.4 degrees, and an ideal source with 25 fF of collector
+capacitance still gave 90.1 degrees, so the tails' own capacitance was not
+the cause. The tails' collectors carry a ripple at fin whose phase follows
+each limiter's own signal, and through the sinks' collector-base capacitance
+and the shared, undecoupled vquad it modulated the other limiter's tail. A
+MIM on vquad alone did not cure it. Each sink group (followers, I, Q) now
+takes its bias through its own 1 kohm and 150 fF from vquad.
+
+Followers slewing on the filter
+-------------------------------
+
+With 310 ohm in the filter the drive at the filter input carried 6 % of third
+harmonic against 2 % at the tank, and the limiters turned the difference
+between the harmonic on I and on Q into 3 to 4 degrees of phase error. The
+filter's input draws up to 3 mA at the tank's peak, more than the 2.4 mA
+follower sinks, so each follower cut off on the falling edge. Lifting the
+collectors of the followers to 2.4 V changed nothing, which ruled out
+saturation. The filter is now 620 ohm with half the capacitance and the
+followers sink 3.2 mA, which brought the drive's harmonic to 3.7 %.
+
+Limiter swing at slow_hot
+-------------------------
+
+With one limiter after the filter, I and Q reached 356 and 367 mV at
+typical but only 166 mV at slow_hot, against the 250 mV limit. The tank
+swing is 566 mV there against 881 mV at typical, and the filter with its
+limiter load leaves about a quarter of it, so the limiter's input was 85 mV
+and it never switched fully. A larger load resistor or coupling MIM gained
+less than 10 %. An amplifier of 1 mA with 400 ohm loads now sits before each
+limiter, DC-coupled into its bases, which raised slow_hot to 276 mV.
+
+Loads moved the quadrature with floating Q inputs
+-------------------------------------------------
+
+The filter's joined Q inputs were held only by the 4 kohm returns. With them
+floating, the outputs do not see equal source impedances, so equal loads no
+longer keep exactly 90 degrees. A larger amplifier input moved I against Q
+by 1.5 degrees at the limiter bases, and 5 fF across each pair of bases moved
+the error from +3 to -2 degrees between corners. A 220 fF MIM now holds the
+joined inputs at ac ground. At 61.5 GHz with code 3 the phase error became
+2.15 degrees at typical, 1.20 at slow_hot, 0.58 at slow_cold and 2.35 at
+fast_hot, with 0.26 dB of imbalance at most and 276 mV of swing at least.
+With the bias feed of the next note these became 1.41, 1.42, 0.00 and 1.90
+degrees, 0.25 dB at most and 294 mV at least, at 48.6 mW in all at typical.
+
+Quadrature stage late after wake-up
+-----------------------------------
+
+The first quadrature-mode wake-up at 61.5 GHz and typical stopped the trim
+bench, because the I output peaked at 3.3 mV in the window from 3 ns. vquad
+was mirrored from pg, the gate line of every pmos mirror in the bias, which
+only starts to fall once iref has charged its 100 fF (about 1 ns) and then
+settles by about 3 ns, and 250 uA then had to charge 450 fF of sink bias
+filters. vquad reached 0.62 V of its 0.86 V at 3 ns. vquad now comes from an
+npn leg of its own on iref, gated by an hv nmos on quad in its emitter, into a
+small pmos diode mirrored 4.5 times into two emitters, and the filters are
+40 fF. The wake-up then gave 2.25 degrees and 523 mV from 3 ns, against 1.41
+degrees and 538 mV in steady state.
+
+Wake-up late at slow_hot with the quadrature stage
+--------------------------------------------------
+
+The first whole run with the quadrature stage failed wake_lock at slow_hot,
+16.09 degrees of drift in the window from 3 ns against 4.31 degrees before.
+The stage's followers, off in that run, add about 9 fF a side to the tank and
+moved every code's f0 down by 1.6 %. The trim, which works at 27 C and 1.8 V,
+still picked code 2 for 61.5 GHz, but at slow_hot code 2 then ran free at
+30.01 GHz, so 61.5 GHz lay 1.5 GHz from its centre instead of 0.4 GHz, and
+the oscillator pulled in more slowly. Shrinking the drawn core's fixed MIM
+from 7.1 to 6.65 um broke the TopMetal1 spacing near the input divider in the
+layout script. The coil was cut instead from 200 to 194 pH at the same Q,
+which brings every code's f0 back to within 0.4 % of its value before the
+stage. This note comes from the trim bench of that whole run, on the
+extracted core with the bias, buffer, quadrature stage and coil as
+schematics.
+
+Run cost over budget with the quadrature stage
+----------------------------------------------
+
+The first whole CI run with the quadrature stage, at commit be257e6, passed
+every row and both configurations but took 298 CPU minutes in 56 minutes of
+wall time, against the budget of 200. The stage's 19 npn devices sit in
+every run, also with quad low, and a 3.6 ns run at typical grew from 42 s to
+52 to 59 s, and to about 70 s in quadrature mode. The trim bench alone went
+from 51 to 103 minutes of ngspice. The cuts made with the stage (the lock
+window from 2 ns, free-running runs to 1.5 ns, the sensitivity search to
+4 dB) were far from enough. It is listed in signoff/pending (run_cost).
+
+These notes come from single 3.6 ns quadrature-mode runs at 61.5 GHz and 0 dBm
+on the extracted core, with the bias, buffer, quadrature stage and coil as
+schematics, made while the stage was sized and not kept.

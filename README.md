@@ -8,12 +8,13 @@ in the switching pair and pulls the oscillator into lock. The tank is lossy
 on purpose, because the locking range grows as (2/pi)(Iinj/Iosc)/Q
 (the 65 nm CMOS millimetre-wave injection-locked divider paper, section V.A).
 A 3-bit capacitor bank moves the free-running frequency, and a production
-trim picks the code for each input from 57 to 66 GHz.
+trim picks the code for each input from 57 to 66 GHz. With the quad pin high, a
+quadrature stage also gives I and Q at fin/2 for the receiver's I/Q mixers.
 
 ```
              vcc
               |
-         gonlock_coil (200 pH, Q 10 at 30 GHz, centre tap on vcc)
+         gonlock_coil (194 pH, Q 10 at 30 GHz, centre tap on vcc)
            tankp     tankn
               |         |   tank runs, 1.9 pH a side
    +----------+---------+----------------------+
@@ -26,25 +27,35 @@ trim picks the code for each input from 57 to 66 GHz.
    |  injector: Q3 at node P, AC-coupled <-----|---- rfin
    +------------------^------------------------+
                       | vtail vbase voff vvar vlow  vbuf
-                 gonlock_bias  <--- iref, en
+                 gonlock_bias  <--- iref, en, quad
+                      | vquad, only while en and quad are high
+              gonlock_quad (on tankp, tankn): followers, two-stage RC polyphase
+              filter driven at its I inputs, amplifier and limiter for each of
+              I and Q ---> outip, outin, outqp, outqn
 ```
 
 ## Ports
 
 Every pin but vcc and iref is a gate or well load, so the DC currents below
 are leakage. The disabled figures come from the idle bench at fast_hot with
-en low, iref gated, code 7 and vfine at 1.2 V, on the extracted core
-(`signoff run signoff/gonlock.toml`, the last CI run).
+en low, iref gated, code 7, vfine at 1.2 V and quad high, on the extracted
+core with the bias, buffer, quadrature stage and coil as schematics
+(`signoff run signoff/gonlock.toml`, the last CI run). Change quad only while
+en is low, because a change while enabled has not been run on the
+transistors.
 
 | Pin | Direction | Level | Function | DC current |
 |---|---|---|---|---|
-| vcc, vss | supply | 1.71 to 1.89 V | Main supply and ground | 13.0 mA enabled at typical, 0.011 uA disabled |
+| vcc, vss | supply | 1.71 to 1.89 V | Main supply and ground | 13.0 mA enabled at typical, 27.0 mA in quadrature mode, 0.032 uA disabled |
 | rfin | input | 0 dBm from 50 ohm, 57 to 66 GHz | Divider input, AC-coupled inside | none |
 | outp, outn | output | about vcc - 0.9 V common mode | fin/2 into the next stage's CML latch | into the latch's AC coupling |
 | en | input | vddl logic (1.14 to 1.26 V) | High enables every bias path | 0.000 uA |
 | code2, code1, code0 | input | vddl logic | Bank code. A set bit switches capacitance in, so the frequency falls as the code rises | 0.013 uA or less each |
 | vfine | input | 0 to 1.2 V | Fine tune, held at 0.6 V in every bench | 0.000 uA |
 | iref | input | 100 uA into the pin, at most 100 fF outside | Reference current, gated by the SoC with en | 100 uA enabled |
+| quad | input | vddl logic | High selects the quadrature outputs as well. A gate load | 0.000 uA |
+| outip, outin | output | about vcc - 0.3 V common mode | I at fin/2 into its own CML latch | into the latch's AC coupling |
+| outqp, outqn | output | about vcc - 0.3 V common mode | Q at fin/2, lagging I by 90 degrees, into its own CML latch | into the latch's AC coupling |
 
 ## Blocks
 
@@ -54,15 +65,16 @@ and every row of the macro simulates its extraction.
 
 | Block | File | Contents |
 |---|---|---|
-| gonlock | gonlock.sp | Top level: coil, tank runs, core, bias and buffer |
+| gonlock | gonlock.sp | Top level: coil, tank runs, core, bias, buffer and quadrature stage |
 | gonlock_core | gonlock_core.sp | Pair, injector, bank, varactor, a 425 ohm rppd tank shunt and a 77 fF MIM from each tank node to vss |
 | pair | gonlock_pair.sp | npn13G2 Nx=4 pair, 54 fF MIM base coupling, 2.2 kohm rppd base bias from vbase, 151 fF vbase bypass |
 | injector | gonlock_injector.sp | npn13G2 Nx=6 tail at node P. A 13 fF MIM from rfin and a 14 fF MIM to vss divide the drive at its base |
 | bank | gonlock_bank.sp | Bits of 26, 51 and 102 fF MIM a side, each with one floating sg13_lv switch (1, 3 and 5 fingers), two plate pulls to vlow and a gate fed from its code pin |
 | varactor | gonlock_varactor.sp | sg13_lv pmos, well and channel on vfine, gates AC-coupled and biased from vvar (0.6 V) |
-| gonlock_bias | gonlock_bias.sp | npn mirror from iref under one hv enable switch, an hv pmos mirror, vtail (920 uA reference), vbase (vcc - 0.05 V), voff (0.4 V), vvar (0.6 V), vlow (0.2 V), vbuf (250 uA reference) |
+| gonlock_bias | gonlock_bias.sp | npn mirror from iref under one hv enable switch, an hv pmos mirror, vtail (920 uA reference), vbase (vcc - 0.05 V), voff (0.4 V), vvar (0.6 V), vlow (0.2 V), vbuf (250 uA reference), and vquad (380 uA into two emitters) from an iref leg of its own that quad switches |
 | gonlock_buffer | gonlock_buffer.sp | Two npn13G2 emitter followers, 2.5 mA each from npn sinks on vbuf with 80 mV of degeneration |
-| gonlock_coil | gonlock_coil.sp | 200 pH differential, Q 10 at 30 GHz and 27 C, tc1 = 3.9e-3, 6 fF a side, halves uncoupled (k = 0), so 50 pH common mode |
+| gonlock_quad | gonlock_quad.sp | Two npn13G2 followers on the tank (3.3 mA sinks), a two-stage RC polyphase filter of 620 ohm rppd and 8.9 and 7.9 fF MIM driven at its I inputs, its joined Q inputs held at ac ground, and for each of I and Q an npn13G2 amplifier (1 mA, 400 ohm) and limiter (2.4 mA, 250 ohm). Every sink group takes vquad through its own RC |
+| gonlock_coil | gonlock_coil.sp | 194 pH differential, Q 10 at 30 GHz and 27 C, tc1 = 3.9e-3, 6 fF a side, halves uncoupled (k = 0), so 48.5 pH common mode. It was 200 pH before the quadrature stage loaded the tank |
 
 A set code bit switches its capacitance in, and code 3 is the middle code.
 At typical, code 0 runs free at 34.32 GHz (68.6 GHz of input), code 3 at
@@ -105,12 +117,15 @@ bench now declares (doc/crossed_corners.rst).
 
 model/gonlock.sv is a timed SystemVerilog model of the macro for chip
 simulation, at 1 fs resolution in Icarus Verilog and Verilator. It takes
-rfin, en and code, and drives outp and outn as logic. It measures fin from
+rfin, en, code and quad, and drives outp, outn, outi and outq as logic. It measures fin from
 rfin's rising edges. Inside its lock window it toggles outp on every rising
 edge of rfin, so it runs at exactly fin/2. Outside the window it beats at the
 pulled frequency fin/2 + sign(d) sqrt(d^2 - dL^2), with d = f0 - fin/2. When
 rfin stops for two periods it runs at f0, and with en low both outputs sit
-low. The one-sided output range is dL = f0 w / 2 with the relative input
+low. With quad and en high, outi follows outp, and in lock outq toggles on
+rfin's falling edges, so Q lags I by a quarter period. Outside the window Q
+lags I by a quarter of the pulled or free-running period. With quad or en low,
+outi and outq sit low. The one-sided output range is dL = f0 w / 2 with the relative input
 width
 
     w = k (2/pi) (Iinj/Iosc) / Q,   k = 0.23 + 0.73 A / 1 V
@@ -146,8 +161,10 @@ there. The trim never picks code 7 for 57 to 66 GHz on an ss part.
 
 `make model-test` runs the model's testbench (model/gonlock_tb.sv) in Icarus
 and in Verilator: lock inside the window, beats on both sides, free-running
-before and after the input, every code, en low, and a reset case in Icarus
-that fails on any unknown output.
+before and after the input, every code, en low, quadrature in lock and
+outside it with Q lagging I by a quarter period, quad low, en low with quad
+high, and a reset case in Icarus with quad set that fails on any unknown
+output.
 
 ## Trim
 
@@ -164,43 +181,50 @@ the most margin.
 
 Every figure below comes from the whole sign-off run that `make check`
 makes (`signoff run signoff/gonlock.toml`), from `bash .ci/run` on a clean
-clone at commit c648868, on the extracted core with the coil, bias and
-buffer schematics, and the run at commit 933770d gave the same figures.
-Its last line for the macro is SIGNOFF PASS. Where a row
-is judged at several corners, the worst corner is given. The datasheet
-(doc/datasheet.rst) gives the same rows for the SoC team, with the plots.
+clone at commit be257e6. Every transistor figure is on the extracted core
+with the bias, buffer, quadrature stage and coil as schematics, which
+signoff reports as "met on the schematic". Its last line for the macro is
+SIGNOFF PASS, with 18 of 18 rows and 2 of 2 faults. Where a row is judged at several corners, the worst corner is
+given. The datasheet (doc/datasheet.rst) gives the same rows for the SoC
+team, with the plots.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| timestep | lock edges move less than 0.24 GHz when the step is halved | 0.062 GHz | typ | extracted layout |
-| lock_typical | 61.5 GHz locks with code 3, drift below 10 deg | 0.01 deg | typ | extracted layout |
-| lock_centred | twice f0 locks from noise, code 3 | 0.18 deg | slow_cold | extracted layout |
-| trimmed_lock | the five test inputs and the inputs beside each handover lock with the trimmed code | 0.18 deg | slow_cold | extracted layout |
-| trim_overlap | adjacent windows overlap by at least 0.5 GHz | 4.683 GHz | slow_cold, slow_hot | extracted layout, trim procedure |
-| lock_range | at least 5 % at code 3 | 11.26 % (55.98 to 62.66 GHz) | slow_hot | extracted layout |
-| lock_range_mismatch | at least 5 %, four seeds at typ | 13.66 % | typ, seed 1 | extracted layout |
-| wake_lock | locked from 3 ns after en | 4.31 deg | slow_hot | extracted layout |
-| output_swing | at least 250 mV differential peak | 477 mV | slow_hot, 57 GHz | extracted layout |
-| power | at most 28 mW, locked at 61.5 GHz | 23.48 mW (13.0 mA) | typ | extracted layout |
-| idle_current | at most 2 uA disabled, summed over every pin | 0.033 uA | fast_hot | extracted layout |
-| lv_stress | at most 1.32 V on any sg13_lv device | 1.285 V | fast_hot, -20 C | extracted layout |
-| model_agreement | model edges within 1 GHz of the transistors' at code 3 | 0.625 GHz | fast_hot | model against extracted layout |
-| lock_range_wide (stretch) | at least 8 % | 11.26 % | slow_hot | extracted layout |
-| sensitivity (stretch) | -10 dBm or better | -15.0 dBm (-22.5 to -26.2 dBm at the other corners) | slow_cold | extracted layout |
+| timestep | lock edges move less than 0.24 GHz when the step is halved | 0.000 GHz | typ | extracted core, schematic bias, buffer, quadrature stage and coil |
+| lock_typical | 61.5 GHz locks with code 3, drift below 10 deg | 0.02 deg | typ | the same |
+| lock_centred | twice f0 locks from noise, code 3 | 0.24 deg | slow_cold | the same |
+| trimmed_lock | the five test inputs and the inputs beside each handover lock with the trimmed code | 0.24 deg | slow_cold | the same |
+| trim_overlap | adjacent windows overlap by at least 0.5 GHz | 4.571 GHz | slow_hot | the same, and the trim procedure |
+| lock_range | at least 5 % at code 3 | 10.94 % (55.96 to 62.43 GHz) | slow_hot | the same |
+| lock_range_mismatch | at least 5 %, four seeds at typ | 13.43 % | typ, seed 4 | the same |
+| wake_lock | locked from 3 ns after en | 4.50 deg | slow_hot | the same |
+| output_swing | at least 250 mV differential peak | 467 mV | slow_hot | the same |
+| power | at most 28 mW, locked at 61.5 GHz | 23.41 mW (13.0 mA) | typ | the same |
+| idle_current | at most 2 uA disabled, summed over every pin | 0.055 uA | fast_hot | the same |
+| lv_stress | at most 1.32 V on any sg13_lv device | 1.285 V | fast_hot, -20 C | the same |
+| model_agreement | model edges within 1 GHz of the transistors' at code 3 | 0.375 GHz | typ, fast_hot | model against the same |
+| quad_phase | at most 3 deg, trimmed code at 57 and 66 GHz and from 3 ns after en at 61.5 GHz | 2.40 deg | typ, wake-up | the same |
+| quad_balance | at most 0.5 dB in the same runs | 0.361 dB | slow_hot | the same |
+| quad_swing | at least 250 mV from I and from Q in the same runs | 267 mV | slow_hot | the same |
+| quad_phase_mismatch | at most 3 deg at 61.5 GHz, code 3, four seeds at typ | 0.33 deg | typ, seed 2 | the same |
+| quad_power | at most 50 mW in quadrature mode, locked at 61.5 GHz | 48.63 mW (27.0 mA) | typ | the same |
+| lock_range_wide (stretch) | at least 8 % | 10.94 % | slow_hot | the same |
+| sensitivity (stretch) | -10 dBm or better, searched to 4 dB | -11.2 dBm (-15.0 to -22.5 dBm at the other corners) | fast_hot | the same |
 
-The lock range at code 3 is 13.65 % at typical (57.47 to 65.89 GHz) and
-14.17 % at fast_hot. The model's edges lie 0.125 to 0.625 GHz from the
-transistors', and the model is wider than the transistors at fast_hot's
-upper edge (69.01 against 68.38 GHz). The tank's common-mode impedance at
-61.5 GHz is 9.9 to 11.9 ohm over the corners. The tail current is 5.40 mA
-without drive and 6.63 mA locked at 0 dBm at typical, a 23 % rise. The
-lowest buffer sink Vce at an output trough is 0.318 V, at slow_cold. The
-trim reads w = 0.121 from slow_hot, and at slow_hot it picks codes 4 to 0
-for 57 to 66 GHz.
+The lock range at code 3 is 13.34 % at typical (57.51 to 65.73 GHz) and
+14.22 % at fast_hot. The model's edges lie 0.125 to 0.375 GHz from the
+transistors'. The tank's common-mode impedance at 61.5 GHz is 9.4 to
+11.4 ohm over the corners. The tail current is 5.40 mA without drive and
+6.63 mA locked at 0 dBm at typical, a 23 % rise. The lowest buffer sink Vce
+at an output trough is 0.319 V, at slow_cold. The trim reads w = 0.118 from
+slow_hot, and at slow_hot it picks codes 4 to 0 for 57 to 66 GHz. In the
+quadrature runs the normal output's third harmonic is 3.6 to 4.9 %, and the
+quadrature-mode wake-up gives its worst phase error in the window from 3 ns
+(2.40 deg at typical against 1.52 deg from 5 ns).
 
 The drawn core's own configuration (`signoff run signoff/gonlock_core.toml`)
 passes DRC and LVS, and its row core_lock locks twice the free-running
-frequency at code 3 with the extracted core at every corner (worst 0.18 deg at slow_cold, extracted layout).
+frequency at code 3 with the extracted core at every corner (worst 0.24 deg at slow_cold, extracted core with the bias, buffer, quadrature stage and coil as schematics).
 The planted layout fault, a tank wire shifted off its contact
 (tests/faults/tank_wire_off_contact.patch), is caught by lvs.
 
@@ -213,12 +237,16 @@ the model's Q, and the tail reference pmos typed ten times too wide
 (tests/faults/tail_mirror_wide.patch) raises the tail current, the model's
 Iosc. The coil fault stops the oscillation, and the mirror fault moved f0 to
 28.8 GHz so that 61.5 GHz no longer locked, in single divide runs at
-typical. A tail reference ten times too narrow still locked 61.5 GHz with
+typical before the quadrature stage was added. A tail reference ten times too narrow still locked 61.5 GHz with
 256 mV of swing there, so it was not used.
 
 The stress bench also prints the peak forward collector-base voltage of the
-pair and of Q3. Q3 reaches 0.361 V forward at most (slow_cold, -20 C), inside the plan's 0.5 V. The pair reaches
-0.87 V (fast_hot, -20 C) against the plan's 0.4 V, which is listed in signoff/pending.
+pair and of Q3, and the peak Vce of every npn in the signal path with its
+collector current at that moment. Q3 reaches 0.360 V forward at most
+(slow_cold, -20 C), inside the plan's 0.5 V. The pair reaches 0.88 V
+(fast_hot, -20 C) against the plan's 0.4 V, which is listed in
+signoff/pending. The datasheet's device stress table gives every npn's
+peaks against BVceo and BVcbo.
 
 ## Using it
 
@@ -231,16 +259,17 @@ means that every failure is listed in signoff/pending.
 | Command | What it does |
 |---|---|
 | `make` | Runs the whole macro at typical: the divide bench (free-running, 61.5 GHz with code 3, then twice f0) |
-| `make test` | Runs the model's testbench in Icarus and Verilator, and the tests of the trim procedure and of the lock measurement |
+| `make test` | Runs the model's testbench in Icarus and Verilator, and the tests of the trim procedure and of the lock and quadrature measurements |
 | `make model-test` | Runs the model's testbench in Icarus and Verilator, and its edge finder once |
 | `make model-params` | Runs the model bench at every corner outside CI and writes model/parameters.txt |
 | `make lock-power` | Finds the input power to lock at code 3 from 55 to 69 GHz at typical outside CI, and writes doc/lock_power.csv |
-| `make datasheet` | Runs the divide bench at typical and writes the datasheet's plots (doc/datasheet_*.png) |
+| `make datasheet` | Runs the divide and quad benches at typical and writes the datasheet's plots (doc/datasheet_*.png) |
 | `make layout` | Draws the core into build/gds/gonlock_core.gds |
 | `make layout-png` | Draws the core and writes doc/gonlock_core_layout.png |
 | `make check` | Runs what CI runs: the tests, the layout, `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make crossed` | Runs the benches at five crossed corners outside CI and writes doc/crossed_corners.rst |
 | `make coils` | Runs lock range, swing and stress with the coil at k = -0.15 and +0.5 outside CI and writes doc/coil_variants.rst |
+| `make code-edges` | Walks the transistors' lock edges of every code at every corner from the model's, outside CI, and writes doc/code_edges.rst |
 
 While you work on one block, run one bench at one corner, for example
 `signoff sim signoff/gonlock.toml lockrange --corner typ`.
@@ -250,7 +279,7 @@ While you work on one block, run one bench at one corner, for example
 The benches are Tcl scripts (benches/*.tcl) that write ngspice decks, run
 them one after another in the run folder that signoff gives them, and judge
 each run with one lock measurement (benches/lib/lock.tcl). Lock is judged on
-the differential output over a 1 ns window that opens at 2.5 ns: the drift
+the differential output over a 1 ns window that opens at 2 ns: the drift
 against fin/2 over floor(1 ns x fin/2) periods must stay below 10 deg, and
 the output must exceed 50 mV peak. Every run drives rfin with 0.632 V peak
 behind 50 ohm ramped in over 50 ps, code and en from vddl through 1 kohm
@@ -264,9 +293,20 @@ because the breakpoints of a sampled source stopped ngspice with "timestep
 too small" (doc/failures.rst). Transients use trapezoidal integration,
 reltol 1e-4 and a 0.2 ps maximum step, and end a ninth of a step after
 their nominal stop, because a stop on the step grid once stopped ngspice
-at its last point. A free-running run counts the frequency from 1.5 to
-2.6 ns (1 to 1.8 ns for the model's codes), and a code whose output stays
-below 2 mV over the run's last 0.2 ns counts as not oscillating.
+at its last point. A free-running run counts the frequency from 1 to
+1.5 ns, and a code whose output stays below 2 mV over the run's last 0.2 ns
+counts as not oscillating.
+
+A quadrature-mode run drives quad high and puts a latch load of its own on
+each of the I and Q outputs. The quadrature measurement
+(benches/lib/quad.tcl) takes the rising and falling zero crossings of both
+outputs over the lock window. The phase error is the magnitude of 90 degrees
+less the mean delay from I's crossings to Q's of the same sense, in degrees
+of the output period, so a duty-cycle error on one output cancels and a
+swapped pair reads 180 degrees. The imbalance is the magnitude of 20 log10
+of the ratio of the two peaks. A run whose normal output is unlocked, or
+whose I or Q output is silent or off frequency, gets failing quadrature
+figures.
 
 | Bench | Runs | Rows |
 |---|---|---|
@@ -274,11 +314,12 @@ below 2 mV over the run's last 0.2 ns counts as not oscillating.
 | divide | Free-running, 61.5 GHz, twice f0, code 3, and an ac run of the tank's common-mode impedance | lock_typical, lock_centred |
 | lockrange | The model's block runs at code 3 (free-running, the tank's ac run and a locked run at twice f0), then each edge walked from the model's in 0.25 GHz steps | lock_range, lock_range_mismatch, lock_range_wide |
 | model | Free-running runs of all eight codes, the tank's ac run, a locked run at twice f0 at code 3, the model's edges in Icarus, then the transistors' edges walked from them to 0.25 GHz | model_agreement |
-| trim | Eight free-running runs at 27 C and 1.8 V, the trim procedure, the five test inputs and the inputs either side of each handover at the corner's own temperature and supply, and a wake-up. Prints the lowest buffer sink Vce | trimmed_lock, trim_overlap, wake_lock, output_swing |
-| power | One locked run at 61.5 GHz and one without drive, for the tail current | power |
-| idle | One transient with en low, iref off, every code bit set and vfine at 1.2 V, summing the current of every source | idle_current |
-| stress | Codes 7 and 0, each through a disable and enable, at vfine 0 and 1.2 V | lv_stress |
-| sensitivity | The trim, then a bisection on input power to 2 dB | sensitivity |
+| trim | Eight free-running runs at 27 C and 1.8 V, the trim procedure, the five test inputs and the inputs either side of each handover at the corner's own temperature and supply, and a wake-up, all with quad low. Then quadrature-mode runs at 57 and 66 GHz and a quadrature-mode wake-up at 61.5 GHz with the trimmed codes, judged over the same windows from 3 ns. Prints the lowest buffer sink Vce and the normal output's third harmonic in the quadrature runs | trimmed_lock, trim_overlap, wake_lock, output_swing, quad_phase, quad_balance, quad_swing |
+| quad | 61.5 GHz with code 3 in quadrature mode | quad_phase_mismatch |
+| power | One locked run at 61.5 GHz, one in quadrature mode, and one without drive, for the tail current | power, quad_power |
+| idle | One transient with en low, iref off, every code bit set, vfine at 1.2 V and quad high, summing the current of every source | idle_current |
+| stress | Code 7 with quad low and code 0 with quad high, each through a disable and enable, at vfine 0 and 1.2 V. Prints the peak Vce, reverse Vcb and the collector current at the Vce peak of every npn in the signal path | lv_stress |
+| sensitivity | The trim, the -30 dBm end, which fails the bench where it locks, then a bisection on input power to 4 dB | sensitivity |
 | core | Free-running and twice f0 at code 3, with the drawn core alone listed (signoff/gonlock_core.toml) | core_lock |
 
 An edge search fails when twice f0 does not lock, or when a walk does not
@@ -286,31 +327,37 @@ change its lock state within 40 steps.
 
 ## Run costs
 
-The last whole CI run (`bash .ci/run` on a clean clone of commit 933770d,
+The last whole CI run (`bash .ci/run` on a clean clone of commit be257e6,
 with an empty HOME, alone on this machine's eight cores and six sign-off
-jobs at a time) took 168 CPU minutes (10024 s user, 74 s system) in
-33 minutes of wall time, within the budget of 200 CPU minutes, and gave
-the same figures as the run at c648868 (175 CPU minutes in 34 minutes). On
-a 2-core machine with cores as fast, it would take about 85 minutes. The
-ngspice time by bench at c648868 was trim 51 minutes, lock range 31, model
-25, sensitivity 23, stress 15, timestep 14 and divide 6. The longest bench
-point in the last run was trim at fast_hot, 25 runs and 794 s of ngspice,
-with timestep at typical next (19 runs, 792 s). One 3.6 ns run of the
-divide bench takes 42 s with the machine otherwise idle and 55 s with eight
-jobs at a time.
+jobs at a time) took 298 CPU minutes (17819 s user, 81 s system) in
+56 minutes of wall time. That is over the budget of 200 CPU minutes, and on
+a 2-core machine with cores as fast it would take about 150 minutes, over
+CI's 120. It is listed in signoff/pending (run_cost). The ngspice time by
+bench was trim 103 minutes, lock range 48, model 39, stress 31, sensitivity
+29 (without its fast_hot point, which printed no total), timestep 16,
+divide 11 and quad 5, and the power, idle, core and fault runs make up the
+rest. The
+longest bench point was trim at typical, 28 runs and 1717 s of ngspice.
 
-The run before it, at commit 03a1b2b with eight jobs at a time, took 228
-CPU minutes in 37 minutes, and doc/failures.rst says what was cut.
+The quadrature stage's 19 npn devices sit in every run, and with them a
+3.6 ns run at typical took 52 to 59 s against 42 s before, and about 70 s in
+quadrature mode with its two latch loads. The trim bench went from 51 to
+103 minutes. The cuts made with the stage (the lock window from 2 ns
+instead of 2.5 ns, free-running runs to 1.5 ns instead of 1.8 ns and the
+sensitivity search to 4 dB) did not make up for it (doc/failures.rst).
+
+The run before the quadrature stage, at commit 933770d, took 168 CPU
+minutes in 33 minutes.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | One block a file: gonlock (top), core, pair, injector, bank, varactor, bias, buffer, coil |
+| spice/ | One block a file: gonlock (top), core, pair, injector, bank, varactor, bias, buffer, quadrature stage, coil |
 | layout/ | The core's KLayout script and the picture's generator |
 | benches/ | The Tcl benches, the latch load, the bench drivers, the lock measurement and the simulation runner |
 | model/ | The timed model, its testbench and edge finder, the characterisation script and its output, model/parameters.txt |
-| crossings/ | The scripts behind `make crossed`, `make coils` and `make lock-power` |
+| crossings/ | The scripts behind `make crossed`, `make coils`, `make code-edges` and `make lock-power` |
 | trim/ | The production trim procedure (Python) |
 | signoff/ | gonlock.toml and gonlock_core.toml, the locked limits copies and the pending list |
 | tests/ | Tests of the trim procedure and the lock measurement, their inputs in tests/cases/, and the planted faults in tests/faults/ |
