@@ -389,9 +389,16 @@ macro at 0 dBm only.
    * - ``code[2:0]``
      - input
      - Bank code
+   * - ``quad``
+     - input
+     - High selects the quadrature outputs, taken as en rises
    * - ``outp``, ``outn``
      - output
      - Complementary fin/2, both low while en is low
+   * - ``outi``, ``outq``
+     - output
+     - I and Q at fin/2, Q lagging I by a quarter period, both low while
+       quad or en is low
 
 .. list-table::
    :header-rows: 1
@@ -419,7 +426,10 @@ locks when d is no larger than dL in magnitude, and the outputs then
 toggle on rfin's rising edges at exactly fin/2. Outside the window the
 outputs beat at fin/2 + sign(d) sqrt(d^2 - dL^2). When rfin stops for two periods, the
 outputs run at the code's f0. An unknown code runs as code 3. outp starts
-low as en rises.
+low as en rises. With quad high, outi follows outp, and in lock outq
+toggles on rfin's falling edges, so Q lags I by exactly a quarter period.
+Outside the window outq lags outi by a quarter of the pulled or
+free-running period.
 
 At slow_hot, code 7 does not free-run on the transistors (its output stays
 near 1 mV), so model/parameters.txt gives it no f0 there and the model
@@ -467,8 +477,8 @@ reads as 0 there. model/gonlock_edges.sv sweeps the input of one code in
 ``upper_ghz = Y``. Its parameters are those of the model with ``F0_GHZ``
 for the code's f0, and ``LOW_GHZ`` and ``HIGH_GHZ`` for the sweep::
 
-   iverilog -g2012 -o edges.vvp -P gonlock_edges.F0_GHZ=30.96 \
-       -P gonlock_edges.LOW_GHZ=51.92 -P gonlock_edges.HIGH_GHZ=71.92 \
+   iverilog -g2012 -o edges.vvp -P gonlock_edges.F0_GHZ=30.93 \
+       -P gonlock_edges.LOW_GHZ=51.86 -P gonlock_edges.HIGH_GHZ=71.86 \
        model/gonlock.sv model/gonlock_edges.sv
    vvp -n edges.vvp
 
@@ -486,7 +496,7 @@ made first.
    with the transistors' edges at code 3 on the extracted core with the
    bias, buffer, quadrature stage and coil as schematics, found to
    0.25 GHz. Both come from model/parameters.txt, which make model-params
-   wrote at commit c7cf520. doc/code_edges.rst compares every code.
+   wrote on the circuit of commit be257e6.
 
 .. figure:: datasheet_lock_power.png
 
@@ -502,15 +512,15 @@ made first.
    Differential output into the latch load at 61.5 GHz, code 3, 0 dBm and
    typ, on the extracted core with the bias, buffer, quadrature stage and
    coil as schematics. It comes from the divide bench that make datasheet
-   ran at commit c4702a2, on the same circuit and layout files as the
-   Results run.
+   ran on the circuit and layout of commit be257e6, the Results run's.
 
 .. figure:: datasheet_quadrature.png
 
    I and Q into their latch loads at 61.5 GHz, code 3, 0 dBm and typ, on
    the extracted core with the bias, buffer, quadrature stage and coil as
-   schematics. Q lags I by 91.4 degrees, and both peak at 538 mV. It comes
-   from the quad bench that make datasheet ran at commit c4702a2.
+   schematics. Q lags I by 91.5 degrees, and both peak at 539 mV. It comes
+   from the quad bench that make datasheet ran on the circuit and layout of
+   commit be257e6.
 
 Results
 -------

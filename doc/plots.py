@@ -283,7 +283,7 @@ def read_waveform(path):
     return times, values
 
 
-def plot_output(waveform, path):
+def window_points(waveform):
     times, values = read_waveform(waveform)
 
     # Allow 0.01 ps at each end, so that points written on the window's ends count
@@ -296,51 +296,43 @@ def plot_output(waveform, path):
     shown = [(time * 1e12, value * 1e3) for time, value in zip(times, values)
              if start - slack <= time <= stop + slack]
     peak = max(abs(value) for _, value in shown)
-    print(f"  {len(shown)} points from {WINDOW_NS[0]} to {WINDOW_NS[1]} ns, peak {peak:.0f} mV")
+    print(f"  {waveform}: {len(shown)} points from {WINDOW_NS[0]} to {WINDOW_NS[1]} ns, "
+          f"peak {peak:.0f} mV")
+    return shown
 
+
+def plot_waves(waves, ylabel, title, note, path):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    axes.plot([time for time, _ in shown], [value for _, value in shown],
-              color="#1f4e8c", linewidth=1.2)
+    for shown, label, colour in waves:
+        axes.plot([time for time, _ in shown], [value for _, value in shown],
+                  color=colour, linewidth=1.2, label=label)
     axes.axhline(0.0, color="0.5", linewidth=0.8)
     axes.set_xlim(WINDOW_NS[0] * 1e3, WINDOW_NS[1] * 1e3)
     axes.set_xlabel("Time (ps)")
-    axes.set_ylabel("outp - outn (mV)")
-    axes.set_title("Differential output into the latch load, 61.5 GHz in, code 3, 0 dBm",
-                   fontsize=10)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=10)
+    if len(waves) > 1:
+        axes.legend(loc="upper right", fontsize=8)
     axes.grid(color="0.85", linewidth=0.6)
-    source_note(figure, "extracted core, schematic bias, buffer, quadrature stage and coil: typ, divide bench")
+    source_note(figure, note)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, path)
+
+
+def plot_output(waveform, path):
+    plot_waves([(window_points(waveform), "outp - outn", "#1f4e8c")], "outp - outn (mV)",
+               "Differential output into the latch load, 61.5 GHz in, code 3, 0 dBm",
+               "extracted core, schematic bias, buffer, quadrature stage and coil: typ, divide bench",
+               path)
 
 
 def plot_quadrature(waveform_i, waveform_q, path):
-    start, stop = (limit * 1e-9 for limit in WINDOW_NS)
-    slack = 1e-14
-    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-
-    # Draw I and Q over the same window, in ps and mV
-    for waveform, label, colour in ((waveform_i, "outip - outin", "#1f4e8c"),
-                                    (waveform_q, "outqp - outqn", "#c0392b")):
-        times, values = read_waveform(waveform)
-        if not times or times[0] > start + slack or times[-1] < stop - slack:
-            raise PlotError(f"{waveform} does not cover {WINDOW_NS[0]} to {WINDOW_NS[1]} ns")
-        shown = [(time * 1e12, value * 1e3) for time, value in zip(times, values)
-                 if start - slack <= time <= stop + slack]
-        peak = max(abs(value) for _, value in shown)
-        print(f"  {label}: {len(shown)} points, peak {peak:.0f} mV")
-        axes.plot([time for time, _ in shown], [value for _, value in shown],
-                  color=colour, linewidth=1.2, label=label)
-
-    axes.axhline(0.0, color="0.5", linewidth=0.8)
-    axes.set_xlim(WINDOW_NS[0] * 1e3, WINDOW_NS[1] * 1e3)
-    axes.set_xlabel("Time (ps)")
-    axes.set_ylabel("Differential output (mV)")
-    axes.set_title("I and Q into their latch loads, 61.5 GHz in, code 3, 0 dBm", fontsize=10)
-    axes.legend(loc="upper right", fontsize=8)
-    axes.grid(color="0.85", linewidth=0.6)
-    source_note(figure, "extracted core, schematic bias, buffer, quadrature stage and coil: typ, quad bench")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, path)
+    plot_waves([(window_points(waveform_i), "outip - outin", "#1f4e8c"),
+                (window_points(waveform_q), "outqp - outqn", "#c0392b")],
+               "Differential output (mV)",
+               "I and Q into their latch loads, 61.5 GHz in, code 3, 0 dBm",
+               "extracted core, schematic bias, buffer, quadrature stage and coil: typ, quad bench",
+               path)
 
 
 def parse_arguments(argv):

@@ -77,13 +77,15 @@ and every row of the macro simulates its extraction.
 | gonlock_coil | gonlock_coil.sp | 194 pH differential, Q 10 at 30 GHz and 27 C, tc1 = 3.9e-3, 6 fF a side, halves uncoupled (k = 0), so 48.5 pH common mode. It was 200 pH before the quadrature stage loaded the tank |
 
 A set code bit switches its capacitance in, and code 3 is the middle code.
-At typical, code 0 runs free at 34.32 GHz (68.6 GHz of input), code 3 at
-30.96 GHz (61.9 GHz) and code 7 at 27.41 GHz (54.8 GHz), on the extracted
-core, from the trim bench's free-running runs in the last CI run. The
-fixed MIM was sized on the extracted core, which ran 6 % below the
-schematic with the first MIM. With the model's width, the trim leaves 57
-and 66 GHz at least 2.59 GHz inside the windows that hold them at every
-corner, and the judged windows overlap by 4.68 GHz or more.
+At typical, code 0 runs free at 34.19 GHz (68.4 GHz of input), code 3 at
+30.93 GHz (61.9 GHz) and code 7 at 27.48 GHz (55.0 GHz), from the trim
+bench's free-running runs in the last CI run. The fixed MIM was sized on the
+extracted core, which ran 6 % below the schematic with the first MIM, and
+the coil was cut from 200 to 194 pH when the quadrature stage's followers
+added about 9 fF a side to the tank (doc/failures.rst). With the model's
+width, the trim leaves 57 and 66 GHz at least 2.60 GHz inside the windows
+that hold them at every corner, and the judged windows overlap by 4.57 GHz
+or more.
 The fixed MIM goes from each tank node to vss rather than across the tank,
 so it also loads the tank's common mode, which the pair drives with the
 tail current at fin. The common-mode impedance is about 11 ohm at 61.5 GHz
@@ -108,10 +110,12 @@ drawn lengths by the formula beside it. The coil's coupling k is a
 parameter of its subcircuit. `make coils` reruns the lock range, swing and
 stress at k = -0.15 and +0.5 (doc/coil_variants.rst), and `make crossed`
 runs the benches at five crossed corners (doc/crossed_corners.rst). Both
-records were made on the schematic, before the fixed MIM was re-sized for
-the extracted core. Every row held at every crossing and with both coils,
-but the idle run at one crossing was refused for its unit, which the idle
-bench now declares (doc/crossed_corners.rst).
+records were made on the schematic with the 200 pH coil, before the fixed
+MIM was re-sized for the extracted core and before the quadrature stage, and
+neither has been rerun since (signoff/pending). Every row held at every
+crossing and with both coils then, but the idle run at one crossing was
+refused for its unit, which the idle bench now declares
+(doc/crossed_corners.rst).
 
 ## Timed model
 
@@ -155,7 +159,7 @@ benches start their edge searches from the model's edges in the same way.
 | SWING_V | Differential tank swing in lock, V peak |
 | SHIFT | Relative shift of the window's centre from 2 f0, 0 in every corner's set |
 
-At slow_hot code 7 does not free-run (its output stays near 1 mV to 1.8 ns)
+At slow_hot code 7 does not free-run (its output stays near 1 mV)
 and code 6 starts slowly, so model/parameters.txt has no f0 for code 7
 there. The trim never picks code 7 for 57 to 66 GHz on an ss part.
 
@@ -171,7 +175,7 @@ output.
 The production trim (trim/gonlock_trim.py) takes the free-running frequency
 of each code, measured at 27 C and 1.8 V with injection off. It gives each
 code the input window 2 f0 (1 + s -+ w/2), with w and s from the narrowest
-corner in model/parameters.txt (slow_hot, w = 0.121, s = 0). A part is
+corner in model/parameters.txt (slow_hot, w = 0.118, s = 0). A part is
 rejected when 57 or 66 GHz lies less than 0.5 GHz inside the window that
 holds it, or when two neighbouring windows between those two overlap by
 less than 0.5 GHz. Each test input gets the code whose window holds it with
