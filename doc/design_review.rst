@@ -332,12 +332,12 @@ named.
      - Serious
      - ``make code-edges`` records the model's and the transistors' edges of
        every code at every corner, and the edges that the code's own Q,
-       Iinj/Iosc and swing give. A test of it at typical (codes 0 and 6,
-       commit bc23281) put code 0's lower edge 0.625 GHz from the model's
-       and 0.32 GHz with its own parameters. The whole record has not been
-       made on the final design, and the model and the trim do not take each
-       code's own width yet, which is listed in signoff/pending.
-     - make code-edges.
+       Iinj/Iosc and swing give. At typical it puts code 0's lower edge
+       0.625 GHz from the model's and 0.305 GHz with its own parameters, and
+       every other edge between 57 and 66 GHz within 0.125 GHz. The other
+       corners have not been recorded, and the model and the trim do not
+       take each code's own width yet, which is listed in signoff/pending.
+     - make code-edges, doc/code_edges.rst (typical).
    * - X2
      - Every macro figure was labelled as extracted, while the bias,
        buffer and coil are schematics.
