@@ -334,7 +334,7 @@ named.
        every code at every corner, and the edges that the code's own Q,
        Iinj/Iosc and swing give. At typical it puts code 0's lower edge
        0.625 GHz from the model's and 0.305 GHz with its own parameters, and
-       every other edge between 57 and 66 GHz within 0.125 GHz. The other
+       every other edge between 57 and 66 GHz within 0.375 GHz. The other
        corners have not been recorded, and the model and the trim do not
        take each code's own width yet, which is listed in signoff/pending.
      - make code-edges, doc/code_edges.rst (typical).
