@@ -14,11 +14,7 @@ if {[dict get $trim status] eq "rejected"} {
     lock::figure drift_deg 360
     lock::figure wake_drift_deg 360
     lock::figure swing_mv 0
-    lock::figure quad_phase_error_deg 180
-    lock::figure quad_imbalance_db 99
-    lock::figure quad_swing_mv 0
-    lock::figure quad_drift_deg 360
-    lock::figure quad_h3_pct 100
+    sim::quadrature_print quad_ [dict merge $sim::quadrature_failing {drift_deg 360}]
     exit 0
 }
 
@@ -91,10 +87,5 @@ foreach start $starts {
 lappend quadrature [sim::quadrature_worst $windows]
 
 # Print the worst of the three quadrature runs
-set worst [sim::quadrature_worst $quadrature]
-lock::figure quad_phase_error_deg [dict get $worst phase_error_deg]
-lock::figure quad_imbalance_db [dict get $worst imbalance_db]
-lock::figure quad_swing_mv [dict get $worst swing_mv]
-lock::figure quad_drift_deg [dict get $worst drift_deg]
-lock::figure quad_h3_pct [dict get $worst h3_pct]
+sim::quadrature_print quad_ [sim::quadrature_worst $quadrature]
 puts [format "  %d runs, %.0f s of ngspice" $sim::runs $sim::seconds]

@@ -679,7 +679,7 @@ frequency at code 3 at every corner.
 Device stress
 -------------
 
-The stress bench cycles code 7 (quad low) and code 0 (quad high) through a
+In the same sign-off run, the stress bench cycles code 7 (quad low) and code 0 (quad high) through a
 disable and enable at every corner, at -20 and 85 C. The table gives each
 npn group's largest collector-emitter voltage, its collector current at
 that moment, and its largest reverse collector-base voltage, all at

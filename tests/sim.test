@@ -97,6 +97,10 @@ test quad-1.10 {a garbled I output in a locked window stops the bench} -body {
         61.5e9 2.5e-9
 } -returnCodes error -match glob -result {quad: *not a finite number*}
 
+test quad-1.11 {the quadrature figures print under their prefix in a fixed order} -body {
+    sim::quadrature_print quad_ [dict merge $sim::quadrature_failing {drift_deg 360}]
+} -output "quad_phase_error_deg = 180.00\nquad_imbalance_db = 99.000\nquad_swing_mv = 0.0\nquad_drift_deg = 360.00\nquad_h3_pct = 100.00\n"
+
 test quad-1.6 {a locked window with Q 93 deg behind I reads 3 deg and its swing} -body {
     set figures [sim::quadrature {locked 1 drift_deg 0.1} [tone 30.75e9 0] \
         [dict create i [tone 30.75e9 0] q [tone 30.75e9 93]] 61.5e9 2.5e-9]

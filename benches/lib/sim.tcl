@@ -20,6 +20,9 @@ namespace eval sim {
     variable stop 3.1e-9
     # Schematics of the blocks that $SIGNOFF_NETLIST lacks, for a configuration that lists the core alone
     variable blocks {}
+    # Quadrature figures of a run that gives no I and Q to measure
+    variable quadrature_failing {phase_error_deg 180.0 imbalance_db 99.0 peak_i_mv 0.0
+        peak_q_mv 0.0 swing_mv 0.0 h3_pct 100.0}
 }
 
 # Read the sign-off environment
@@ -360,10 +363,10 @@ proc sim::judge {name fin args} {
 # I and Q then need not run at fin/2 and quad::measure would stop the bench. Every
 # other error of the measurement is passed on.
 proc sim::quadrature {lock wave outputs fin ts} {
+    variable quadrature_failing
     set figures [dict create drift_deg [dict get $lock drift_deg] locked [dict get $lock locked]]
     if {![dict get $lock locked]} {
-        return [dict merge $figures {phase_error_deg 180.0 imbalance_db 99.0 peak_i_mv 0.0
-            peak_q_mv 0.0 swing_mv 0.0 h3_pct 100.0}]
+        return [dict merge $figures $quadrature_failing]
     }
     # Fail the quadrature figures alone when an output is silent or off frequency
     # The normal output's rows still hold in such a run, so only a garbled wave
@@ -373,8 +376,7 @@ proc sim::quadrature {lock wave outputs fin ts} {
             error $measured
         }
         puts "      quadrature outputs refused: $measured"
-        return [dict merge $figures {locked 0 phase_error_deg 180.0 imbalance_db 99.0 peak_i_mv 0.0
-            peak_q_mv 0.0 swing_mv 0.0 h3_pct 100.0}]
+        return [dict merge $figures $quadrature_failing {locked 0}]
     }
     foreach key {phase_error_deg delay_deg imbalance_db peak_i_mv peak_q_mv} {
         dict set figures $key [dict get $measured $key]
@@ -392,6 +394,13 @@ proc sim::quadrature_line {figures} {
     dict with figures {
         return [format "quadrature: Q lags I by %.2f deg (error %.2f deg), I %.1f mV, Q %.1f mV, imbalance %.3f dB, H3 %.2f %%" \
             $delay_deg $phase_error_deg $peak_i_mv $peak_q_mv $imbalance_db $h3_pct]
+    }
+}
+
+# Print the judged quadrature figures, each name after a prefix
+proc sim::quadrature_print {prefix figures} {
+    foreach key {phase_error_deg imbalance_db swing_mv drift_deg h3_pct} {
+        lock::figure $prefix$key [dict get $figures $key]
     }
 }
 
