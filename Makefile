@@ -48,10 +48,11 @@ lock-power: layout
 code-edges: layout
 	SIGNOFF="$(SIGNOFF)" tclsh crossings/code_edges.tcl $(or $(JOBS),4) $(RUNS)
 
-# Run six sign-off jobs at a time
-# At eight on this machine's eight cores, a 3.6 ns run of the divide bench took 55 s,
-# against 42 s with the machine otherwise idle.
-JOBS_SIGNOFF ?= 6
+# Run one sign-off job a core, at most four
+# More jobs than cores time-slice each bench, and a trim bench then passes signoff's
+# 30 minutes. On eight cores a run took 21 % more CPU with four running at once than
+# alone, 31 % with six and 40 % with eight.
+JOBS_SIGNOFF ?= $(shell n=$$(nproc); echo $$((n < 4 ? n : 4)))
 
 # Run what CI runs
 check: test layout

@@ -10,7 +10,7 @@ set code 3
 
 # Lock twice the free-running frequency of the middle code, from noise
 set centre [expr {[sim::centre $code] * 1e9}]
-set result [sim::judge centred $centre code $code]
+set result [sim::judge centred $centre code $code {*}[sim::test_window]]
 lock::figure centred_drift_deg [dict get $result drift_deg]
 lock::figure centred_swing_mv [dict get $result peak_mv]
 puts [format "  %d runs, %.0f s of ngspice" $sim::runs $sim::seconds]

@@ -5,7 +5,7 @@ sim::init
 set code 3
 
 # Lock 61.5 GHz with the middle code
-set result [sim::judge fixed 61.5e9 code $code]
+set result [sim::judge fixed 61.5e9 code $code {*}[sim::test_window]]
 lock::figure fixed_drift_deg [dict get $result drift_deg]
 lock::figure fixed_swing_mv [dict get $result peak_mv]
 
@@ -14,7 +14,7 @@ lock::figure fixed_swing_mv [dict get $result peak_mv]
 set f0 [sim::free_running $code]
 if {$f0 > 0.0} {
     lock::figure f0_ghz [expr {$f0 / 1e9}]
-    set result [sim::judge centred [expr {2.0 * $f0}] code $code]
+    set result [sim::judge centred [expr {2.0 * $f0}] code $code {*}[sim::test_window]]
     lock::figure centred_drift_deg [dict get $result drift_deg]
     lock::figure centred_swing_mv [dict get $result peak_mv]
 } else {

@@ -5,9 +5,8 @@ source [file join [file dirname [file normalize [info script]]] lib model.tcl]
 sim::init
 set code 3
 
-# Characterise the model at the middle code, locking twice f0
-set parameters [model::characterise $code]
-set model [model::edges $parameters]
+# Seed the edge searches from the model's edges at this corner
+set model [model::seeds $code]
 
 # Walk each edge to 0.25 GHz from the model's
 foreach side {lower upper} outward {-1 1} {

@@ -5,9 +5,18 @@ source [file join [file dirname [file normalize [info script]]] lib model.tcl]
 sim::init
 set code 3
 
-# Measure every code's free-running frequency
+# Measure the middle code's free-running frequency, or every code's for the parameter file
+# model_agreement needs code 3 alone, so CI runs one free-running run a corner, and
+# model/characterise.tcl sets GONLOCK_MODEL_CODES to all for the other seven.
 # A code whose tank cannot oscillate at this corner has no f0 and no window in the model.
-for {set c 0} {$c < 8} {incr c} {
+set codes [list $code]
+if {[info exists ::env(GONLOCK_MODEL_CODES)] && $::env(GONLOCK_MODEL_CODES) ne ""} {
+    if {$::env(GONLOCK_MODEL_CODES) ne "all"} {
+        error "GONLOCK_MODEL_CODES must be all or empty, not '$::env(GONLOCK_MODEL_CODES)'"
+    }
+    set codes {0 1 2 3 4 5 6 7}
+}
+foreach c $codes {
     set f0($c) [sim::free_running $c]
     if {$f0($c) > 0.0} {
         lock::figure f0_code${c}_ghz [expr {$f0($c) / 1e9}]

@@ -14,17 +14,14 @@ set code [trim_code $trim 61.5]
 
 # Search the weakest input that locks, from 0 dBm down to the floor, to 4 dB
 # The search reports the weakest power that locked, so a coarse step can only
-# understate the sensitivity.
+# understate the sensitivity. The 0 dBm end is not run here, because the trim bench
+# locks the same code at 61.5 GHz and 0 dBm at every corner (trimmed_lock). Where no
+# weaker power locks, the figure is that end, 0 dBm, which fails the row.
 set floor -30.0
 proc locks_at {code dbm} {
     set vpeak [expr {0.632 * pow(10.0, $dbm / 20.0)}]
-    set result [sim::judge [format "power_%.2f" $dbm] 61.5e9 code $code vpeak $vpeak]
+    set result [sim::judge [format "power_%.2f" $dbm] 61.5e9 code $code vpeak $vpeak {*}[sim::test_window]]
     return [dict get $result locked]
-}
-if {![locks_at $code 0]} {
-    puts "  61.5 GHz does not lock at 0 dBm"
-    lock::figure sens_dbm 0
-    exit 0
 }
 
 # Run the floor before the bisection

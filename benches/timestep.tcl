@@ -5,9 +5,8 @@ source [file join [file dirname [file normalize [info script]]] lib model.tcl]
 sim::init
 set code 3
 
-# Characterise the model at the middle code, locking twice f0
-set parameters [model::characterise $code]
-set model [model::edges $parameters]
+# Seed the edge searches from the model's edges at this corner
+set model [model::seeds $code]
 
 # Find both edges at 0.2 ps to 0.0625 GHz, walking from the model's
 set coarse [list sim::locks $code step 0.2e-12]

@@ -47,7 +47,8 @@ foreach pick [dict get $trim picks] {
 # Lock the inputs either side of each handover with the code the table picks
 foreach probe [dict get $trim probes] {
     lassign $probe fin code
-    set result [sim::judge [format "probe_%.3f_c%d" $fin $code] [expr {$fin * 1e9}] code $code]
+    set result [sim::judge [format "probe_%.3f_c%d" $fin $code] [expr {$fin * 1e9}] code $code \
+        {*}[sim::test_window]]
     set worst [expr {max($worst, [dict get $result drift_deg])}]
 }
 lock::figure drift_deg $worst

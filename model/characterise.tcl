@@ -41,7 +41,7 @@ foreach corner $corners {
         vwait running
     }
     puts "running the model bench at $corner"
-    set channel [open |[list $signoff sim signoff/gonlock.toml model --corner $corner --samples 0 \
+    set channel [open |[list env GONLOCK_MODEL_CODES=all $signoff sim signoff/gonlock.toml model --corner $corner --samples 0 \
         --out build/characterise/$corner 2>@1] r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list finish $channel $corner]

@@ -129,4 +129,73 @@ test edges-1.2 {a model with no injection has no window and fails} -body {
     catch {model::edges [dict create f0_ghz 31.0 q 3.5 eta 0.0 swing_v 0.7 shift 0.0]}
 } -result 1
 
+# Seeds of the edge searches from a parameter file
+proc write_parameters {text} {
+    set root [makeDirectory seeds_root]
+    file mkdir [file join $root model]
+    set file [open [file join $root model parameters.txt] w]
+    puts -nonewline $file $text
+    close $file
+    return $root
+}
+set parameters "# header\ncorner  q  model_lower_ghz  model_upper_ghz\ntyp  4.1  57.508  66.225\nslow_hot  3.5  55.707  -\n"
+
+test seeds-1.1 {a corner takes its row's model edges} -setup {
+    set saved $sim::root
+    set sim::root [write_parameters $parameters]
+    set ::env(SIGNOFF_CORNER) typ
+} -body {
+    model::seeds 3
+} -cleanup {
+    set sim::root $saved
+} -result {lower 57.508 upper 66.225}
+
+test seeds-1.2 {a mismatch sample takes its corner's row} -setup {
+    set saved $sim::root
+    set sim::root [write_parameters $parameters]
+    set ::env(SIGNOFF_CORNER) typ_sample_3
+} -body {
+    model::seeds 3
+} -cleanup {
+    set sim::root $saved
+} -result {lower 57.508 upper 66.225}
+
+test seeds-1.3 {a dash in place of an edge fails} -setup {
+    set saved $sim::root
+    set sim::root [write_parameters $parameters]
+    set ::env(SIGNOFF_CORNER) slow_hot
+} -body {
+    model::seeds 3
+} -cleanup {
+    set sim::root $saved
+} -returnCodes error -match glob -result {model_upper_ghz of slow_hot in * is not a number: '-'}
+
+test seeds-1.4 {a corner without a row characterises the model} -setup {
+    set saved $sim::root
+    set sim::root [write_parameters $parameters]
+    set ::env(SIGNOFF_CORNER) ss_cold_crossed
+    rename model::characterise characterise_saved
+    rename model::edges edges_saved
+    proc model::characterise {code} { return [list code $code] }
+    proc model::edges {parameters} { return [list lower 50.0 upper 60.0 from $parameters] }
+} -body {
+    model::seeds 3
+} -cleanup {
+    set sim::root $saved
+    rename model::characterise {}
+    rename model::edges {}
+    rename characterise_saved model::characterise
+    rename edges_saved model::edges
+} -result {lower 50.0 upper 60.0 from {code 3}}
+
+test seeds-1.5 {a file without a header line fails} -setup {
+    set saved $sim::root
+    set sim::root [write_parameters "typ 4.1 57.5 66.2\n"]
+    set ::env(SIGNOFF_CORNER) typ
+} -body {
+    model::seeds 3
+} -cleanup {
+    set sim::root $saved
+} -returnCodes error -match glob -result {no header line in *}
+
 cleanupTests

@@ -40,6 +40,29 @@ test window-1.2 {a free-running run counts from 1 ns and ends at 1.5 ns} -setup 
     dict get $::decks free_c0
 } -result {tran 0.2e-12 1.50002222222e-09 1.0e-9 0.2e-12}
 
+test window-1.3 {an edge search's lock test ends at 2.6 ns and is judged from 1.5 ns} -setup {
+    set ::decks {}
+    set sim::runs 0
+} -body {
+    set locked [sim::locks 3 step 0.1e-12 61.5]
+    list $locked [dict get $::decks lock_00_c3_61.500]
+} -result {0 {tran 0.1e-12 2.60001111111e-09 1.5e-9 0.1e-12}}
+
+test window-1.4 {a steady-state judgement keeps the window from 2 ns} -setup {
+    set ::decks {}
+} -body {
+    sim::judge pick 61.5e9 code 3
+    dict get $::decks pick
+} -result {tran 0.2e-12 3.10002222222e-09 2.0e-9 0.2e-12}
+
+test window-1.5 {the lock test window is judged from its own start} -setup {
+    set ::decks {}
+} -body {
+    set result [sim::judge probe 61.5e9 code 3 {*}[sim::test_window]]
+    set t1 [dict get $result t1]
+    list [dict get $::decks probe] [expr {$t1 >= 1.5e-9 && $t1 < 2.0e-9}]
+} -result {{tran 0.2e-12 2.60002222222e-09 1.5e-9 0.2e-12} 1}
+
 # Sample sin(2 pi f t - lag) from 0 to 4 ns
 proc tone {frequency lag} {
     set wave {}

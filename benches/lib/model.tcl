@@ -157,3 +157,40 @@ proc model::width {edges} {
     set upper [dict get $edges upper]
     return [expr {2.0 * ($upper - $lower) / ($upper + $lower)}]
 }
+
+# Seeds of the middle code's edge searches, GHz
+# The model's edges of this corner come from model/parameters.txt, so that a bench
+# spends no runs on them. A mismatch sample takes its corner's row. A corner without
+# a row, such as a crossed one, characterises the model first. A stale row costs
+# steps of the walk and never moves an edge, because both ends of the last step are run.
+proc model::seeds {code} {
+    set corner [regsub {_sample_\d+$} $::env(SIGNOFF_CORNER) ""]
+    set path [file join $sim::root model parameters.txt]
+    set file [open $path r]
+    set lines [split [read $file] \n]
+    close $file
+    set header [lsearch -inline -regexp $lines {^corner\s}]
+    if {$header eq ""} {
+        error "no header line in $path"
+    }
+    set columns [regexp -all -inline {\S+} $header]
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] ne $corner || [llength $fields] != [llength $columns]} {
+            continue
+        }
+        foreach side {lower upper} {
+            set value [lindex $fields [lsearch -exact $columns model_${side}_ghz]]
+            if {![lock::finite $value]} {
+                error "model_${side}_ghz of $corner in $path is not a number: '$value'"
+            }
+            dict set seeds $side $value
+        }
+        puts [format "  model edges %.3f and %.3f GHz from %s" [dict get $seeds lower] \
+            [dict get $seeds upper] [file tail $path]]
+        return $seeds
+    }
+    puts "  $corner has no row in [file tail $path], so the model is characterised here"
+    return [edges [characterise $code]]
+}
+

@@ -18,6 +18,14 @@ namespace eval sim {
     # as unlocked, so the earlier window can only move an edge inward.
     variable from 2.0e-9
     variable stop 3.1e-9
+
+    # Lock test window and run end
+    # Runs that only decide lock or no lock (edge searches, handover probes, the
+    # sensitivity search) are judged from 1.5 ns, which reads a late settler as unlocked
+    # and so can only move an edge inward. Swing, power and quadrature keep the window
+    # from 2 ns, because the swing still falls by about 2 % between the two windows.
+    variable test_from 1.5e-9
+    variable test_stop 2.6e-9
     # Schematics of the blocks that $SIGNOFF_NETLIST lacks, for a configuration that lists the core alone
     variable blocks {}
     # Quadrature figures of a run that gives no I and Q to measure
@@ -127,10 +135,11 @@ proc sim::run {name body {production 0}} {
 
 # First line of an ngspice log that reports a failure, or an empty string
 # A singular matrix met while searching for the operating point is passed over when a
-# later gmin or source stepping completes before the transient starts. At fast_hot,
-# 85 C a quadrature-mode run met one in the I and Q latch loads during dynamic gmin
-# stepping, and true gmin stepping then found the operating point. Anywhere else a
-# singular matrix fails the run.
+# later gmin or source stepping completes before the transient starts. Every run needs
+# dynamic gmin stepping for its operating point, and under KLU most meet a singular
+# matrix in the latch load's input on the way, where Sparse 1.3 met one only at
+# fast_hot, 85 C in quadrature mode. The outputs of the two solvers agreed within 5 nV.
+# Anywhere else a singular matrix fails the run.
 proc sim::failure {text} {
     set search 1
     set pending ""
@@ -258,13 +267,15 @@ proc sim::divider {name args} {
         lappend lines "wrdata [dict get $waves i] vi" "wrdata [dict get $waves q] vq"
     }
 
+    # Solve with KLU, which factors the run's matrix in 15 % less time than Sparse 1.3
+    # A 61.5 GHz run at typical took 37 s against 40 s, and its output agreed within 5 nV.
     set noise [noise_source]
     set body [string map [list @MACRO@ [macro $fin $vpeak $code $enable $vfine $quad] @STEP@ $step \
         @NOISE@ $noise @STOP@ $stop @END@ $end @FROM@ $from @SAVE@ $save @MEASURE@ $measure \
         @WRITE@ [join $lines \n]] {
 @MACRO@
 @NOISE@
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-4 klu
 .control
 save v(outp) v(outn) vcc#branch @SAVE@
 tran @STEP@ @END@ @FROM@ @STEP@
@@ -345,12 +356,13 @@ proc sim::noise_source {} {
 proc sim::judge {name fin args} {
     variable from
     set quad [expr {[dict exists $args quad] ? [dict get $args quad] : 0}]
+    set start [expr {[dict exists $args from] ? [dict get $args from] : $from}]
     lassign [divider $name fin $fin {*}$args] wave text outputs
-    set result [lock::drift $wave $fin $from]
+    set result [lock::drift $wave $fin $start]
     puts [format "    %s at %.3f GHz: drift %.2f deg, %.1f mV %s" $name [expr {$fin / 1e9}] \
         [dict get $result drift_deg] [dict get $result peak_mv] [dict get $result reason]]
     if {$quad} {
-        set figures [quadrature $result $wave $outputs $fin $from]
+        set figures [quadrature $result $wave $outputs $fin $start]
         puts "      [quadrature_line $figures]"
         dict set result quad $figures
     }
@@ -423,12 +435,19 @@ proc sim::quadrature_worst {sets} {
     return $worst
 }
 
+# Options of a run judged over the lock test window
+proc sim::test_window {} {
+    variable test_from
+    variable test_stop
+    return [list from $test_from stop $test_stop]
+}
+
 # Lock test for edge searches, fin in GHz
 proc sim::locks {code args} {
     variable runs
     set fin [lindex $args end]
     set name [format "lock_%02d_c%d_%.3f" $runs $code $fin]
-    set result [judge $name [expr {$fin * 1e9}] code $code {*}[lrange $args 0 end-1]]
+    set result [judge $name [expr {$fin * 1e9}] code $code {*}[test_window] {*}[lrange $args 0 end-1]]
     return [dict get $result locked]
 }
 

@@ -140,8 +140,8 @@ correction that the transistors show: the plain formula gave windows 19 to
 the most at the lowest swing (doc/failures.rst).
 
 Its parameters come from block runs of the extracted core at each corner,
-made by the model bench (benches/model.tcl): f0 of every code from
-free-running runs, Q from an ac run of the tank with the pair's bases held
+made by the model bench (benches/model.tcl): f0 from free-running runs (code
+3 alone in CI, every code under `make model-params`), Q from an ac run of the tank with the pair's bases held
 at ac ground, and Iinj/Iosc and A from a locked run at twice f0 and 0 dBm,
 where Iinj is the fin component of the tail transistor's collector current
 and Iosc its mean. The bench then finds the model's edges at code 3 in
@@ -283,9 +283,16 @@ While you work on one block, run one bench at one corner, for example
 The benches are Tcl scripts (benches/*.tcl) that write ngspice decks, run
 them one after another in the run folder that signoff gives them, and judge
 each run with one lock measurement (benches/lib/lock.tcl). Lock is judged on
-the differential output over a 1 ns window that opens at 2 ns: the drift
-against fin/2 over floor(1 ns x fin/2) periods must stay below 10 deg, and
-the output must exceed 50 mV peak. Every run drives rfin with 0.632 V peak
+the differential output over a 1 ns window: the drift against fin/2 over
+floor(1 ns x fin/2) periods must stay below 10 deg, and the output must
+exceed 50 mV peak. A run that only decides lock or no lock (an edge search,
+a handover probe, the divide and core benches' lock runs, the sensitivity
+search) opens its window at 1.5 ns and ends at 2.6 ns. A run that also gives
+a swing, a power or quadrature figures (the trim's five test inputs, its
+quadrature runs, the model's locked run at twice f0, power, quad) opens it at
+2 ns and ends at 3.1 ns, because the swing still falls by about 2 % between
+the two windows. A run that settles late reads as unlocked, so the earlier
+window can only move an edge inward. Every run drives rfin with 0.632 V peak
 behind 50 ohm ramped in over 50 ps, code and en from vddl through 1 kohm
 with 20 ps edges, and iref from a current source with 1 Mohm and 100 fF.
 The outputs drive benches/load_latch.sp, a CML latch's clock input on its
@@ -314,16 +321,16 @@ figures.
 
 | Bench | Runs | Rows |
 |---|---|---|
-| timestep | The model's block runs at code 3, edges walked at 0.2 ps from the model's in 0.25 GHz steps and halved twice to 0.0625 GHz, then at 0.1 ps: both bracket ends again, a walk outward and a bisection | timestep |
+| timestep | Edges at code 3 walked at 0.2 ps from the model's edges of typical in model/parameters.txt in 0.25 GHz steps and halved twice to 0.0625 GHz, then at 0.1 ps: both bracket ends again, a walk outward and a bisection | timestep |
 | divide | Free-running, 61.5 GHz, twice f0, code 3, and an ac run of the tank's common-mode impedance | lock_typical, lock_centred |
-| lockrange | The model's block runs at code 3 (free-running, the tank's ac run and a locked run at twice f0), then each edge walked from the model's in 0.25 GHz steps | lock_range, lock_range_mismatch, lock_range_wide |
-| model | Free-running runs of all eight codes, the tank's ac run, a locked run at twice f0 at code 3, the model's edges in Icarus, then the transistors' edges walked from them to 0.25 GHz | model_agreement |
+| lockrange | Each edge at code 3 walked in 0.25 GHz steps from the model's edge of the corner in model/parameters.txt (a corner without a row there runs the model's block runs first) | lock_range, lock_range_mismatch, lock_range_wide |
+| model | A free-running run of code 3 (of every code under `make model-params`), the tank's ac run, a locked run at twice f0 at code 3, the model's edges in Icarus, then the transistors' edges walked from them to 0.25 GHz | model_agreement |
 | trim | Eight free-running runs at 27 C and 1.8 V, the trim procedure, the five test inputs and the inputs either side of each handover at the corner's own temperature and supply, and a wake-up, all with quad low. Then quadrature-mode runs at 57 and 66 GHz and a quadrature-mode wake-up at 61.5 GHz with the trimmed codes, judged over the same windows from 3 ns. Prints the lowest buffer sink Vce and the normal output's third harmonic in the quadrature runs | trimmed_lock, trim_overlap, wake_lock, output_swing, quad_phase, quad_balance, quad_swing |
 | quad | 61.5 GHz with code 3 in quadrature mode | quad_phase_mismatch |
 | power | One locked run at 61.5 GHz, one in quadrature mode, and one without drive, for the tail current | power, quad_power |
 | idle | One transient with en low, iref off, every code bit set, vfine at 1.2 V and quad high, summing the current of every source | idle_current |
 | stress | Code 7 with quad low and code 0 with quad high, each through a disable and enable, at vfine 0 and 1.2 V. Prints the peak Vce, reverse Vcb and the collector current at the Vce peak of every npn in the signal path | lv_stress |
-| sensitivity | The trim, the -30 dBm end, which fails the bench where it locks, then a bisection on input power to 4 dB | sensitivity |
+| sensitivity | The trim, the -30 dBm end, which fails the bench where it locks, then a bisection on input power to 4 dB from 0 dBm, whose lock the trim bench runs | sensitivity |
 | core | Free-running and twice f0 at code 3, with the drawn core alone listed (signoff/gonlock_core.toml) | core_lock |
 
 An edge search fails when twice f0 does not lock, or when a walk does not
