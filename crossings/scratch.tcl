@@ -256,6 +256,9 @@ proc scratch::judge {job} {
         if {[regexp {^row (\w+)[^:]*?(met|missed|not measured)\M} $line -> row verdict]} {
             dict set rows $row [list $verdict $line]
         } elseif {[regexp "^[string map {. \\.} $bench] (\[^:\]+): (.*)\$" $line -> place rest]} {
+            # Take a line that signoff shortened from the bench's own log
+            set more 0
+            regexp {^(.*) and (\d+) more$} $rest -> rest more
             set pairs [split $rest ,]
             set values [dict create]
             foreach pair $pairs {
@@ -270,6 +273,12 @@ proc scratch::judge {job} {
             }
             if {[dict size $values] == 0} {
                 lappend errors "$place: $rest"
+            } elseif {$more > 0} {
+                if {[catch {logged_figures [dict get $job out] $bench $place [dict keys $values] $more} logged]} {
+                    lappend errors "$place: $logged"
+                } else {
+                    dict set figures $place $logged
+                }
             } else {
                 dict set figures $place $values
             }
@@ -298,6 +307,39 @@ proc scratch::judge {job} {
     }
     set status [expr {[llength $errors] ? "failed" : ($missed ? "missed" : "met")}]
     return [dict create status $status figures $figures rows $rows errors [lsort -unique $errors]]
+}
+
+# Every figure that a bench printed at one place, from its command.log
+# signoff names the place "fast_hot temp=-20" and its folder fast_hot_temp_-20. The
+# log must hold the figures that signoff showed and as many more as it counted.
+proc scratch::logged_figures {out bench place shown more} {
+    set folder [regsub -all {[ =]} $place _]
+    set path [file join $out spec $bench $folder command.log]
+    if {![file readable $path]} {
+        error "signoff shortened its figure line, and there is no log $path to read them from"
+    }
+    set figures [dict create]
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> figure value]} {
+            if {[dict exists $figures $figure]} {
+                error "$path prints $figure twice"
+            }
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                error "$path prints $figure as '$value', not a number"
+            }
+            dict set figures $figure $value
+        }
+    }
+    foreach figure $shown {
+        if {![dict exists $figures $figure]} {
+            error "$path does not print $figure, which signoff showed"
+        }
+    }
+    set expected [expr {[llength $shown] + $more}]
+    if {[dict size $figures] != $expected} {
+        error "$path prints [dict size $figures] figures, against the $expected that signoff counted"
+    }
+    return $figures
 }
 
 # Limit of a row in words
@@ -333,11 +375,13 @@ proc scratch::revision {} {
 # Sentence on the runs made and their time
 proc scratch::run_summary {done total} {
     variable wall
+    variable width
     set count [dict size $done]
     set what [expr {$count == 1 ? "This run was" : "These $count runs were"}]
+    set jobs [expr {$width == 1 ? "one at a time" : "at most $width at a time"}]
     return [format "%s made on %s, and took %.1f minutes of run time in all and %.1f\
-        minutes of wall time, at most three at a time." $what [revision] [expr {$total / 60}] \
-        [expr {$wall / 60}]]
+        minutes of wall time, %s." $what [revision] [expr {$total / 60}] \
+        [expr {$wall / 60}] $jobs]
 }
 
 # reStructuredText list-table

@@ -21,7 +21,9 @@ SWEEP_HALF_GHZ = 10.0
 MODEL_COLUMNS = ("corner", "q", "eta", "swing_v", "shift", "model_lower_ghz", "model_upper_ghz",
                  "lower_ghz", "upper_ghz") \
     + tuple(f"f0_code{code}_ghz" for code in CODES)
-WINDOW_NS = (2.5, 2.7)
+# Plot 0.2 ns that the divide bench's lock test (1.5 to 2.6 ns) and the quad bench's
+# run (2 to 3.1 ns) both cover
+WINDOW_NS = (2.3, 2.5)
 FLOOR_DBM = -30.0
 
 FIGURE_SIZE = (6.4, 4.0)
