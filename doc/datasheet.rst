@@ -511,23 +511,24 @@ made first.
 
    Differential output into the latch load at 61.5 GHz, code 3, 0 dBm and
    typ, on the extracted core with the bias, buffer, quadrature stage and
-   coil as schematics. It comes from the divide bench that make datasheet
-   ran on the circuit and layout of commit be257e6, the Results run's.
+   coil as schematics, from 2.3 to 2.5 ns. It comes from the divide bench
+   that make datasheet ran on the circuit and layout of commit 49e2f5d,
+   which the Results run's circuit matches.
 
 .. figure:: datasheet_quadrature.png
 
    I and Q into their latch loads at 61.5 GHz, code 3, 0 dBm and typ, on
    the extracted core with the bias, buffer, quadrature stage and coil as
-   schematics. Q lags I by 91.5 degrees, and both peak at 539 mV. It comes
-   from the quad bench that make datasheet ran on the circuit and layout of
-   commit be257e6.
+   schematics, from 2.3 to 2.5 ns. Q lags I by 91.5 degrees, and both peak
+   at 539 mV. It comes from the quad bench that make datasheet ran on the
+   circuit and layout of commit 49e2f5d.
 
 Results
 -------
 
 Every figure below comes from the whole sign-off of the macro
 (``signoff run signoff/gonlock.toml``) that ``bash .ci/run`` made on a clean
-clone at commit be257e6, which ended with SIGNOFF PASS. Each row simulates
+clone at commit 4f3a4f3, which ended with SIGNOFF PASS. Each row simulates
 the extracted core with the bias, buffer, quadrature stage and coil as
 schematics. Where a row is judged at several corners, the figure is that of
 the worst corner.
@@ -552,19 +553,19 @@ the worst corner.
      - Locks 61.5 GHz at 0 dBm with code 3
      - drift below 10 deg
      - typ
-     - 0.02 deg
+     - 0.03 deg
      - typ
    * - lock_centred
      - Locks twice its own f0 from noise, code 3
      - drift below 10 deg
      - every corner
-     - 0.24 deg
+     - 0.30 deg
      - slow_cold
    * - trimmed_lock
      - Locks 57, 59.25, 61.5, 63.75 and 66 GHz at 0 dBm with the trimmed code, and the inputs 0.1 GHz either side of each handover
      - drift below 10 deg
      - every corner
-     - 0.24 deg
+     - 0.30 deg
      - slow_cold
    * - trim_overlap
      - Overlap of adjacent code windows, so the trim accepts the part
@@ -576,14 +577,14 @@ the worst corner.
      - Locking range at code 3, vfine fixed, 0 dBm, untrimmed
      - at least 5 %
      - every corner
-     - 10.94 % (55.96 to 62.43 GHz)
+     - 10.54 % (55.96 to 62.18 GHz)
      - slow_hot
    * - lock_range_mismatch
      - Locking range at code 3 under mismatch
      - at least 5 %
      - typ, four seeds
-     - 13.43 %
-     - typ, seed 4
+     - 13.39 %
+     - typ, seed 1
    * - wake_lock
      - Locked at 61.5 GHz from 3 ns after the enable edge, trimmed code
      - drift below 10 deg
@@ -613,7 +614,7 @@ the worst corner.
      - within 1 GHz
      - every corner
      - 0.375 GHz
-     - typ, fast_hot
+     - typ, slow_hot, fast_hot
    * - lv_stress
      - Largest voltage between any two terminals of an sg13_lv device
      - at most 1.32 V
@@ -660,7 +661,7 @@ the worst corner.
      - Locking range at code 3
      - at least 8 %
      - every corner
-     - 10.94 %
+     - 10.54 %
      - slow_hot
 
 The model's figure compares the timed model with the transistors. The trim

@@ -301,11 +301,14 @@ named.
      - The stage and two latch loads in every run would take one CI run
        from 168 to about 290 CPU minutes.
      - Serious
-     - Not fixed. One run with the stage was timed before any quadrature
-       row landed, the I/Q latch loads sit only in quadrature-mode runs, and
-       the lock window, the free-running runs and the sensitivity search were
-       cut, but the whole run took 298 CPU minutes, which is listed in
-       signoff/pending (run_cost).
+     - One run with the stage was timed before any quadrature row landed,
+       and the I/Q latch loads sit only in quadrature-mode runs. The first
+       whole run still took 298 CPU minutes. Runs that only decide lock are
+       now judged from 1.5 ns, slow_hot at 57 GHz with code 5 was rerun to
+       show that it locks from there, transients use KLU, the lock range and
+       timestep searches are seeded from model/parameters.txt, and jobs
+       follow the cores (doc/failures.rst). The whole run took 152 CPU
+       minutes in 77 minutes on two cores.
      - README.md, run costs of the whole sign-off.
    * - QP4
      - A follower behind the buffer's outputs has no headroom at slow_cold.

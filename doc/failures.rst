@@ -348,8 +348,57 @@ every run, also with quad low, and a 3.6 ns run at typical grew from 42 s to
 52 to 59 s, and to about 70 s in quadrature mode. The trim bench alone went
 from 51 to 103 minutes of ngspice. The cuts made with the stage (the lock
 window from 2 ns, free-running runs to 1.5 ns, the sensitivity search to
-4 dB) were far from enough. It is listed in signoff/pending (run_cost).
+4 dB) were far from enough. The next two notes give what followed.
 
 These notes come from single 3.6 ns quadrature-mode runs at 61.5 GHz and 0 dBm
 on the extracted core, with the bias, buffer, quadrature stage and coil as
 schematics, made while the stage was sized and not kept.
+
+CI stopped with six jobs on fewer cores
+---------------------------------------
+
+The CI run of commit 13f9326, which changed only documents after be257e6,
+exited with code 2 after 3467 s. The part of its log that was kept shows
+gonlock_core passing and then the pending list, so the gonlock run's failed
+item was not seen. In the whole run of be257e6 on this machine the trim bench
+took 1722 s at fast_hot, 96 % of the 30 minutes that signoff gives one bench
+at one corner, with six jobs on eight cores. The Makefile started six jobs on
+any machine, and on two cores each bench would share its core with two others,
+so the trim bench would pass that limit at every corner. The job count now
+follows the cores, at most four, and the cuts in the next note took the trim
+bench at fast_hot to 817 s.
+
+Run cost cut with the quadrature stage
+--------------------------------------
+
+The stage makes every run dearer, also with quad low. A 3.1 ns run at
+61.5 GHz and typical took 44.7 s with the stage and 31.1 s with its instance
+taken out of a copy of the netlist (1012 equations against 621), and nearly
+all of the difference is the evaluation of its 19 npn devices. The devices
+stay, so the runs were cut where no judgement gets easier.
+
+* Runs that only decide lock (the edge searches, the trim's handover probes,
+  the divide, core and sensitivity runs) are judged from 1.5 ns and end at
+  2.6 ns. The 120 lock-window decks of the be257e6 run (trim, lockrange and
+  model at every corner, and lockrange's four seeds) were rerun with the output saved from
+  0 ns. Every decision read the same from 1.5 ns as from 2 ns, except the
+  upper edge at slow_hot, where 62.434 GHz locked only from 1.8 ns, and no run
+  that was unlocked from 2 ns read as locked from any earlier start. slow_hot
+  at 57 GHz with code 5, which once settled late, drifted 13.1 deg from
+  1.2 ns, 9.8 deg from 1.3 ns and 1.7 deg from 1.5 ns. The swing still fell
+  from one window to the other (323 mV against 315 mV in the slow_hot
+  quadrature run at 66 GHz), so the runs that give a swing, power or
+  quadrature figure keep the window from 2 ns.
+* Transients use KLU. The same run took 37 s against 40 s under Sparse 1.3,
+  with outputs within 5 nV.
+* lockrange and timestep take the model's edges from model/parameters.txt
+  instead of running the model's block runs, the model bench runs code 3's
+  free-running run alone in CI, and the sensitivity bench no longer runs
+  0 dBm, which the trim bench runs with the same code.
+* Jobs share the machine less. On eight cores a run took 21 % more CPU with
+  four running at once than alone, 31 % with six and 40 % with eight.
+
+The whole CI run of commit 4f3a4f3, held to two cores of this machine, then
+took 152 CPU minutes in 77 minutes of wall time, and passed both
+configurations.
+

@@ -185,7 +185,7 @@ the most margin.
 
 Every figure below comes from the whole sign-off run that `make check`
 makes (`signoff run signoff/gonlock.toml`), from `bash .ci/run` on a clean
-clone at commit be257e6. Every transistor figure is on the extracted core
+clone at commit 4f3a4f3. Every transistor figure is on the extracted core
 with the bias, buffer, quadrature stage and coil as schematics, which
 signoff reports as "met on the schematic". Its last line for the macro is
 SIGNOFF PASS, with 18 of 18 rows and 2 of 2 faults. Where a row is judged at several corners, the worst corner is
@@ -195,24 +195,24 @@ team, with the plots.
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
 | timestep | lock edges move less than 0.24 GHz when the step is halved | 0.000 GHz | typ | extracted core, schematic bias, buffer, quadrature stage and coil |
-| lock_typical | 61.5 GHz locks with code 3, drift below 10 deg | 0.02 deg | typ | the same |
-| lock_centred | twice f0 locks from noise, code 3 | 0.24 deg | slow_cold | the same |
-| trimmed_lock | the five test inputs and the inputs beside each handover lock with the trimmed code | 0.24 deg | slow_cold | the same |
+| lock_typical | 61.5 GHz locks with code 3, drift below 10 deg | 0.03 deg | typ | the same |
+| lock_centred | twice f0 locks from noise, code 3 | 0.30 deg | slow_cold | the same |
+| trimmed_lock | the five test inputs and the inputs beside each handover lock with the trimmed code | 0.30 deg | slow_cold | the same |
 | trim_overlap | adjacent windows overlap by at least 0.5 GHz | 4.571 GHz | slow_hot | the same, and the trim procedure |
-| lock_range | at least 5 % at code 3 | 10.94 % (55.96 to 62.43 GHz) | slow_hot | the same |
-| lock_range_mismatch | at least 5 %, four seeds at typ | 13.43 % | typ, seed 4 | the same |
+| lock_range | at least 5 % at code 3 | 10.54 % (55.96 to 62.18 GHz) | slow_hot | the same |
+| lock_range_mismatch | at least 5 %, four seeds at typ | 13.39 % | typ, seed 1 | the same |
 | wake_lock | locked from 3 ns after en | 4.50 deg | slow_hot | the same |
 | output_swing | at least 250 mV differential peak | 467 mV | slow_hot | the same |
 | power | at most 28 mW, locked at 61.5 GHz | 23.41 mW (13.0 mA) | typ | the same |
 | idle_current | at most 2 uA disabled, summed over every pin | 0.055 uA | fast_hot | the same |
 | lv_stress | at most 1.32 V on any sg13_lv device | 1.285 V | fast_hot, -20 C | the same |
-| model_agreement | model edges within 1 GHz of the transistors' at code 3 | 0.375 GHz | typ, fast_hot | model against the same |
+| model_agreement | model edges within 1 GHz of the transistors' at code 3 | 0.375 GHz | typ, slow_hot, fast_hot | model against the same |
 | quad_phase | at most 3 deg, trimmed code at 57 and 66 GHz and from 3 ns after en at 61.5 GHz | 2.40 deg | typ, wake-up | the same |
 | quad_balance | at most 0.5 dB in the same runs | 0.361 dB | slow_hot | the same |
 | quad_swing | at least 250 mV from I and from Q in the same runs | 267 mV | slow_hot | the same |
 | quad_phase_mismatch | at most 3 deg at 61.5 GHz, code 3, four seeds at typ | 0.33 deg | typ, seed 2 | the same |
 | quad_power | at most 50 mW in quadrature mode, locked at 61.5 GHz | 48.63 mW (27.0 mA) | typ | the same |
-| lock_range_wide (stretch) | at least 8 % | 10.94 % | slow_hot | the same |
+| lock_range_wide (stretch) | at least 8 % | 10.54 % | slow_hot | the same |
 | sensitivity (stretch) | -10 dBm or better, searched to 4 dB | -11.2 dBm (-15.0 to -22.5 dBm at the other corners) | fast_hot | the same |
 
 The lock range at code 3 is 13.34 % at typical (57.51 to 65.73 GHz) and
@@ -228,7 +228,7 @@ quadrature-mode wake-up gives its worst phase error in the window from 3 ns
 
 The drawn core's own configuration (`signoff run signoff/gonlock_core.toml`)
 passes DRC and LVS, and its row core_lock locks twice the free-running
-frequency at code 3 with the extracted core at every corner (worst 0.24 deg at slow_cold, extracted core with the bias, buffer, quadrature stage and coil as schematics).
+frequency at code 3 with the extracted core at every corner (worst 0.30 deg at slow_cold, extracted core with the bias, buffer, quadrature stage and coil as schematics).
 The planted layout fault, a tank wire shifted off its contact
 (tests/faults/tank_wire_off_contact.patch), is caught by lvs.
 
@@ -338,27 +338,31 @@ change its lock state within 40 steps.
 
 ## Run costs
 
-The last whole CI run (`bash .ci/run` on a clean clone of commit be257e6,
-with an empty HOME, alone on this machine's eight cores and six sign-off
-jobs at a time) took 298 CPU minutes (17819 s user, 81 s system) in
-56 minutes of wall time. That is over the budget of 200 CPU minutes, and on
-a 2-core machine with cores as fast it would take about 150 minutes, over
-CI's 120. It is listed in signoff/pending (run_cost). The ngspice time by
-bench was trim 103 minutes, lock range 48, model 39, stress 31, sensitivity
-29 (without its fast_hot point, which printed no total), timestep 16,
-divide 11 and quad 5, and the power, idle, core and fault runs make up the
-rest. The
-longest bench point was trim at typical, 28 runs and 1717 s of ngspice.
+The last whole CI run (`bash .ci/run` on a clean clone of commit 4f3a4f3,
+with an empty HOME, held to two cores of this machine with `taskset -c 0,1`,
+so that the Makefile ran two sign-off jobs at a time) took 152 CPU
+minutes (9080 s user, 46 s system) in 77 minutes of wall time,
+against the budget of 200 CPU minutes and CI's 120 minutes, and both
+configurations ended with SIGNOFF PASS. The ngspice time by bench was trim
+53 minutes, lock range 20, sensitivity 18, stress 17, model 13, timestep 9,
+divide 6, quad 4 and power 2, and the idle, core and fault runs make up the
+rest. The longest bench point was trim at typical, 28 runs and 852 s of
+ngspice.
 
-The quadrature stage's 19 npn devices sit in every run, and with them a
-3.6 ns run at typical took 52 to 59 s against 42 s before, and about 70 s in
-quadrature mode with its two latch loads. The trim bench went from 51 to
-103 minutes. The cuts made with the stage (the lock window from 2 ns
-instead of 2.5 ns, free-running runs to 1.5 ns instead of 1.8 ns and the
-sensitivity search to 4 dB) did not make up for it (doc/failures.rst).
+`make check` runs one sign-off job a core, at most four. More jobs than cores
+would time-slice every bench, and signoff stops a bench point after 30
+minutes. On eight cores a run takes 21 % more CPU with four running at once
+than alone, and 40 % more with eight.
 
-The run before the quadrature stage, at commit 933770d, took 168 CPU
-minutes in 33 minutes.
+The quadrature stage's 19 npn devices sit in every run, and make a run about
+45 % dearer (doc/failures.rst). The run at commit be257e6, the first with the
+stage, took 298 CPU minutes in 56 minutes on eight cores, six jobs at a time.
+It was cut by judging runs that only decide lock from 1.5 ns instead of 2 ns,
+by KLU, by seeding the lock range and timestep searches from
+model/parameters.txt, by running code 3 alone in the model bench, by dropping
+the sensitivity search's 0 dBm run, which the trim bench runs, and by fewer
+jobs on a core. The run before the quadrature stage, at commit 933770d, took
+168 CPU minutes in 33 minutes.
 
 ## Repository
 
