@@ -59,10 +59,11 @@ if {[file mtime build/gds/gonlock_core.gds] < [file mtime layout/gonlock_core.py
     puts "warning: build/gds/gonlock_core.gds is older than layout/gonlock_core.py"
 }
 
-# Deal the codes into groups, enough to fill the jobs
-# Every group characterises the middle code again, three runs, so a corner is
-# split only when there are more jobs than corners.
-set count [expr {min([llength $chosen_codes], max(1, ($jobs + [llength $chosen_corners] - 1) / [llength $chosen_corners]))}]
+# Run every code as a group of its own
+# Each group characterises the middle code again, three runs, but a group of four
+# codes comes to about 45 runs, which passes signoff's 30 minutes for a bench point
+# on a busy machine.
+set count [llength $chosen_codes]
 set groups [lrepeat $count {}]
 set index 0
 foreach code $chosen_codes {
@@ -425,8 +426,8 @@ lappend text [scratch::paragraph "You run the whole record with ``make code-edge
     codes, with the code_edges bench (benches/code_edges.tcl) ahead of the other\
     benches of signoff/gonlock.toml and no rows, and runs signoff sim once for each\
     corner and group in its own folder, at most JOBS at a time (4 by default) and one\
-    ngspice thread a run. The codes of a corner are split into groups only when\
-    there are more jobs than corners, because each group characterises code 3 again."] ""
+    ngspice thread a run. Each code is a group of its own, which characterises code 3\
+    again, so that no bench point comes near signoff's 30 minutes."] ""
 lappend text [scratch::paragraph "At each corner and for each code the bench runs the\
     code free-running, finds the model's edges in Icarus (model/gonlock_edges.sv) from\
     code 3's Q, Iinj/Iosc and swing with the code's own f0, and walks the\
