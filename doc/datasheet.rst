@@ -208,11 +208,13 @@ The wiring between the coil's pins and the tank is carried as 1.9 pH of
 series inductance a side. Your coil should keep the same differential
 inductance and Q. Its common-mode inductance also matters, because the fin
 current of the tail flows into the tank's common mode. The lock range, the
-output swing and the device stress were also run with the halves coupled,
-at 67.6 pH (k = -0.15, a single turn) and 16.7 pH (k = +0.5, two turns) of
-common mode (doc/coil_variants.rst). Those runs were made on the
-schematic core with the 200 pH coil, before the fixed MIM was re-sized for
-the extracted core and before the quadrature stage was added.
+trim bench's rows and the device stress were also run on the extracted core
+with the halves coupled, at 65.6 pH (k = -0.15, a single turn) and 16.2 pH
+(k = +0.5, two turns) of common mode (doc/coil_variants.rst). Every row held
+at k = -0.15. At k = +0.5 the wake-up at slow_hot drifted 10.03 deg from
+3 ns, just over the 10 deg of wake_lock, and the quadrature-mode wake-up had
+not locked by 3 ns and kept 3.6 to 3.8 deg of phase error once locked. Keep
+the coupling between the halves at or below zero.
 
 Power-up and trim
 -----------------
@@ -756,16 +758,22 @@ budgets of the design plan and records are not, and you should know them:
   1.4 V at 1.89 V and -20 C (see Device stress). Their bases are held by bias
   lines, not left open, but the swing or supply that they see has not been
   lowered.
-* The timed model gives every code the middle code's relative width. At
-  typical, code 0's lower edge lies about 0.6 GHz from the model's
-  (doc/code_edges.rst), so a chip simulation near an outer code's edge can be
-  off by that much. The model holds within 0.375 GHz at code 3 at every
-  corner.
+* The timed model gives every code the middle code's relative width. The
+  record of every code at every corner (doc/code_edges.rst) puts code 0's
+  lower edge 0.625 GHz from the model's at typical and 0.875 GHz at
+  slow_cold, and the upper edges of codes 4 and 5 at slow_hot 0.625 and
+  0.875 GHz inside the model's. A chip simulation near those edges can be off
+  by that much. The model holds within 0.375 GHz at code 3 at every corner,
+  and within 0.5 GHz at every other edge between 57 and 66 GHz.
 * The tank runs from the coil pins to the bank are 24 to 60 um long against
   the plan's 10 um. Their 1.9 pH a side is included in every simulation.
-* At one crossed corner (ss with bcs passives, -20 C) the buffer sinks' Vce
-  fell to 0.27 V at the output trough, against the plan's 0.3 V. That record
-  (make crossed) and the coil record (make coils) were made on the schematic
-  core before the quadrature stage, and have not been rerun.
+* At one crossed corner (ss with bcs passives, -20 C and 1.71 V) the
+  buffer sinks' Vce fell to 0.281 V at the output trough, against the plan's
+  0.3 V, and the quadrature phase error reached 3.31 deg, against 3 deg at the
+  locked corners (doc/crossed_corners.rst). In quadrature mode at ff with wcs
+  passives, 1.89 V and -20 C the macro drew 50.9 mW, above the 50 mW that
+  holds at typical.
+* With a two-turn coil whose halves couple at k = +0.5, wake_lock and the
+  quadrature rows miss at slow_hot (see Coil).
 * At slow_hot code 7 does not free-run. The trim does not pick it for 57 to
   66 GHz on an ss part.

@@ -335,12 +335,13 @@ named.
      - Serious
      - ``make code-edges`` records the model's and the transistors' edges of
        every code at every corner, and the edges that the code's own Q,
-       Iinj/Iosc and swing give. At typical it puts code 0's lower edge
-       0.625 GHz from the model's and 0.305 GHz with its own parameters, and
-       every other edge between 57 and 66 GHz within 0.375 GHz. The other
-       corners have not been recorded, and the model and the trim do not
-       take each code's own width yet, which is listed in signoff/pending.
-     - make code-edges, doc/code_edges.rst (typical).
+       Iinj/Iosc and swing give. It puts 4 of 62 edges between 57 and
+       66 GHz more than 0.5 GHz from the model's (code 0's lower edge at
+       typical and slow_cold, codes 4 and 5's upper edges at slow_hot), and
+       one of them stays off with the code's own parameters (code 5 at
+       slow_hot, 0.703 GHz). The model and the trim do not take each code's
+       own width yet, which is listed in signoff/pending.
+     - make code-edges, doc/code_edges.rst (every corner).
    * - X2
      - Every macro figure was labelled as extracted, while the bias,
        buffer and coil are schematics.
@@ -362,11 +363,13 @@ named.
    * - X4
      - The crossed-corner and coil records were made on the schematic core.
      - Minor
-     - Not fixed. Both targets now draw the core and would run on the
-       extracted core with the quadrature rows, but neither was rerun, so
-       both records are still the schematic ones and both are listed in
-       signoff/pending.
-     - make crossed, make coils.
+     - Both were rerun on the extracted core with the quadrature rows, and
+       their misses are kept on their pages and in signoff/pending: the
+       quadrature phase error reached 3.31 deg at ss with bcs passives and
+       -20 C, and with the coil's halves coupled at k = +0.5 wake_lock and
+       the quadrature wake-up missed at slow_hot.
+     - make crossed, doc/crossed_corners.rst. make coils,
+       doc/coil_variants.rst.
    * - X5
      - The sensitivity search never ran its -30 dBm end.
      - Minor

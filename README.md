@@ -110,12 +110,12 @@ drawn lengths by the formula beside it. The coil's coupling k is a
 parameter of its subcircuit. `make coils` reruns the lock range, swing and
 stress at k = -0.15 and +0.5 (doc/coil_variants.rst), and `make crossed`
 runs the benches at five crossed corners (doc/crossed_corners.rst). Both
-records were made on the schematic with the 200 pH coil, before the fixed
-MIM was re-sized for the extracted core and before the quadrature stage, and
-neither has been rerun since (signoff/pending). Every row held at every
-crossing and with both coils then, but the idle run at one crossing was
-refused for its unit, which the idle bench now declares
-(doc/crossed_corners.rst).
+records were made on the extracted core with the quadrature stage. At the
+crossings every row held except the quadrature phase error, 3.31 deg at ss
+with bcs passives and -20 C, and the quadrature power, 50.9 mW at ff with wcs
+passives and -20 C against a limit set at typical. With the halves coupled at
+k = +0.5, wake_lock and the quadrature wake-up missed at slow_hot. Each miss
+stands in signoff/pending.
 
 ## Timed model
 
