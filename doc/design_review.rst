@@ -269,11 +269,14 @@ named.
      - Serious
      - Every bench but timestep and sensitivity was run outside CI at five
        crossings (ff at 85 C and 1.71 V, ss with bcs passives at -20 and
-       85 C, ff with wcs passives at -20 and 85 C) on the schematic. Every
-       row held. The idle bench's run at ss, bcs, -20 C was refused by the
-       sign-off because 0.001 uA looked like a figure in the wrong unit, so
-       the idle bench now declares idle_ua as printed. The lowest buffer
-       sink Vce there was 0.27 V, under the plan's 0.3 V.
+       85 C, ff with wcs passives at -20 and 85 C), first on the schematic
+       and then on the extracted core with the quadrature stage. On the
+       schematic every row held, and the idle bench's run at ss, bcs, -20 C
+       was refused by the sign-off because 0.001 uA looked like a figure in
+       the wrong unit, so the idle bench now declares idle_ua as printed. On
+       the extracted core the quadrature phase error reached 3.31 deg at ss,
+       bcs, -20 C, and the lowest buffer sink Vce 0.281 V there, under the
+       plan's 0.3 V. Both are listed in signoff/pending.
      - make crossed, doc/crossed_corners.rst.
 
    * - QP1
