@@ -62,7 +62,7 @@ foreach share $shares {
     set text [join [list {[[bench]]} "name = \"$bench\"" \
         "command = \"tclsh benches/lock_power.tcl $share\"" "cell = $cells" "" ""] \n]
     scratch::write_configuration $configuration $limits [list $corner] {} [list $anchor $text$anchor]
-    scratch::add $name $configuration $bench $corner_name $work/$name {--samples 0}
+    scratch::add $name $configuration $bench $corner_name $work/$name {--samples 0} 1
     set share_of($name) $share
 }
 
@@ -70,8 +70,8 @@ foreach share $shares {
 set done [scratch::run_queue]
 
 # Read each run's log
-# A share whose frequencies all fail at 0 dBm prints no figure, and scratch.tcl
-# then calls it failed, so each run is judged here by its exit code and its log.
+# A share whose frequencies all fail at 0 dBm prints no figure, so each run was
+# queued as silent and is judged here by its exit code and its log.
 set results [dict create]
 set problems {}
 set runs 0

@@ -168,11 +168,16 @@ proc scratch::write_configuration {path limits corners rows swaps} {
 
 # Queue one signoff sim
 # name labels the job, options are extra sim options such as --at.
-proc scratch::add {name configuration bench corner out {options {}}} {
+# Queue one signoff sim run
+# A bench that may print no figures at all, such as a lock power share in which no
+# frequency locks, is queued with silent set, so that a clean exit without figures
+# reads as met and its driver judges the log.
+proc scratch::add {name configuration bench corner out {options {}} {silent 0}} {
     variable queue
     variable signoff
     set command [list {*}$signoff sim $configuration $bench --corner $corner --out $out {*}$options]
-    lappend queue [dict create name $name bench $bench corner $corner out $out command $command]
+    lappend queue [dict create name $name bench $bench corner $corner out $out command $command \
+        silent $silent]
 }
 
 # Run the queue, at most width jobs at a time
@@ -286,7 +291,8 @@ proc scratch::judge {job} {
     }
 
     # Refuse silence and an unexplained exit code
-    if {[dict size $figures] == 0 && [llength $errors] == 0} {
+    set silent [expr {[dict exists $job silent] && [dict get $job silent]}]
+    if {[dict size $figures] == 0 && [llength $errors] == 0 && !($silent && [dict get $job exit] eq "0")} {
         set last [lindex [lsearch -all -inline -not -exact [dict get $job output] ""] end]
         lappend errors "signoff sim printed no figures (exit [dict get $job exit]): $last"
     }

@@ -74,4 +74,20 @@ test summary-1.1 {the run summary gives the job count} -body {
     set scratch::width 3
 } -result {{at most 8 at a time}}
 
+test silent-1.1 {a silent bench that exits cleanly without figures reads as met} -body {
+    set job [job [file join $work none] lock_power {"Not a sign-off."}]
+    dict set job silent 1
+    dict get [scratch::judge $job] status
+} -result met
+
+test silent-1.2 {a bench without figures that is not silent fails} -body {
+    dict get [scratch::judge [job [file join $work none] lock_power {"Not a sign-off."}]] errors
+} -result {{signoff sim printed no figures (exit 0): Not a sign-off.}}
+
+test silent-1.3 {a silent bench that exits with an error still fails} -body {
+    set job [job [file join $work none] lock_power {"ngspice failed"} 1]
+    dict set job silent 1
+    dict get [scratch::judge $job] status
+} -result failed
+
 cleanupTests
