@@ -385,7 +385,8 @@ proc scratch::run_summary {done total} {
     set count [dict size $done]
     set what [expr {$count == 1 ? "This run was" : "These $count runs were"}]
     set jobs [expr {$width == 1 ? "one at a time" : "at most $width at a time"}]
-    return [format "%s made on %s, and took %.1f minutes of run time in all and %.1f\
+    return [format "%s made on the extracted core with the bias, buffer, quadrature stage\
+        and coil as schematics, at %s, and took %.1f minutes of run time in all and %.1f\
         minutes of wall time, %s." $what [revision] [expr {$total / 60}] \
         [expr {$wall / 60}] $jobs]
 }
