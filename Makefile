@@ -51,8 +51,13 @@ code-edges: layout
 # Run one sign-off job a core, at most four
 # More jobs than cores time-slice each bench, and a trim bench then passes signoff's
 # 30 minutes. On eight cores a run took 21 % more CPU with four running at once than
-# alone, 31 % with six and 40 % with eight.
-JOBS_SIGNOFF ?= $(shell n=$$(nproc); echo $$((n < 4 ? n : 4)))
+# alone, 31 % with six and 40 % with eight. A container's CPU quota (cgroup cpu.max)
+# counts as its cores, because nproc does not see it.
+CPU_MAX ?= /sys/fs/cgroup/cpu.max
+JOBS_SIGNOFF ?= $(shell n=$$(nproc); \
+	if [ -r $(CPU_MAX) ] && read quota period < $(CPU_MAX) && [ "$$quota" != max ]; then \
+		q=$$(( (quota + period - 1) / period )); [ $$q -lt $$n ] && n=$$q; \
+	fi; echo $$((n < 4 ? n : 4)))
 
 # Run what CI runs
 check: test layout

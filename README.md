@@ -349,7 +349,8 @@ divide 6, quad 4 and power 2, and the idle, core and fault runs make up the
 rest. The longest bench point was trim at typical, 28 runs and 852 s of
 ngspice.
 
-`make check` runs one sign-off job a core, at most four. More jobs than cores
+`make check` runs one sign-off job a core, at most four, and takes a
+container's CPU quota (cgroup cpu.max) as its core count. More jobs than cores
 would time-slice every bench, and signoff stops a bench point after 30
 minutes. On eight cores a run takes 21 % more CPU with four running at once
 than alone, and 40 % more with eight.
