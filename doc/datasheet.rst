@@ -503,11 +503,12 @@ made first.
 .. figure:: datasheet_lock_power.png
 
    Input power needed to lock against input frequency at code 3 and typ,
-   on the extracted core with the bias, buffer and coil as schematics,
-   before the quadrature stage was added, which moved f0 down by 1.6 %. Each power is found by bisection to 2 dB
-   between 0 and -30 dBm. An input that 0 dBm does not lock is marked at
-   0 dBm, and one that still locks at -30 dBm is marked at that floor.
-   make lock-power wrote doc/lock_power.csv at commit 3fe34d8.
+   on the extracted core with the bias, buffer, quadrature stage and coil as
+   schematics. Each power is found by bisection to 2 dB between 0 and
+   -30 dBm. An input that 0 dBm does not lock is marked at 0 dBm, and one
+   that still locks at -30 dBm is marked at that floor. make lock-power
+   wrote doc/lock_power.csv at commit 6c80f5b, where 66 GHz no longer locks
+   at code 3 (the trim gives it code 1 at typ).
 
 .. figure:: datasheet_output.png
 

@@ -266,7 +266,7 @@ def plot_lock_power(table, path):
     axes.grid(color="0.85", linewidth=0.6)
     axes.set_axisbelow(True)
     axes.legend(fontsize=7, loc="lower right")
-    source_note(figure, "extracted core, schematic bias, buffer and coil, before the quadrature stage: typ, 50 ohm source")
+    source_note(figure, "extracted core, schematic bias, buffer, quadrature stage and coil: typ, 50 ohm source")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, path)
 
