@@ -63,13 +63,7 @@ if {[file mtime build/gds/gonlock_core.gds] < [file mtime layout/gonlock_core.py
 # Each group characterises the middle code again, three runs, but a group of four
 # codes comes to about 45 runs, which passes signoff's 30 minutes for a bench point
 # on a busy machine.
-set count [llength $chosen_codes]
-set groups [lrepeat $count {}]
-set index 0
-foreach code $chosen_codes {
-    lset groups [expr {$index % $count}] end+1 $code
-    incr index
-}
+set groups [lmap code $chosen_codes {list $code}]
 
 # Take the model bench's cells, so the record simulates what the model bench does
 set text [scratch::read_text signoff/gonlock.toml]

@@ -8,6 +8,8 @@ namespace eval scratch {
     variable queue {}
     variable done [dict create]
     variable wall 0.0
+    # Plain decimal numbers only, never nan, inf or hex
+    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     if {[info exists ::env(SIGNOFF)] && $::env(SIGNOFF) ne ""} {
         set signoff $::env(SIGNOFF)
     }
@@ -167,11 +169,10 @@ proc scratch::write_configuration {path limits corners rows swaps} {
 }
 
 # Queue one signoff sim
-# name labels the job, options are extra sim options such as --at.
-# Queue one signoff sim run
-# A bench that may print no figures at all, such as a lock power share in which no
-# frequency locks, is queued with silent set, so that a clean exit without figures
-# reads as met and its driver judges the log.
+# name labels the job, options are extra sim options such as --at. A bench that may
+# print no figures at all, such as a lock power share in which no frequency locks, is
+# queued with silent set, so that a clean exit without figures reads as met and its
+# driver judges the log.
 proc scratch::add {name configuration bench corner out {options {}} {silent 0}} {
     variable queue
     variable signoff
@@ -256,7 +257,7 @@ proc scratch::judge {job} {
     set figures [dict create]
     set rows [dict create]
     set errors {}
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable number_pattern
     foreach line [dict get $job output] {
         if {[regexp {^row (\w+)[^:]*?(met|missed|not measured)\M} $line -> row verdict]} {
             dict set rows $row [list $verdict $line]
@@ -271,7 +272,7 @@ proc scratch::judge {job} {
                     set values {}
                     break
                 }
-                if {![regexp $number $value]} {
+                if {![regexp $number_pattern $value]} {
                     lappend errors "$place: figure $figure is '$value', not a number"
                 }
                 dict set values $figure $value
@@ -319,6 +320,7 @@ proc scratch::judge {job} {
 # signoff names the place "fast_hot temp=-20" and its folder fast_hot_temp_-20. The
 # log must hold the figures that signoff showed and as many more as it counted.
 proc scratch::logged_figures {out bench place shown more} {
+    variable number_pattern
     set folder [regsub -all {[ =]} $place _]
     set path [file join $out spec $bench $folder command.log]
     if {![file readable $path]} {
@@ -330,7 +332,7 @@ proc scratch::logged_figures {out bench place shown more} {
             if {[dict exists $figures $figure]} {
                 error "$path prints $figure twice"
             }
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            if {![regexp $number_pattern $value]} {
                 error "$path prints $figure as '$value', not a number"
             }
             dict set figures $figure $value

@@ -198,4 +198,14 @@ test seeds-1.5 {a file without a header line fails} -setup {
     set sim::root $saved
 } -returnCodes error -match glob -result {no header line in *}
 
+test seeds-1.6 {a file without the model's edge columns fails} -setup {
+    set saved $sim::root
+    set sim::root [write_parameters "corner  q  model_lower_ghz\ntyp  4.1  57.5\n"]
+    set ::env(SIGNOFF_CORNER) typ
+} -body {
+    model::seeds 3
+} -cleanup {
+    set sim::root $saved
+} -returnCodes error -match glob -result {no column model_upper_ghz in *}
+
 cleanupTests

@@ -174,13 +174,19 @@ proc model::seeds {code} {
         error "no header line in $path"
     }
     set columns [regexp -all -inline {\S+} $header]
+    foreach side {lower upper} {
+        set column($side) [lsearch -exact $columns model_${side}_ghz]
+        if {$column($side) < 0} {
+            error "no column model_${side}_ghz in $path"
+        }
+    }
     foreach line $lines {
         set fields [regexp -all -inline {\S+} $line]
         if {[lindex $fields 0] ne $corner || [llength $fields] != [llength $columns]} {
             continue
         }
         foreach side {lower upper} {
-            set value [lindex $fields [lsearch -exact $columns model_${side}_ghz]]
+            set value [lindex $fields $column($side)]
             if {![lock::finite $value]} {
                 error "model_${side}_ghz of $corner in $path is not a number: '$value'"
             }
