@@ -208,8 +208,9 @@ The wiring between the coil's pins and the tank is carried as 1.9 pH of
 series inductance a side. Your coil should keep the same differential
 inductance and Q. Its common-mode inductance also matters, because the fin
 current of the tail flows into the tank's common mode. The lock range, the
-trim bench's rows and the device stress were also run on the extracted core
-with the halves coupled, at 65.6 pH (k = -0.15, a single turn) and 16.2 pH
+trim bench's rows and the device stress were also run (make coils, commit
+fe9567a) on the extracted core, with the bias, buffer, quadrature stage and
+coil as schematics, with the halves coupled, at 65.6 pH (k = -0.15, a single turn) and 16.2 pH
 (k = +0.5, two turns) of common mode (doc/coil_variants.rst). Every row held
 at k = -0.15. At k = +0.5 the wake-up at slow_hot drifted 10.03 deg from
 3 ns, just over the 10 deg of wake_lock, and the quadrature-mode wake-up had
@@ -760,7 +761,9 @@ budgets of the design plan and records are not, and you should know them:
   lines, not left open, but the swing or supply that they see has not been
   lowered.
 * The timed model gives every code the middle code's relative width. The
-  record of every code at every corner (doc/code_edges.rst) puts code 0's
+  record of every code at every corner (make code-edges, commit 0f60b46,
+  doc/code_edges.rst), model against the extracted core with the bias,
+  buffer, quadrature stage and coil as schematics, puts code 0's
   lower edge 0.625 GHz from the model's at typical and 0.875 GHz at
   slow_cold, and the upper edges of codes 4 and 5 at slow_hot 0.625 and
   0.875 GHz inside the model's. A chip simulation near those edges can be off
@@ -771,7 +774,9 @@ budgets of the design plan and records are not, and you should know them:
 * At one crossed corner (ss with bcs passives, -20 C and 1.71 V) the
   buffer sinks' Vce fell to 0.281 V at the output trough, against the plan's
   0.3 V, and the quadrature phase error reached 3.31 deg, against 3 deg at the
-  locked corners (doc/crossed_corners.rst). In quadrature mode at ff with wcs
+  locked corners (make crossed, commit fe9567a, doc/crossed_corners.rst, on
+  the extracted core with the bias, buffer, quadrature stage and coil as
+  schematics). In quadrature mode at ff with wcs
   passives, 1.89 V and -20 C the macro drew 50.9 mW, above the 50 mW that
   holds at typical.
 * With a two-turn coil whose halves couple at k = +0.5, wake_lock and the

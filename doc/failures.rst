@@ -402,3 +402,31 @@ The whole CI run of commit 4f3a4f3, held to two cores of this machine, then
 took 152 CPU minutes in 77 minutes of wall time, and passed both
 configurations.
 
+
+Quadrature phase error at a crossed corner
+------------------------------------------
+
+make crossed at commit fe9567a, on the extracted core with the bias, buffer,
+quadrature stage and coil as schematics, gave 3.31 deg of quadrature phase
+error at ss with bcs passives, -20 C and 1.71 V, against the 3 deg that
+quad_phase holds at the locked corners (worst 2.40 deg). The bcs passives
+lower both the rppd and the MIM of the polyphase filter by about 10 %, which
+moves its poles up by about 20 % against fin/2, and the slow transistors
+give the amplifiers less gain to restore the swing. No run has yet split the
+two causes. It is not fixed, and stands in signoff/pending
+(quad_phase_crossed).
+
+Wake-up with a strongly coupled coil
+------------------------------------
+
+make coils at commit fe9567a, on the extracted core with the bias, buffer,
+quadrature stage and coil as schematics, coupled the coil's halves at
+k = +0.5, which keeps 194 pH differential but lowers the common mode from
+48.5 to 16.2 pH. At slow_hot the wake-up drifted 10.03 deg from 3 ns against
+4.37 deg at k = -0.15, and the quadrature-mode wake-up was not locked by
+3 ns and kept 3.6 to 3.8 deg of phase error from 4 ns. The common-mode
+inductance sets the impedance that the tail's fin current meets, and with
+less of it the injection into the tank is weaker, so the oscillator pulls in
+later. The macro is signed off with k = 0, and the datasheet asks for a coil
+whose halves couple at k = 0 or below. The design is not changed for it, and
+it stands in signoff/pending (coil_coupling).

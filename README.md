@@ -60,8 +60,11 @@ transistors.
 ## Blocks
 
 Each block is a hand-written SPICE subcircuit in spice/, with the reason for
-each size beside its device. The core is drawn by layout/gonlock_core.py,
-and every row of the macro simulates its extraction.
+each size beside its device. The core is drawn by layout/gonlock_core.py.
+signoff/gonlock.toml gives the core its layout key (build/gds/gonlock_core.gds),
+so every row of the macro, the lock edges, swings and stress included,
+simulates the core's extraction, with the bias, buffer, quadrature stage and
+coil as schematics.
 
 | Block | File | Contents |
 |---|---|---|
@@ -110,7 +113,8 @@ drawn lengths by the formula beside it. The coil's coupling k is a
 parameter of its subcircuit. `make coils` reruns the lock range, swing and
 stress at k = -0.15 and +0.5 (doc/coil_variants.rst), and `make crossed`
 runs the benches at five crossed corners (doc/crossed_corners.rst). Both
-records were made on the extracted core with the quadrature stage. At the
+records were made at commit fe9567a on the extracted core, with the bias,
+buffer, quadrature stage and coil as schematics. At the
 crossings every row held except the quadrature phase error, 3.31 deg at ss
 with bcs passives and -20 C, and the quadrature power, 50.9 mW at ff with wcs
 passives and -20 C against a limit set at typical. With the halves coupled at
