@@ -425,8 +425,8 @@ k = +0.5, which keeps 194 pH differential but lowers the common mode from
 48.5 to 16.2 pH. At slow_hot the wake-up drifted 10.03 deg from 3 ns against
 4.37 deg at k = -0.15, and the quadrature-mode wake-up was not locked by
 3 ns and kept 3.6 to 3.8 deg of phase error from 4 ns. The common-mode
-inductance sets the impedance that the tail's fin current meets, and with
-less of it the injection into the tank is weaker, so the oscillator pulls in
-later. The macro is signed off with k = 0, and the datasheet asks for a coil
+inductance sets the impedance that the tail's fin current meets at the tank,
+so the coupling changes the injection, but no run has yet measured how much
+of the later pull-in comes from it. The macro is signed off with k = 0, and the datasheet asks for a coil
 whose halves couple at k = 0 or below. The design is not changed for it, and
 it stands in signoff/pending (coil_coupling).
