@@ -353,6 +353,11 @@ divide 6, quad 4 and power 2, and the idle, core and fault runs make up the
 rest. The longest bench point was trim at typical, 28 runs and 852 s of
 ngspice.
 
+A later whole CI run of commit 1942288 on a fresh clone, on all eight cores
+of this machine and so four jobs at a time, also passed both configurations,
+in 176 CPU minutes (10528 s user, 59 s system) and 47 minutes of wall time.
+Its longest bench point was trim at 1013 s of ngspice.
+
 `make check` runs one sign-off job a core, at most four, and takes a
 container's CPU quota (cgroup cpu.max) as its core count. More jobs than cores
 would time-slice every bench, and signoff stops a bench point after 30
