@@ -51,15 +51,16 @@ foreach {measure base collector} $junctions {
     lappend measures "let wave_$measure = v($base) - v($collector)" "meas tran $measure max wave_$measure"
 }
 
-# npn13G2 devices of the signal path, as {group name instance collector base emitter}
+# npn devices of the signal path, as {group name instance collector base emitter model}
+# The buffer sinks are npn13G2v, whose inner device is named after it.
 set npns [list \
-    [list pair q1 [sim::inner xpair.xq1] xdut.corep [sim::inner xpair.bp] [sim::inner p]] \
-    [list pair q2 [sim::inner xpair.xq2] xdut.coren [sim::inner xpair.bn] [sim::inner p]] \
-    [list inj q3 [sim::inner xinj.xq3] [sim::inner p] [sim::inner xinj.b3] 0] \
-    [list follower followp xdut.xbuf.xfollowp vcc xdut.tankp outp] \
-    [list follower follown xdut.xbuf.xfollown vcc xdut.tankn outn] \
-    [list sink sinkp xdut.xbuf.xsinkp outp xdut.vbuf xdut.xbuf.emitp] \
-    [list sink sinkn xdut.xbuf.xsinkn outn xdut.vbuf xdut.xbuf.emitn] \
+    [list pair q1 [sim::inner xpair.xq1] xdut.corep [sim::inner xpair.bp] [sim::inner p] qnpn13g2] \
+    [list pair q2 [sim::inner xpair.xq2] xdut.coren [sim::inner xpair.bn] [sim::inner p] qnpn13g2] \
+    [list inj q3 [sim::inner xinj.xq3] [sim::inner p] [sim::inner xinj.b3] 0 qnpn13g2] \
+    [list follower followp xdut.xbuf.xfollowp vcc xdut.tankp outp qnpn13g2] \
+    [list follower follown xdut.xbuf.xfollown vcc xdut.tankn outn qnpn13g2] \
+    [list sink sinkp xdut.xbuf.xsinkp outp xdut.vbuf xdut.xbuf.emitp qnpn13g2v] \
+    [list sink sinkn xdut.xbuf.xsinkn outn xdut.vbuf xdut.xbuf.emitn qnpn13g2v] \
 ]
 
 # Quadrature stage npns, as {group name instance collector base emitter}
@@ -95,7 +96,7 @@ foreach npn $quad_npns {
             default { string cat xdut.xquad. $net }
         }
     }]
-    lappend npns [list $group $name xdut.xquad.$instance {*}$nets]
+    lappend npns [list $group $name xdut.xquad.$instance {*}$nets qnpn13g2]
 }
 
 # Measure each npn's peak Vce, the base voltage and current at that peak, and its peak reverse Vcb
@@ -103,11 +104,11 @@ foreach npn $quad_npns {
 # round above the peak, so the peak time is taken where Vce first comes within 10 uV
 # of its peak.
 foreach npn $npns {
-    lassign $npn group name instance collector base emitter
+    lassign $npn group name instance collector base emitter model
     lassign [lmap net [list $collector $base $emitter] {
         expr {$net eq "0" ? "0" : "v($net)"}
     }] vc vb ve
-    set probe "@q.$instance.qnpn13g2\[ic\]"
+    set probe "@q.$instance.$model\[ic\]"
     lappend nodes {*}[lsearch -all -inline -not -exact [list $vc $vb $ve] 0] $probe
     lappend measures \
         "let vce_$name = $vc - $ve" \

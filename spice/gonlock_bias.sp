@@ -17,9 +17,9 @@ xmpt vtail pg vcc vcc sg13_hv_pmos w=74u l=0.45u ng=18
 xqt vtail bt vss vss npn13G2 Nx=1
 xrbt vtail bt vss rppd w=1u l=21u ; six times the injector's base resistor, cancels its base current
 
-* buffer reference, 250 uA into one emitter
+* buffer reference, 250 uA into one high-voltage emitter
 xmpb vbuf pg vcc vcc sg13_hv_pmos w=20u l=0.45u ng=5
-xqb vbuf vbuf eb vss npn13G2 Nx=1
+xqb vbuf vbuf eb vss npn13G2v Nx=1 le=1.6u ; the sinks' device, sized for their 2.4 mA at typical
 xreb eb vss vss rppd w=1u l=0.97u ; 320 ohm, 80 mV leaves the sinks headroom at the output trough
 
 * plate bias, 100 uA into 4 k
