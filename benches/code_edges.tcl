@@ -2,7 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] lib sim.tcl]
 source [file join [file dirname [file normalize [info script]]] lib model.tcl]
-set middle 3
+set middle $model::middle
 set resolution 0.25
 
 # Check the codes
@@ -29,8 +29,8 @@ proc failed {code stage message} {
 }
 
 # Print a model's edges under a prefix, and return them
-proc model_edges {prefix parameters} {
-    set edges [model::edges $parameters]
+proc model_edges {prefix parameters name} {
+    set edges [model::edges $parameters $name]
     lock::figure ${prefix}_lower_ghz [dict get $edges lower]
     lock::figure ${prefix}_upper_ghz [dict get $edges upper]
     return $edges
@@ -50,8 +50,9 @@ proc walk {code side edge} {
 }
 
 # Record one code
-# Each stage catches its own failure, so that a code whose own locked run fails
-# still gets its transistor edges, and one failed code leaves the others running.
+# Each stage catches its own failure, so that one failed code leaves the others
+# running. A code whose own locked run fails still gets its transistor edges, walked
+# from the model's edges with the middle code's parameters.
 proc record {code} {
     global middle reference
     set failures 0
@@ -70,16 +71,10 @@ proc record {code} {
     }
     lock::figure c${code}_f0_ghz $f0
 
-    # Find the model's edges with the middle code's parameters
-    if {[catch {model_edges c${code}_model [dict replace $reference f0_ghz $f0]} model]} {
-        failed $code model $model
-        set model ""
-        incr failures
-    }
-
-    # Characterise the code itself and find the model's edges with its parameters
+    # Characterise the code and find the model's edges with its own parameters
     set status 0
     set own $reference
+    set model ""
     if {$code != $middle} {
         set status [catch {model::characterise $code [expr {$f0 * 1e9}]} own]
     }
@@ -90,17 +85,31 @@ proc record {code} {
         foreach name {q eta swing_v} {
             lock::figure c${code}_$name [dict get $own $name]
         }
-        if {[catch {model_edges c${code}_own $own} message]} {
-            failed $code own $message
+        if {[catch {model_edges c${code}_model $own [model::run_name edges $code]} model]} {
+            failed $code model $model
+            set model ""
             incr failures
         }
     }
 
+    # Find the model's edges with the middle code's parameters, for comparison
+    set name [model::run_name edges $code]_middle
+    if {[catch {model_edges c${code}_middle [dict replace $reference f0_ghz $f0] $name} compared]} {
+        failed $code middle $compared
+        set compared ""
+        incr failures
+    }
+
     # Walk the transistors' edges from the model's
+    set seeds $model
+    if {$seeds eq "" && $compared ne ""} {
+        puts "  code $code walks from the model's edges with the middle code's parameters"
+        set seeds $compared
+    }
     foreach side {lower upper} {
-        if {$model eq ""} {
+        if {$seeds eq ""} {
             failed $code $side "no model edge to walk from"
-        } elseif {[catch {walk $code $side [dict get $model $side]} message]} {
+        } elseif {[catch {walk $code $side [dict get $seeds $side]} message]} {
             failed $code $side $message
             incr failures
         }
@@ -108,7 +117,7 @@ proc record {code} {
     return [expr {$failures > 0}]
 }
 
-# Characterise the middle code, which sets every code's model width
+# Characterise the middle code, whose parameters every code's comparison edges take
 set failed_codes {}
 set status [catch {
     set f0 [sim::free_running $middle]

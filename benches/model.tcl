@@ -3,11 +3,12 @@
 source [file join [file dirname [file normalize [info script]]] lib sim.tcl]
 source [file join [file dirname [file normalize [info script]]] lib model.tcl]
 sim::init
-set code 3
+set code $model::middle
 
 # Measure the middle code's free-running frequency, or every code's for the parameter file
 # model_agreement needs code 3 alone, so CI runs one free-running run a corner, and
-# model/characterise.tcl sets GONLOCK_MODEL_CODES to all for the other seven.
+# model/characterise.tcl sets GONLOCK_MODEL_CODES to all for the other seven, which
+# are then characterised after the middle code's edge walks.
 # A code whose tank cannot oscillate at this corner has no f0 and no window in the model.
 set codes [list $code]
 if {[info exists ::env(GONLOCK_MODEL_CODES)] && $::env(GONLOCK_MODEL_CODES) ne ""} {
@@ -52,4 +53,9 @@ foreach side {lower upper} outward {-1 1} {
     set error [expr {max($error, abs($edge - [dict get $model $side]))}]
 }
 lock::figure edge_error_ghz $error
+
+# Characterise every other code that free-runs, each with its own Q, Iinj/Iosc and swing
+if {[llength $codes] > 1} {
+    model::code_figures [array get f0] $parameters $model
+}
 puts [format "  %d runs, %.0f s of ngspice" $sim::runs $sim::seconds]

@@ -18,9 +18,9 @@ BAND_LOW_GHZ = 57.0
 BAND_HIGH_GHZ = 66.0
 CODES = range(8)
 SWEEP_HALF_GHZ = 10.0
-MODEL_COLUMNS = ("corner", "q", "eta", "swing_v", "shift", "model_lower_ghz", "model_upper_ghz",
-                 "lower_ghz", "upper_ghz") \
-    + tuple(f"f0_code{code}_ghz" for code in CODES)
+CODE_COLUMNS = ("f0_code{}_ghz", "q_code{}", "eta_code{}", "swing_v_code{}")
+MODEL_COLUMNS = ("corner", "shift", "model_lower_ghz", "model_upper_ghz", "lower_ghz", "upper_ghz") \
+    + tuple(column.format(code) for column in CODE_COLUMNS for code in CODES)
 # Plot 0.2 ns that the divide bench's lock test (1.5 to 2.6 ns) and the quad bench's
 # run (2 to 3.1 ns) both cover
 WINDOW_NS = (2.3, 2.5)
@@ -80,7 +80,7 @@ def read_parameters(path):
         row = {"corner": fields[header.index("corner")]}
         for name in MODEL_COLUMNS[1:]:
             text = fields[header.index(name)]
-            if text == "-" and name.startswith("f0_code"):
+            if text == "-" and "_code" in name:
                 row[name] = None
             else:
                 row[name] = number(text, f"{where} {name}")
@@ -95,7 +95,8 @@ def model_edges(row, code, build):
     f0 = row[f"f0_code{code}_ghz"]
     program = os.path.join(build, "edges.vvp")
     settings = [("F0_GHZ", f"{f0:.6g}")]
-    settings += [(name.upper(), f"{row[name]:.6g}") for name in ("q", "eta", "swing_v", "shift")]
+    settings += [(name.upper(), f"{row[f'{name}_code{code}']:.6g}") for name in ("q", "eta", "swing_v")]
+    settings.append(("SHIFT", f"{row['shift']:.6g}"))
     settings += [("LOW_GHZ", f"{2.0 * f0 - SWEEP_HALF_GHZ:.3f}"),
                  ("HIGH_GHZ", f"{2.0 * f0 + SWEEP_HALF_GHZ:.3f}")]
 
@@ -151,7 +152,7 @@ def plot_windows(parameters, build, path):
     windows = {}
     for row in rows:
         for code in CODES:
-            if row[f"f0_code{code}_ghz"] is None:
+            if any(row[column.format(code)] is None for column in CODE_COLUMNS):
                 print(f"  {row['corner']:10s} code {code}: does not free-run, so it has no window")
                 continue
             lower, upper = model_edges(row, code, build)

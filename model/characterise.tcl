@@ -11,6 +11,11 @@ set names {q eta swing_v shift width model_lower_ghz model_upper_ghz lower_ghz u
 for {set code 0} {$code < 8} {incr code} {
     lappend names f0_code${code}_ghz
 }
+foreach name {q eta swing_v width} {
+    for {set code 0} {$code < 8} {incr code} {
+        lappend names ${name}_code$code
+    }
+}
 
 # Read the corners of the locked limits
 set file [open signoff/gonlock.limits.toml r]
@@ -64,7 +69,7 @@ foreach corner $corners {
     foreach name $names {
         if {[regexp -line "^$name = (\\S+)$" $text -> value] && [string is double -strict $value]} {
             lappend row $value
-        } elseif {[regexp {^f0_code(\d)_ghz$} $name -> code] && [regexp -line "^  code $code does not free-run" $text]} {
+        } elseif {[regexp {_code(\d)(_ghz)?$} $name -> code] && [regexp -line "^  code $code does not free-run" $text]} {
             # Write a dash for a code that does not free-run here
             lappend row -
         } else {

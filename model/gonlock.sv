@@ -19,7 +19,32 @@ module gonlock #(
     // Differential tank swing in lock at 0 dBm, V peak
     parameter real SWING_V = 0.8,
     // Relative shift of the window's centre under drive
-    parameter real SHIFT = 0.0
+    parameter real SHIFT = 0.0,
+    // Each code's own loaded tank Q, Iinj/Iosc and swing, the shared ones unless set
+    parameter real Q_CODE0 = Q,
+    parameter real Q_CODE1 = Q,
+    parameter real Q_CODE2 = Q,
+    parameter real Q_CODE3 = Q,
+    parameter real Q_CODE4 = Q,
+    parameter real Q_CODE5 = Q,
+    parameter real Q_CODE6 = Q,
+    parameter real Q_CODE7 = Q,
+    parameter real ETA_CODE0 = ETA,
+    parameter real ETA_CODE1 = ETA,
+    parameter real ETA_CODE2 = ETA,
+    parameter real ETA_CODE3 = ETA,
+    parameter real ETA_CODE4 = ETA,
+    parameter real ETA_CODE5 = ETA,
+    parameter real ETA_CODE6 = ETA,
+    parameter real ETA_CODE7 = ETA,
+    parameter real SWING_V_CODE0 = SWING_V,
+    parameter real SWING_V_CODE1 = SWING_V,
+    parameter real SWING_V_CODE2 = SWING_V,
+    parameter real SWING_V_CODE3 = SWING_V,
+    parameter real SWING_V_CODE4 = SWING_V,
+    parameter real SWING_V_CODE5 = SWING_V,
+    parameter real SWING_V_CODE6 = SWING_V,
+    parameter real SWING_V_CODE7 = SWING_V
 ) (
     input  logic       rfin,
     input  logic       en,
@@ -51,27 +76,72 @@ module gonlock #(
         endcase
     endfunction
 
+    // Loaded tank Q of a code
+    function automatic real q_of(input logic [2:0] c);
+        case (c)
+            3'd0: return Q_CODE0;
+            3'd1: return Q_CODE1;
+            3'd2: return Q_CODE2;
+            3'd3: return Q_CODE3;
+            3'd4: return Q_CODE4;
+            3'd5: return Q_CODE5;
+            3'd6: return Q_CODE6;
+            3'd7: return Q_CODE7;
+            default: return Q_CODE3;
+        endcase
+    endfunction
+
+    // Iinj/Iosc of a code
+    function automatic real eta_of(input logic [2:0] c);
+        case (c)
+            3'd0: return ETA_CODE0;
+            3'd1: return ETA_CODE1;
+            3'd2: return ETA_CODE2;
+            3'd3: return ETA_CODE3;
+            3'd4: return ETA_CODE4;
+            3'd5: return ETA_CODE5;
+            3'd6: return ETA_CODE6;
+            3'd7: return ETA_CODE7;
+            default: return ETA_CODE3;
+        endcase
+    endfunction
+
+    // Tank swing of a code in lock, V peak
+    function automatic real swing_v_of(input logic [2:0] c);
+        case (c)
+            3'd0: return SWING_V_CODE0;
+            3'd1: return SWING_V_CODE1;
+            3'd2: return SWING_V_CODE2;
+            3'd3: return SWING_V_CODE3;
+            3'd4: return SWING_V_CODE4;
+            3'd5: return SWING_V_CODE5;
+            3'd6: return SWING_V_CODE6;
+            3'd7: return SWING_V_CODE7;
+            default: return SWING_V_CODE3;
+        endcase
+    endfunction
+
     // Centre fc = f0 (1 + SHIFT)
     function automatic real centre_ghz(input real f0);
         return f0 * (1.0 + SHIFT);
     endfunction
 
-    // Conversion against the tank swing, k = 0.23 + 0.73 SWING_V / 1 V
+    // Conversion against the tank swing, k = 0.23 + 0.73 swing / 1 V
     // The transistors lock over less than (2/pi) ETA/Q, and less still at a small tank
     // swing. The line is fitted to the extracted core's edges at code 3 at the four
     // sign-off corners (swing 0.58 to 0.86 V, k 0.63 to 0.84), to within 0.04.
-    function automatic real conversion();
-        return 0.23 + 0.73 * SWING_V;
+    function automatic real conversion(input real swing_v);
+        return 0.23 + 0.73 * swing_v;
     endfunction
 
-    // Relative input lock width w = k (2/pi) ETA / Q
-    function automatic real lock_width();
-        return conversion() * (2.0 / PI) * ETA / Q;
+    // Relative input lock width of a code, w = k (2/pi) ETA / Q with the code's own figures
+    function automatic real lock_width(input logic [2:0] c);
+        return conversion(swing_v_of(c)) * (2.0 / PI) * eta_of(c) / q_of(c);
     endfunction
 
     // One-sided output lock range dL = fc w / 2
-    function automatic real lock_range_ghz(input real fc);
-        return fc * lock_width() / 2.0;
+    function automatic real lock_range_ghz(input real fc, input logic [2:0] c);
+        return fc * lock_width(c) / 2.0;
     endfunction
 
     // Detuning d = fc - fin/2
@@ -99,7 +169,7 @@ module gonlock #(
         real fin, fc, dl, d;
         fin = FS_PER_NS / period;
         fc = centre_ghz(f0_ghz(c));
-        dl = lock_range_ghz(fc);
+        dl = lock_range_ghz(fc, c);
         d = detuning_ghz(fc, fin);
         lock = locks(d, dl);
         half = lock ? half_fs(fin / 2.0) : half_fs(pulled_ghz(fin, d, dl));
@@ -157,6 +227,11 @@ module gonlock #(
         if (!(Q > 0.0)) $fatal(1, "gonlock: Q must be positive");
         if (!(ETA >= 0.0)) $fatal(1, "gonlock: ETA must not be negative");
         if (!(SWING_V > 0.0)) $fatal(1, "gonlock: SWING_V must be positive");
+        for (int c = 0; c < 8; c++) begin
+            if (!(q_of(c[2:0]) > 0.0)) $fatal(1, "gonlock: Q_CODE%0d must be positive", c);
+            if (!(eta_of(c[2:0]) >= 0.0)) $fatal(1, "gonlock: ETA_CODE%0d must not be negative", c);
+            if (!(swing_v_of(c[2:0]) > 0.0)) $fatal(1, "gonlock: SWING_V_CODE%0d must be positive", c);
+        end
         if (!(SHIFT > -1.0)) $fatal(1, "gonlock: SHIFT must be above -1");
     end
 

@@ -12,6 +12,13 @@ module gonlock_tb;
     localparam real PI = 3.14159265358979323846;
     localparam real W = (0.23 + 0.73 * SWING_V) * (2.0 / PI) * ETA / Q;
 
+    // Figures of their own for codes 5 and 6 in a third model
+    // Code 5 takes twice the Q, so half the width. Code 6 takes more injection and a larger
+    // swing, which widen its window by 1.5 and by k's rise from 0.668 to 0.887.
+    localparam real Q_OWN_5 = 2.0 * Q;
+    localparam real ETA_OWN_6 = 1.5 * ETA;
+    localparam real SWING_V_OWN_6 = 0.9;
+
     // Time units in fs
     localparam time PS = 1000;
     localparam time NS = 1000000;
@@ -50,12 +57,30 @@ module gonlock_tb;
         return fc_of(c) * W / 2.0;
     endfunction
 
+    // Relative lock width from a code's Q, Iinj/Iosc and swing
+    function automatic real width_of(input real q, input real eta, input real swing_v);
+        return (0.23 + 0.73 * swing_v) * (2.0 / PI) * eta / q;
+    endfunction
+
+    // One-sided output lock range of a code in the third model, GHz
+    function automatic real dl_own(input int c);
+        case (c)
+            5: return fc_of(c) * width_of(Q_OWN_5, ETA, SWING_V) / 2.0;
+            6: return fc_of(c) * width_of(Q, ETA_OWN_6, SWING_V_OWN_6) / 2.0;
+            default: return dl_of(c);
+        endcase
+    endfunction
+
+    // Expected pulled frequency outside a window of one-sided range dl
+    function automatic real pulled_of(input int c, input real fin, input real dl);
+        real d;
+        d = fc_of(c) - fin / 2.0;
+        return fin / 2.0 + (d < 0.0 ? -1.0 : 1.0) * $sqrt(d * d - dl * dl);
+    endfunction
+
     // Expected pulled frequency outside the window
     function automatic real beat_of(input int c, input real fin);
-        real d, dl;
-        d = fc_of(c) - fin / 2.0;
-        dl = dl_of(c);
-        return fin / 2.0 + (d < 0.0 ? -1.0 : 1.0) * $sqrt(d * d - dl * dl);
+        return pulled_of(c, fin, dl_of(c));
     endfunction
 
     // Input period of an input frequency, whole fs
@@ -90,6 +115,19 @@ module gonlock_tb;
     ) twin (
         .rfin(rfin), .en(en), .code(code), .quad(quad_b),
         .outp(outp_b), .outn(outn_b), .outi(outi_b), .outq(outq_b)
+    );
+
+    // A third model, whose codes 5 and 6 have figures of their own
+    wire outp_own, outn_own, outi_own, outq_own;
+
+    gonlock #(
+        .F0_CODE0_GHZ(35.0), .F0_CODE1_GHZ(33.6), .F0_CODE2_GHZ(32.3), .F0_CODE3_GHZ(30.9),
+        .F0_CODE4_GHZ(29.7), .F0_CODE5_GHZ(28.6), .F0_CODE6_GHZ(27.8), .F0_CODE7_GHZ(26.9),
+        .Q(Q), .ETA(ETA), .SWING_V(SWING_V), .SHIFT(SHIFT),
+        .Q_CODE5(Q_OWN_5), .ETA_CODE6(ETA_OWN_6), .SWING_V_CODE6(SWING_V_OWN_6)
+    ) own (
+        .rfin(rfin), .en(en), .code(code), .quad(1'b0),
+        .outp(outp_own), .outn(outn_own), .outi(outi_own), .outq(outq_own)
     );
 
     // Cases begun and checks passed, for the final count
@@ -174,6 +212,23 @@ module gonlock_tb;
 
     // Count outn's changes
     always @(outn) n_outn_change = n_outn_change + 1;
+
+    // Count outp's changes away from rfin's rises, in the first and the third model, and
+    // time the third model's rises
+    int  n_outp_off = 0;
+    int  n_own_change = 0;
+    int  n_own_off = 0;
+    int  n_own_rise = 0;
+    time t_own_rise = 0;
+    always @(outp) if ($time != t_rise) n_outp_off = n_outp_off + 1;
+    always @(outp_own) begin
+        n_own_change = n_own_change + 1;
+        if ($time != t_rise) n_own_off = n_own_off + 1;
+        if (outp_own === 1'b1) begin
+            n_own_rise = n_own_rise + 1;
+            t_own_rise = $time;
+        end
+    end
 
     // Quadrature records
     int  n_outi_rise = 0;
@@ -537,6 +592,35 @@ module gonlock_tb;
         n_checks = n_checks + 1;
     endtask
 
+    // Judge lock in the first and the third model over 200 input rises: each locked model
+    // changes outp once on every rise and nowhere else
+    task automatic judge_both(output logic shared_locked, output logic own_locked);
+        int rises, changes, off, own_changes, own_off;
+        @(posedge rfin);
+        #1;
+        rises = n_rfin_rise;
+        changes = n_outp_change;
+        off = n_outp_off;
+        own_changes = n_own_change;
+        own_off = n_own_off;
+        repeat (200) @(posedge rfin);
+        #1;
+        rises = n_rfin_rise - rises;
+        shared_locked = n_outp_change - changes == rises && n_outp_off == off;
+        own_locked = n_own_change - own_changes == rises && n_own_off == own_off;
+    endtask
+
+    // Measure the third model's outp frequency from its rising edges over a window
+    task automatic measure_own(input time window, output real f_ghz);
+        int n_a;
+        time t_a;
+        n_a = n_own_rise;
+        t_a = t_own_rise;
+        #(window);
+        if (n_own_rise - n_a < 2) $fatal(1, "the third model's outp stopped before %0t fs", $time);
+        f_ghz = 1.0e6 * real'(n_own_rise - n_a) / real'(t_own_rise - t_a);
+    endtask
+
     // Stop the input just after a rise, and return the last rise
     task automatic stop_input(output time t_stop);
         @(posedge rfin);
@@ -551,6 +635,7 @@ module gonlock_tb;
         time p, t_stop;
         int changes;
         int order[8];
+        int own_codes[4];
         int n_want;
 
         $display("gonlock_tb: w = %.5f, code 3 f0 %.4f GHz, fc %.4f GHz, dL %.4f GHz",
@@ -809,11 +894,63 @@ module gonlock_tb;
             expect_quad($sformatf("code %0d", order[i]), 500 * PS, f0_of(order[i]), TOL_FREE);
         end
 
+        // Bracket each edge at 0.97 and 1.03 of each model's one-sided range, so that a
+        // width off by a few percent, a code's figures taken by another code, or an edge on
+        // the wrong side of the centre fails. The first model keeps the shared figures.
+        begin_case("own figures: code 5 with twice the Q locks over half the width, code 6 over its own, codes 4 and 3 over the shared width");
+        period = p;
+        #(20 * p);
+        own_codes = '{5, 4, 6, 3};
+        foreach (own_codes[i]) begin
+            int c;
+            real range_of[2];
+            logic shared_locked, own_locked;
+            c = own_codes[i];
+            code = 3'(c);
+            range_of[0] = dl_of(c);
+            range_of[1] = dl_own(c);
+            $display("  code %0d: dL %.4f GHz shared, %.4f GHz own, w %.5f shared, %.5f own",
+                     c, range_of[0], range_of[1], 2.0 * range_of[0] / fc_of(c), 2.0 * range_of[1] / fc_of(c));
+            for (int side = -1; side <= 1; side += 2) begin
+                foreach (range_of[m]) begin
+                    for (int k = 0; k < 2; k++) begin
+                        fin = 2.0 * (fc_of(c) + side * (k == 0 ? 0.97 : 1.03) * range_of[m]);
+                        period = period_of(fin);
+                        fin = 1.0e6 / real'(period);
+                        d = fin / 2.0 - fc_of(c);
+                        #(20 * period);
+                        judge_both(shared_locked, own_locked);
+                        $display("  code %0d fin %.6f GHz, fin/2 - fc = %.4f GHz: shared model %0s, own model %0s",
+                                 c, fin, d, shared_locked ? "locked" : "not locked",
+                                 own_locked ? "locked" : "not locked");
+                        if (shared_locked !== (d * d <= range_of[0] * range_of[0]))
+                            $fatal(1, "own figures: the shared model at code %0d is %0s at %.6f GHz",
+                                   c, shared_locked ? "locked" : "not locked", fin);
+                        if (own_locked !== (d * d <= range_of[1] * range_of[1]))
+                            $fatal(1, "own figures: the own model at code %0d is %0s at %.6f GHz",
+                                   c, own_locked ? "locked" : "not locked", fin);
+                        n_checks = n_checks + 1;
+                    end
+                end
+            end
+        end
+
+        // Beat outside code 6's own window, where the first model beats further out
+        code = 3'd6;
+        fin = 2.0 * (fc_of(6) + 1.5 * dl_own(6));
+        period = period_of(fin);
+        fin = 1.0e6 / real'(period);
+        #(200 * PS);
+        measure_own(2 * NS, f);
+        expect_ghz("code 6 pulled, own figures", f, pulled_of(6, fin, dl_own(6)), TOL_BEAT);
+        measure(2 * NS, f);
+        expect_ghz("code 6 pulled, shared figures", f, beat_of(6, fin), TOL_BEAT);
+
         // Every case must have run
 `ifdef VERILATOR
-        n_want = 16;
-`else
         n_want = 17;
+`else
+        n_want = 18;
 `endif
         if (n_cases != n_want) $fatal(1, "%0d cases ran, not %0d", n_cases, n_want);
         $display("PASS gonlock_tb: %0d cases, %0d checks, %0d edges checked for order, %0d outq changes as repeats",

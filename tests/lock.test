@@ -381,6 +381,12 @@ test figure-1.5 {an overflowing figure is an error} -body {
     lock::figure fixed_drift_deg 1e999
 } -returnCodes error -match glob -result {*not a finite number*}
 
+test figure-1.6 {a code's own width prints to 1e-5 as the shared width does, and its Q to 1e-3} -body {
+    lock::figure width 0.1234567
+    lock::figure width_code5 0.1234567
+    lock::figure q_code5 4.12345
+} -output "width = 0.12346\nwidth_code5 = 0.12346\nq_code5 = 4.123\n"
+
 
 # Free-running frequency
 

@@ -129,6 +129,134 @@ test edges-1.2 {a model with no injection has no window and fails} -body {
     catch {model::edges [dict create f0_ghz 31.0 q 3.5 eta 0.0 swing_v 0.7 shift 0.0]}
 } -result 1
 
+test edges-1.3 {a code's own edge search keeps its own image and log beside the middle code's} -body {
+    set middle [model::edges [dict create f0_ghz 31.0 q 3.5 eta 0.9 swing_v 0.7 shift 0.0]]
+    set own [model::edges [dict create f0_ghz 29.0 q 7.0 eta 0.9 swing_v 0.7 shift 0.0] edges_c5]
+    set file [open [file join $work model edges.log] r]
+    set text [read $file]
+    close $file
+    set w [expr {(0.23 + 0.73 * 0.7) * (2.0 / acos(-1)) * 0.9 / 7.0}]
+    list [file exists [file join $work model edges_c5.vvp]] [file exists [file join $work model edges_c5.log]] \
+        [expr {[sim::value $text lower_ghz] == [dict get $middle lower]}] \
+        [near [dict get $own lower] [expr {58.0 * (1 - $w / 2)}] 0.02] \
+        [near [dict get $own upper] [expr {58.0 * (1 + $w / 2)}] 0.02]
+} -result {1 1 1 1 1}
+
+# Run names of each code
+
+test names-1.1 {the middle code keeps its bare run names and every other code adds its own} -body {
+    lmap code {3 0 5 7} {list [model::run_name centre $code] [model::run_name edges $code]}
+} -result {{centre edges} {centre_c0 edges_c0} {centre_c5 edges_c5} {centre_c7 edges_c7}}
+
+# Stand in for the tank's ac run and the locked run, recording each locked run's name
+proc stub_runs {locked} {
+    set ::runs_seen {}
+    rename model::q q_saved
+    rename model::injection injection_saved
+    proc model::q {code} {
+        return [dict create q [expr {3.0 + $code / 10.0}]]
+    }
+    proc model::injection {name fin code} [string map [list @LOCKED@ $locked] {
+        lappend ::runs_seen [list $name [expr {$fin / 1e9}] $code]
+        return [dict create locked @LOCKED@ eta [expr {1.0 + $code / 100.0}] tank_v 0.8 peak_mv 700.0]
+    }]
+}
+proc unstub_runs {} {
+    rename model::q {}
+    rename model::injection {}
+    rename q_saved model::q
+    rename injection_saved model::injection
+}
+
+test names-1.2 {each code's locked run at twice f0 takes its own name} -setup {
+    stub_runs 1
+} -body {
+    set middle [model::characterise 3 30.9e9]
+    set own [model::characterise 5 29.0e9]
+    list $::runs_seen [dict get $own q] [dict get $own eta] [dict get $own swing_v] [dict get $own f0_ghz] \
+        [dict get $middle q]
+} -cleanup {
+    unstub_runs
+} -result {{{centre 61.8 3} {centre_c5 58.0 5}} 3.5 1.05 0.8 29.0 3.3}
+
+test characterise-1.1 {a code whose twice f0 does not lock fails} -setup {
+    stub_runs 0
+} -body {
+    model::characterise 6 28.0e9
+} -cleanup {
+    unstub_runs
+} -returnCodes error -result {model: twice f0 (56.000 GHz) does not lock at code 6}
+
+# Figures of every code
+
+# Stand in for the characterisation and the edge finder, recording what each was given
+proc stub_codes {failing} {
+    set ::calls {}
+    rename model::characterise characterise_saved
+    rename model::edges edges_saved
+    proc model::characterise {code f0} [string map [list @FAILING@ $failing] {
+        lappend ::calls [list characterise $code $f0]
+        if {$code == @FAILING@} {
+            error "model: twice f0 does not lock at code $code"
+        }
+        return [dict create f0_ghz [expr {$f0 / 1e9}] q [expr {4.0 + $code / 10.0}] eta 1.1 swing_v 0.8 shift 0.0]
+    }]
+    proc model::edges {parameters name} {
+        lappend ::calls [list edges $name]
+        set centre [expr {2.0 * [dict get $parameters f0_ghz]}]
+        set half [expr {$centre / [dict get $parameters q] / 20.0}]
+        return [dict create lower [expr {$centre - $half}] upper [expr {$centre + $half}]]
+    }
+}
+proc unstub_codes {} {
+    rename model::characterise {}
+    rename model::edges {}
+    rename characterise_saved model::characterise
+    rename edges_saved model::edges
+}
+set middle_parameters [dict create f0_ghz 31.0 q 4.1 eta 1.1 swing_v 0.82 shift 0.0]
+set middle_edges [dict create lower 57.5 upper 66.2]
+
+test codes-1.1 {each other code is characterised at its own f0 and prints its own figures} -setup {
+    stub_codes -1
+} -body {
+    model::code_figures {5 29.0e9 3 31.0e9} $middle_parameters $middle_edges
+    set ::calls
+} -cleanup {
+    unstub_codes
+} -result {{characterise 5 29.0e9} {edges edges_c5}} -output "q_code3 = 4.100
+eta_code3 = 1.100
+swing_v_code3 = 0.820
+width_code3 = 0.14066
+code 5
+q_code5 = 4.500
+eta_code5 = 1.100
+swing_v_code5 = 0.800
+width_code5 = 0.02222
+"
+
+test codes-1.2 {a code that does not free-run prints why and gets no figures} -setup {
+    stub_codes -1
+} -body {
+    model::code_figures {7 0.0 3 31.0e9} $middle_parameters $middle_edges
+    set ::calls
+} -cleanup {
+    unstub_codes
+} -result {} -match glob -output "q_code3 = 4.100
+*width_code3 = 0.14066
+  code 7 does not free-run at this corner, so it has no Q, Iinj/Iosc, swing or width
+"
+
+test codes-1.3 {a code whose locked run fails stops the figures} -setup {
+    stub_codes 4
+} -body {
+    model::code_figures {3 31.0e9 4 30.0e9 5 29.0e9} $middle_parameters $middle_edges
+} -cleanup {
+    unstub_codes
+} -returnCodes error -match glob -output "*width_code3 = 0.14066
+code 4
+" -result {model: twice f0 does not lock at code 4}
+
 # Seeds of the edge searches from a parameter file
 proc write_parameters {text} {
     set root [makeDirectory seeds_root]

@@ -1,5 +1,6 @@
 """Tests of the gonlock trim procedure"""
 
+import random
 import re
 import shutil
 import subprocess
@@ -98,6 +99,11 @@ def window_ends(records, code):
 
 def stdout_lines(result, keyword):
     return [line for line in result.stdout.splitlines() if line.split()[:1] == [keyword]]
+
+
+def per_code(value, source):
+    # Table or output fields of one width or shift line a code, the same for every code
+    return [[str(code), value, *source.split()] for code in range(8)]
 
 
 def assert_refused(result, table, status):
@@ -353,6 +359,82 @@ def test_pick_outside_every_window(tmp_path):
     assert "no window holds 80.000 GHz" in result.stderr
 
 
+# Unequal widths
+
+def test_handover_passes_over_a_nested_window():
+    # Code 4 (58.5 to 60.5) lies inside code 5 (55 to 61), whose margin is the larger
+    # throughout, so the pick goes from code 5 straight to code 3 at the middle of
+    # their overlap, (61 + 59.5) / 2. Neighbours in frequency would give 5 to 4 at
+    # 59.75 and 4 to 3 at 60.0.
+    windows = [gonlock_trim.Window(code=5, f0=29.0, low=55.0, high=61.0),
+               gonlock_trim.Window(code=4, f0=29.8, low=58.5, high=60.5),
+               gonlock_trim.Window(code=3, f0=31.3, low=59.5, high=65.5)]
+    assert gonlock_trim.find_handovers(windows) == [(60.25, 5, 3)]
+    assert gonlock_trim.pick_code(windows, 60.15) == 5
+    assert gonlock_trim.pick_code(windows, 60.35) == 3
+
+    # Only the overlap that the pick crosses is judged, 61 - 59.5
+    assessment = gonlock_trim.assess(windows)
+    assert assessment.judged_codes == [5, 3]
+    assert assessment.overlap == pytest.approx(1.5, abs=MHZ)
+
+
+def test_handover_of_unequal_neighbours():
+    # A wide code 4 (57 to 64, centre 60.5) and a narrow code 3 (62 to 64.5, centre
+    # 63.25): the margins 64 - f and f - 62 are equal at 63.0, the middle of the
+    # overlap, not at the middle of the centres, 61.875
+    windows = [gonlock_trim.Window(code=4, f0=30.0, low=57.0, high=64.0),
+               gonlock_trim.Window(code=3, f0=31.5, low=62.0, high=64.5),
+               gonlock_trim.Window(code=2, f0=33.0, low=63.5, high=70.5)]
+    handovers = gonlock_trim.find_handovers(windows)
+    assert [(below, above) for _, below, above in handovers] == [(4, 3), (3, 2)]
+    assert handovers[0][0] == pytest.approx(63.0, abs=MHZ)
+    assert handovers[1][0] == pytest.approx(64.0, abs=MHZ)
+    assert gonlock_trim.pick_code(windows, 62.9) == 4
+    assert gonlock_trim.pick_code(windows, 63.1) == 3
+
+
+def scan_changes(windows, step):
+    # Pick at every step across the band and record each change of code
+    changes = []
+    count = round((gonlock_trim.BAND_HIGH_GHZ - gonlock_trim.BAND_LOW_GHZ) / step)
+    previous = None
+    for index in range(count + 1):
+        frequency = gonlock_trim.BAND_LOW_GHZ + index * step
+        code = gonlock_trim.best_window(windows, frequency).code
+        if previous is not None and code != previous:
+            changes.append((frequency, previous, code))
+        previous = code
+    return changes
+
+
+def test_handovers_match_a_fine_scan():
+    # Random parts with a width of their own for each code, against a 2 MHz scan
+    generator = random.Random(20240611)
+    step = 2e-3
+    compared = 0
+    nested = 0
+    for _ in range(100):
+        f0 = sorted((generator.uniform(26.0, 36.0) for _ in range(8)), reverse=True)
+        widths = {code: generator.uniform(0.02, 0.2) for code in range(8)}
+        shifts = {code: generator.uniform(-0.02, 0.02) for code in range(8)}
+        windows = gonlock_trim.make_windows(dict(enumerate(f0)), widths, shifts)
+        handovers = gonlock_trim.find_handovers(windows)
+        scanned = scan_changes(windows, step)
+
+        # Skip the rare part with two changes within a scan step
+        if any(b[0] - a[0] < 3 * step for a, b in zip(handovers, handovers[1:])):
+            continue
+        assert [(below, above) for _, below, above in handovers] \
+            == [(below, above) for _, below, above in scanned]
+        for (frequency, _, _), (scan, _, _) in zip(handovers, scanned):
+            assert scan - step <= frequency <= scan + 1e-9
+        compared += len(handovers)
+        nested += any(a.low <= b.low and b.high <= a.high for a in windows for b in windows if a != b)
+    assert compared > 200
+    assert nested > 10
+
+
 # Width option
 
 def test_width_option(tmp_path):
@@ -364,11 +446,11 @@ def test_width_option(tmp_path):
     assert low == pytest.approx(56.4, abs=MHZ)
     assert high == pytest.approx(63.6, abs=MHZ)
     assert high - low == pytest.approx(2 * (61.8 - 58.2), abs=MHZ)
-    assert records["width"] == [["0.120", "option"]]
-    assert records["shift"] == [["0.000", "option"]]
+    assert records["width"] == per_code("0.120", "option")
+    assert records["shift"] == per_code("0.000", "option")
     assert "# lock window from --width and --shift" in table.read_text()
-    assert stdout_lines(result, "width") == ["width 0.120 option"]
-    assert stdout_lines(result, "shift") == ["shift 0.000 option"]
+    assert stdout_lines(result, "width") == [f"width {code} 0.120 option" for code in range(8)]
+    assert stdout_lines(result, "shift") == [f"shift {code} 0.000 option" for code in range(8)]
 
 
 @pytest.mark.parametrize("options", [("--width", "0.12"), ("--shift", "0.01")])
@@ -429,8 +511,8 @@ def test_shift_window_ends(tmp_path):
     records = read_table(table)
     for code, (low, high) in SHIFTED_WINDOWS.items():
         assert window_ends(records, code) == pytest.approx((low, high), abs=MHZ)
-    assert records["shift"] == [["-0.040", "option"]]
-    assert records["width"] == [["0.100", "option"]]
+    assert records["shift"] == per_code("-0.040", "option")
+    assert records["width"] == per_code("0.100", "option")
 
 
 def test_shift_figures_and_picks(tmp_path):
@@ -479,7 +561,7 @@ def test_shift_limits_inclusive(shift):
 
 # Model parameter file
 
-# The narrowest corner is slow_hot, w = 0.1136 and s = 0.0123, so each window
+# Every code's narrowest corner is slow_hot, w = 0.1136 and s = 0.0123, so each window
 # is 2 f0 (1.0123 -+ 0.0568), that is 1.911 f0 to 2.1382 f0:
 #   code 4: 1.911 * 30.0 = 57.33 to 2.1382 * 30.0 = 64.146
 # typ would give 55.62 to 63.9 and fast_cold 54.18 to 63.3. A doubled width
@@ -500,14 +582,14 @@ MODEL_EDGE_MARGIN = 2.44196
 def test_model_takes_narrowest_corner(tmp_path, model):
     result, table = run_trim(tmp_path, "known.txt", "--model", str(CASES / model))
     assert result.returncode == 0, result.stderr
-    assert stdout_lines(result, "width") == ["width 0.1136 model slow_hot"]
-    assert stdout_lines(result, "shift") == ["shift 0.0123 model slow_hot"]
+    assert stdout_lines(result, "width") == [f"width {code} 0.1136 model slow_hot" for code in range(8)]
+    assert stdout_lines(result, "shift") == [f"shift {code} 0.0123 model slow_hot" for code in range(8)]
     assert figure(result, "overlap_ghz") == pytest.approx(MODEL_OVERLAP, abs=MHZ)
     assert figure(result, "edge_margin_ghz") == pytest.approx(MODEL_EDGE_MARGIN, abs=MHZ)
 
     records = read_table(table)
-    assert records["width"] == [["0.1136", "model", "slow_hot"]]
-    assert records["shift"] == [["0.0123", "model", "slow_hot"]]
+    assert records["width"] == per_code("0.1136", "model slow_hot")
+    assert records["shift"] == per_code("0.0123", "model slow_hot")
     assert window_ends(records, 4) == pytest.approx(MODEL_WINDOW_4, abs=MHZ)
     assert f"# lock window from {CASES / model}" in table.read_text()
 
@@ -525,20 +607,98 @@ def test_model_matches_options(tmp_path):
 
 
 def test_parse_model_columns_by_name():
+    # The shared width column holds 0.15 to 0.17 and must not be read
     for case in ("model_parameters.txt", "model_parameters_reversed.txt"):
         corners = gonlock_trim.parse_model((CASES / case).read_text(), case)
-        by_name = {corner.name: (corner.width, corner.shift) for corner in corners}
-        assert by_name == {"slow_hot": (0.1136, 0.0123),
-                           "typ": (0.138, -0.004),
-                           "fast_cold": (0.152, -0.021)}
-        assert gonlock_trim.narrowest_corner(corners).name == "slow_hot"
+        by_name = {corner.name: (corner.widths, corner.shift) for corner in corners}
+        assert by_name == {"slow_hot": ((0.1136,) * 8, 0.0123),
+                           "typ": ((0.138,) * 8, -0.004),
+                           "fast_cold": ((0.152,) * 8, -0.021)}
+        for code in range(8):
+            assert gonlock_trim.narrowest_corner(corners, code).name == "slow_hot"
 
 
 def test_narrowest_tie_ignores_order():
-    first = gonlock_trim.Corner("typ", 0.1, 0.01, 3)
-    second = gonlock_trim.Corner("slow_hot", 0.1, -0.01, 4)
-    assert gonlock_trim.narrowest_corner([first, second]).name == "slow_hot"
-    assert gonlock_trim.narrowest_corner([second, first]).name == "slow_hot"
+    first = gonlock_trim.Corner("typ", 0.01, (0.1,) * 8, 3)
+    second = gonlock_trim.Corner("slow_hot", -0.01, (0.1,) * 8, 4)
+    assert gonlock_trim.narrowest_corner([first, second], 3).name == "slow_hot"
+    assert gonlock_trim.narrowest_corner([second, first], 3).name == "slow_hot"
+
+
+def test_narrowest_skips_dashes():
+    # Code 7 has a dash at slow_hot, where every other code is narrowest
+    typ = gonlock_trim.Corner("typ", 0.0, (0.12,) * 7 + (0.11,), 3)
+    slow_hot = gonlock_trim.Corner("slow_hot", 0.01, (0.10,) * 7 + (None,), 4)
+    fast_hot = gonlock_trim.Corner("fast_hot", -0.01, (0.13,) * 7 + (0.09,), 5)
+    corners = [typ, slow_hot, fast_hot]
+    assert [gonlock_trim.narrowest_corner(corners, code).name for code in range(8)] \
+        == ["slow_hot"] * 7 + ["fast_hot"]
+
+
+# Each code takes its own narrowest corner in model_unequal_widths.txt:
+#   code  corner     w      s      window, 2 f0 (1 + s -+ w/2)
+#   0     typ        0.100   0.00  72.6 * 0.95   = 68.97    to 72.6 * 1.05   = 76.23
+#   1     slow_hot   0.100   0.01  68.4 * 0.96   = 65.664   to 68.4 * 1.06   = 72.504
+#   2     fast_hot   0.115  -0.01  65.12 * 0.9325 = 60.7244 to 65.12 * 1.0475 = 68.2132
+#   3     slow_hot   0.125   0.01  62.6 * 0.9475 = 59.3135  to 62.6 * 1.0725 = 67.1385
+#   4     slow_hot   0.100   0.01  60.0 * 0.96   = 57.6     to 60.0 * 1.06   = 63.6
+#   5     fast_hot   0.105  -0.01  57.8 * 0.9375 = 54.1875  to 57.8 * 1.0425 = 60.2565
+#   6     slow_hot   0.095   0.01  55.6 * 0.9625 = 53.515   to 55.6 * 1.0575 = 58.797
+#   7     fast_hot   0.085  -0.01  52.8 * 0.9475 = 50.028   to 52.8 * 1.0325 = 54.516
+# Code 7 has a dash at slow_hot. One corner for every code would give code 4
+# 57.6 to 63.6 only at slow_hot, and code 5 54.91 to 61.85 there.
+UNEQUAL_SOURCES = {0: "typ", 1: "slow_hot", 2: "fast_hot", 3: "slow_hot",
+                   4: "slow_hot", 5: "fast_hot", 6: "slow_hot", 7: "fast_hot"}
+UNEQUAL_WIDTHS = {0: "0.100", 1: "0.100", 2: "0.115", 3: "0.125",
+                  4: "0.100", 5: "0.105", 6: "0.095", 7: "0.085"}
+UNEQUAL_SHIFTS = {"typ": "0.000", "slow_hot": "0.010", "fast_hot": "-0.010"}
+UNEQUAL_WINDOWS = {0: (68.97, 76.23), 2: (60.7244, 68.2132), 4: (57.6, 63.6),
+                   5: (54.1875, 60.2565), 7: (50.028, 54.516)}
+
+# 57 GHz is picked into code 5, min(2.8125, 3.2565), ahead of code 6 at 1.797.
+# 66 GHz is picked into code 2, min(5.2756, 2.2132), ahead of code 3 at 1.1385.
+# Judged overlaps 5|4 60.2565 - 57.6 = 2.6565, 4|3 4.2865 and 3|2 6.4141.
+UNEQUAL_OVERLAP = 2.6565
+UNEQUAL_EDGE_MARGIN = 2.2132
+
+# 59.25: code 4 1.65, code 5 1.0065. 61.5: code 3 2.1865, code 4 2.1.
+# 63.75: code 3 3.3885, code 2 3.0256.
+UNEQUAL_PICKS = {57.0: 5, 59.25: 4, 61.5: 3, 63.75: 3, 66.0: 2}
+UNEQUAL_HANDOVERS = [(58.92825, 5, 4), (61.45675, 4, 3), (63.93145, 3, 2)]
+
+
+def test_model_unequal_widths(tmp_path):
+    result, table = run_trim(tmp_path, "known.txt", "--model", str(CASES / "model_unequal_widths.txt"))
+    assert result.returncode == 0, result.stderr
+    assert figure(result, "overlap_ghz") == pytest.approx(UNEQUAL_OVERLAP, abs=MHZ)
+    assert figure(result, "edge_margin_ghz") == pytest.approx(UNEQUAL_EDGE_MARGIN, abs=MHZ)
+
+    records = read_table(table)
+    assert records["width"] == [[str(code), UNEQUAL_WIDTHS[code], "model", UNEQUAL_SOURCES[code]]
+                                for code in range(8)]
+    assert records["shift"] == [[str(code), UNEQUAL_SHIFTS[UNEQUAL_SOURCES[code]], "model",
+                                 UNEQUAL_SOURCES[code]] for code in range(8)]
+    for code, ends in UNEQUAL_WINDOWS.items():
+        assert window_ends(records, code) == pytest.approx(ends, abs=MHZ)
+
+    picks = {float(fields[0]): int(fields[1]) for fields in records["pick"]}
+    assert picks == UNEQUAL_PICKS
+    handovers = [(float(f), int(below), int(above)) for f, below, above in records["handover"]]
+    assert len(handovers) == len(UNEQUAL_HANDOVERS)
+    for (frequency, below, above), expected in zip(handovers, UNEQUAL_HANDOVERS):
+        assert frequency == pytest.approx(expected[0], abs=MHZ)
+        assert (below, above) == expected[1:]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("swapped.txt", "does not fall"),
+    ("missing.txt", "no measurement for code 5"),
+])
+def test_invalid_measurements_with_model(tmp_path, case, message):
+    result, table = run_trim(tmp_path, case, "--model", str(CASES / "model_unequal_widths.txt"))
+    assert_refused(result, table, 2)
+    assert message in result.stderr
+    assert "overlap_ghz" not in result.stdout
 
 
 def test_default_model_beside_script(tmp_path):
@@ -548,8 +708,8 @@ def test_default_model_beside_script(tmp_path):
     result, table = run_trim(tmp_path, "known.txt", script=script, cwd=elsewhere)
     assert result.returncode == 0, result.stderr
     records = read_table(table)
-    assert records["width"] == [["0.1136", "model", "slow_hot"]]
-    assert records["shift"] == [["0.0123", "model", "slow_hot"]]
+    assert records["width"] == per_code("0.1136", "model slow_hot")
+    assert records["shift"] == per_code("0.0123", "model slow_hot")
     assert window_ends(records, 4) == pytest.approx(MODEL_WINDOW_4, abs=MHZ)
     model = script.parent.parent / "model" / "parameters.txt"
     assert f"# lock window from {model}" in table.read_text()
@@ -570,25 +730,28 @@ def test_options_skip_default_model(tmp_path):
                              script=script, cwd=elsewhere)
     assert result.returncode == 0, result.stderr
     records = read_table(table)
-    assert records["width"] == [["0.100", "option"]]
+    assert records["width"] == per_code("0.100", "option")
     assert window_ends(records, 4) == pytest.approx((54.6, 60.6), abs=MHZ)
 
 
 @pytest.mark.parametrize("case, message", [
-    ("model_missing_column.txt", "model_missing_column.txt:2: the header line has no column shift"),
-    ("model_nan_width.txt", "model_nan_width.txt:4: corner typ: width 'nan' is not finite"),
+    ("model_missing_column.txt", "model_missing_column.txt:2: the header line has no column shift\n"),
+    ("model_nan_width.txt", "model_nan_width.txt:4: corner typ: width_code2 'nan' is not finite"),
     ("model_repeated_corner.txt",
      "model_repeated_corner.txt:5: corner slow_hot is repeated (first on line 3)"),
     ("model_no_header.txt",
-     "model_no_header.txt:2: the header line has no column corner, width, shift"),
+     "model_no_header.txt:2: the header line has no column corner, shift, width_code0, width_code1"),
     ("model_empty.txt", "model_empty.txt: no header line of column names"),
     ("model_no_rows.txt", "model_no_rows.txt: no corner rows"),
     ("model_percent_width.txt",
-     "model_percent_width.txt:5: corner fast_cold: width 15.2 must lie between 0 and 1"),
+     "model_percent_width.txt:5: corner fast_cold: width_code3 15.2 must lie between 0 and 1"),
     ("model_shift_range.txt",
      "model_shift_range.txt:3: corner slow_hot: shift 0.4 must lie between -0.2 and 0.2"),
     ("model_nonnumeric_shift.txt", "model_nonnumeric_shift.txt:4: corner typ: shift '-' is not a number"),
-    ("model_short_row.txt", "model_short_row.txt:4: expected 5 fields as in the header, got 4"),
+    ("model_short_row.txt", "model_short_row.txt:4: expected 12 fields as in the header, got 11"),
+    ("model_garbled_width.txt", "model_garbled_width.txt:3: corner typ: width_code4 '0.1O0' is not a number"),
+    ("model_code_dashes.txt",
+     "model_code_dashes.txt: code 6 has no width at any corner, only '-' in width_code6"),
 ])
 def test_invalid_model(tmp_path, case, message):
     result, table = run_trim(tmp_path, "known.txt", "--model", str(CASES / case))

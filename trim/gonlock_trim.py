@@ -5,14 +5,17 @@ import math
 import os
 import re
 import sys
+from collections.abc import Mapping
 from dataclasses import dataclass
 
 ROOT = os.path.dirname(os.path.dirname(os.path.realpath(__file__)))
 DEFAULT_MODEL = os.path.join(ROOT, "model", "parameters.txt")
-MODEL_COLUMNS = ("corner", "width", "shift")
+CODES = range(8)
+WIDTH_COLUMNS = tuple(f"width_code{code}" for code in CODES)
+MODEL_COLUMNS = ("corner", "shift") + WIDTH_COLUMNS
+NO_WIDTH = "-"
 MAX_SHIFT = 0.2
 
-CODES = range(8)
 F0_MIN_GHZ = 25.0
 F0_MAX_GHZ = 40.0
 BAND_LOW_GHZ = 57.0
@@ -55,21 +58,37 @@ class Window:
 @dataclass(frozen=True)
 class Corner:
     name: str
-    width: float
     shift: float
+    widths: tuple
     line: int
 
 
 @dataclass(frozen=True)
-class WindowModel:
+class CodeModel:
     width: float
     shift: float
     source: str
+
+
+@dataclass(frozen=True)
+class WindowModel:
+    codes: dict
     origin: str
 
+    @classmethod
+    def uniform(cls, width, shift, source, origin):
+        return cls({code: CodeModel(width, shift, source) for code in CODES}, origin)
+
+    def widths(self):
+        return {code: model.width for code, model in self.codes.items()}
+
+    def shifts(self):
+        return {code: model.shift for code, model in self.codes.items()}
+
     def lines(self):
-        return [f"width {fraction_text(self.width)} {self.source}",
-                f"shift {fraction_text(self.shift)} {self.source}"]
+        ordered = sorted(self.codes.items())
+        return ([f"width {code} {fraction_text(model.width)} {model.source}" for code, model in ordered]
+                + [f"shift {code} {fraction_text(model.shift)} {model.source}" for code, model in ordered])
 
 
 @dataclass
@@ -160,9 +179,9 @@ def check_order(f0_by_code, source="measurements"):
         raise InputError(errors)
 
 
-def check_width(width):
+def check_width(width, name="width"):
     if not math.isfinite(width) or not 0.0 < width < 1.0:
-        raise InputError([f"width {width!r} must lie between 0 and 1"])
+        raise InputError([f"{name} {width!r} must lie between 0 and 1"])
     return width
 
 
@@ -214,25 +233,40 @@ def parse_model(text, source="model"):
                           f"(first on line {corners[name].line})")
             continue
         try:
-            width = check_width(read_number(fields[columns["width"]], "width"))
             shift = check_shift(read_number(fields[columns["shift"]], "shift"))
+            widths = tuple(read_code_width(fields[columns[column]], column) for column in WIDTH_COLUMNS)
         except InputError as error:
             errors.append(f"{where}: corner {name}: {error}")
             continue
-        corners[name] = Corner(name, width, shift, number)
+        corners[name] = Corner(name, shift, widths, number)
 
     if header is None:
         errors.append(f"{source}: no header line of column names")
     elif not corners and not errors:
         errors.append(f"{source}: no corner rows")
+
+    # Check that every code has a width somewhere
+    if corners and not errors:
+        for code in CODES:
+            if all(corner.widths[code] is None for corner in corners.values()):
+                errors.append(f"{source}: code {code} has no width at any corner, "
+                              f"only '{NO_WIDTH}' in {WIDTH_COLUMNS[code]}")
     if errors:
         raise InputError(errors)
     return list(corners.values())
 
 
-def narrowest_corner(corners):
+def read_code_width(text, name):
+    # A dash stands for a code that does not free-run at that corner
+    if text == NO_WIDTH:
+        return None
+    return check_width(read_number(text, name), name)
+
+
+def narrowest_corner(corners, code):
     # Break an exact tie by name, so the order of the rows never matters
-    return min(corners, key=lambda corner: (corner.width, corner.name))
+    measured = [corner for corner in corners if corner.widths[code] is not None]
+    return min(measured, key=lambda corner: (corner.widths[code], corner.name))
 
 
 def read_window_model(path):
@@ -241,15 +275,26 @@ def read_window_model(path):
             text = handle.read()
     except (OSError, UnicodeDecodeError) as error:
         raise InputError([f"cannot read the model file {path}: {error}"]) from error
-    corner = narrowest_corner(parse_model(text, path))
-    return WindowModel(corner.width, corner.shift, f"model {corner.name}", path)
+    corners = parse_model(text, path)
+    codes = {}
+    for code in CODES:
+        corner = narrowest_corner(corners, code)
+        codes[code] = CodeModel(corner.widths[code], corner.shift, f"model {corner.name}")
+    return WindowModel(codes, path)
 
 
 def make_windows(f0_by_code, width, shift):
-    """Return the input windows, 2 f0 (1 + s - w/2) to 2 f0 (1 + s + w/2), in frequency order."""
+    """Return the input windows, 2 f0 (1 + s - w/2) to 2 f0 (1 + s + w/2), in frequency order.
+
+    width and shift are each one number for every code, or a mapping from code to
+    number.
+    """
+    def of(value, code):
+        return value[code] if isinstance(value, Mapping) else value
+
     windows = [Window(code, f0,
-                      2.0 * f0 * (1.0 + shift - width / 2.0),
-                      2.0 * f0 * (1.0 + shift + width / 2.0))
+                      2.0 * f0 * (1.0 + of(shift, code) - of(width, code) / 2.0),
+                      2.0 * f0 * (1.0 + of(shift, code) + of(width, code) / 2.0))
                for code, f0 in f0_by_code.items()]
     return sorted(windows, key=lambda window: window.low)
 
@@ -269,11 +314,48 @@ def pick_window(windows, frequency):
     return best if best.margin(frequency) >= 0.0 else None
 
 
+def pick_path(windows, low=BAND_LOW_GHZ, high=BAND_HIGH_GHZ):
+    """Return the windows picked from low to high in order, and the changes between them.
+
+    Each change is (frequency, window below, window above). A window's margin
+    rises at slope 1 from its lower end to its centre and falls at slope 1 to
+    its upper end. Two margins become equal only where a rising side meets a
+    falling one, at the middle of the two ends, or along sides that coincide,
+    which end at a centre. The pick holds between those points, so it is taken
+    at each of them and halfway to the next. With unequal widths a narrow
+    window can lie inside a wide one and never be picked, so the pick can pass
+    between windows that are not neighbours in frequency.
+    """
+    points = {low, high}
+    for window in windows:
+        for other in windows:
+            points.add((window.high + other.low) / 2.0)
+    points = sorted(point for point in points if low <= point <= high)
+
+    # Take the pick at every point, and halfway to the next
+    samples = []
+    for left, right in zip(points, points[1:]):
+        samples += [left, (left + right) / 2.0]
+    samples.append(points[-1])
+
+    # Keep each change, at the point on either side of it
+    # Points sit at the even places of the samples.
+    path = [best_window(windows, samples[0])]
+    changes = []
+    for index in range(1, len(samples)):
+        window = best_window(windows, samples[index])
+        if window != path[-1]:
+            point = samples[index] if index % 2 == 0 else samples[index - 1]
+            changes.append((point, path[-1], window))
+            path.append(window)
+    return path, changes
+
+
 def assess(windows):
-    """Judge a part from its windows, sorted by frequency.
+    """Judge a part from its windows.
 
     Each band edge is judged in the window that the pick gives it. Only the
-    overlaps between neighbours from the window of 57 GHz to that of 66 GHz
+    overlaps between windows that the pick passes between from 57 to 66 GHz
     are judged, because no input in the band is picked into any other
     window. An overlap that reaches into the guard band beside an edge is
     left out when the edge itself sits in the next window inward.
@@ -294,9 +376,8 @@ def assess(windows):
             reasons.append(f"{edge:g} GHz lies {margin:.3f} GHz inside the window of "
                            f"code {window.code}, less than {MIN_EDGE_MARGIN_GHZ:.3f} GHz")
 
-    # Judge neighbours between the two edge windows
-    first, last = sorted((windows.index(low_window), windows.index(high_window)))
-    judged = windows[first:last + 1]
+    # Judge the windows that the pick passes between
+    judged, _ = pick_path(windows)
     overlaps = []
     for lower, upper in zip(judged, judged[1:]):
         overlap = lower.high - upper.low
@@ -323,17 +404,10 @@ def pick_code(windows, frequency):
 def find_handovers(windows):
     """Return (frequency, code below, code above) where the pick changes in the band.
 
-    Both ends of every window are its own f0 times the same two positive
-    factors, so each window wins around its own centre and the pick moves
-    only between neighbours in frequency. The margins of neighbours are
-    equal at the middle of their overlap.
+    The margins of the two windows are equal there, at the middle of their
+    overlap. With unequal widths the two need not be neighbours in frequency.
     """
-    handovers = []
-    for lower, upper in zip(windows, windows[1:]):
-        frequency = (lower.high + upper.low) / 2.0
-        if BAND_LOW_GHZ <= frequency <= BAND_HIGH_GHZ:
-            handovers.append((frequency, lower.code, upper.code))
-    return handovers
+    return [(frequency, below.code, above.code) for frequency, below, above in pick_path(windows)[1]]
 
 
 def ghz(value):
@@ -355,11 +429,12 @@ def format_table(windows, window_model, assessment, picks):
     fields separated by single spaces, so a Tcl script can read it with
     split and lindex. Frequencies are in GHz (f0 with four decimals, input
     frequencies with three). Each code's window runs from
-    2 f0 (1 + S - W/2) to 2 f0 (1 + S + W/2).
+    2 f0 (1 + S - W/2) to 2 f0 (1 + S + W/2) with its own W and S.
 
-        width W SOURCE            relative lock width, SOURCE is "model CORNER"
-                                  or "option"
-        shift S SOURCE            relative centre shift, SOURCE as for width
+        width CODE W SOURCE       relative lock width of a code, one line a code,
+                                  SOURCE is "model CORNER" or "option"
+        shift CODE S SOURCE       relative centre shift of a code, one line a
+                                  code, SOURCE as for width
         overlap_ghz X             smallest judged overlap, or none
         edge_margin_ghz Y         smaller margin of 57 and 66 GHz
         code CODE F0 LOW HIGH     one line a code, codes 0 to 7
@@ -410,8 +485,8 @@ def parse_arguments(argv):
         prog="gonlock_trim.py",
         description="Check a gonlock part from its free-running frequencies "
                     "and write its code table.",
-        epilog="The lock window is taken from the narrowest corner of the model file "
-               "unless --width and --shift are given. "
+        epilog="Each code takes the width and shift of its narrowest corner in the model "
+               "file, unless --width and --shift give every code the same ones. "
                "Exit status: 0 table written, 1 table not writable, 2 invalid input, "
                "3 part rejected. "
                "The figures overlap_ghz and edge_margin_ghz are printed "
@@ -423,7 +498,8 @@ def parse_arguments(argv):
                         help="model parameter file, one row a corner "
                              "(default model/parameters.txt in the repository)")
     parser.add_argument("--width", type=float, default=None,
-                        help="relative lock width, given with --shift instead of the model file")
+                        help="relative lock width of every code, given with --shift instead "
+                             "of the model file")
     parser.add_argument("--shift", type=float, default=None,
                         help=f"relative shift of the window centre from 2 f0, "
                              f"-{MAX_SHIFT:g} to {MAX_SHIFT:g}, given with --width")
@@ -449,8 +525,8 @@ def choose_window_model(arguments):
         return read_window_model(arguments.model or DEFAULT_MODEL)
     if arguments.model is not None:
         raise InputError(["--model cannot be given with --width and --shift"])
-    return WindowModel(check_width(arguments.width), check_shift(arguments.shift),
-                       "option", "--width and --shift")
+    return WindowModel.uniform(check_width(arguments.width), check_shift(arguments.shift),
+                               "option", "--width and --shift")
 
 
 def run(arguments):
@@ -492,7 +568,7 @@ def run(arguments):
         return input_error(error)
 
     # Judge the part
-    windows = make_windows(f0_by_code, window_model.width, window_model.shift)
+    windows = make_windows(f0_by_code, window_model.widths(), window_model.shifts())
     assessment = assess(windows)
     overlap = "none" if assessment.overlap is None else ghz(assessment.overlap)
     print(f"overlap_ghz = {overlap}")

@@ -11,7 +11,7 @@ namespace eval lock {
     variable slack 1e-9
 
     # Decimals printed for each figure unit
-    variable decimals {width 5 shift 5 _deg 2 _ghz 3 _pct 2 _mv 1 _mw 2 _ua 3 _dbm 1 _v 3 _ohm 1}
+    variable decimals {width 5 width_code? 5 shift 5 _deg 2 _ghz 3 _pct 2 _mv 1 _mw 2 _ua 3 _dbm 1 _v 3 _ohm 1}
 
     # Test calls made by the last edge search
     variable calls 0

@@ -2,6 +2,18 @@
 
 namespace eval model {
     variable pi [expr {acos(-1)}]
+    variable middle 3
+}
+
+# Name of one code's run or log
+# The middle code keeps the bare name that CI's model bench has always used, and
+# every other code adds its own suffix, so that a bench of several codes keeps each deck.
+proc model::run_name {base code} {
+    variable middle
+    if {$code == $middle} {
+        return $base
+    }
+    return ${base}_c$code
 }
 
 # Measures of a tank's impedance between two nodes, fed 1 A of ac current
@@ -104,11 +116,13 @@ proc model::injection {name fin code} {
 
 # Lock edges of the timed model at one code's f0, GHz
 # parameters holds f0_ghz, q, eta, swing_v and shift. The sweep runs 10 GHz
-# either side of twice f0 in steps of 0.01 GHz.
-proc model::edges {parameters} {
+# either side of twice f0 in steps of 0.01 GHz. The image and the log take the
+# name given, under model/ in the run folder.
+proc model::edges {parameters {name edges}} {
     set build [file join $sim::dir model]
     file mkdir $build
-    set image [file join $build edges.vvp]
+    set image [file join $build $name.vvp]
+    set log [file join $build $name.log]
     set centre [expr {2.0 * [dict get $parameters f0_ghz]}]
     set options {}
     foreach {name key} {F0_GHZ f0_ghz Q q ETA eta SWING_V swing_v SHIFT shift} {
@@ -120,8 +134,8 @@ proc model::edges {parameters} {
     # Build and run the edge finder in Icarus
     set sources [lmap name {gonlock.sv gonlock_edges.sv} {file join $sim::root model $name}]
     exec iverilog -g2012 -o $image {*}$options {*}$sources 2>@1
-    set status [catch {exec vvp -n $image > [file join $build edges.log] 2>@1} message]
-    set file [open [file join $build edges.log] r]
+    set status [catch {exec vvp -n $image > $log 2>@1} message]
+    set file [open $log r]
     set text [read $file]
     close $file
     if {$status} {
@@ -143,12 +157,37 @@ proc model::characterise {code {f0 ""}} {
     }
     set centre [expr {2.0 * $f0}]
     set tank [q $code]
-    set injection [injection centre $centre $code]
+    set injection [injection [run_name centre $code] $centre $code]
     if {![dict get $injection locked]} {
         error [format "model: twice f0 (%.3f GHz) does not lock at code %d" [expr {$centre / 1e9}] $code]
     }
     return [dict create f0_ghz [expr {$f0 / 1e9}] q [dict get $tank q] eta [dict get $injection eta] \
         swing_v [dict get $injection tank_v] shift 0.0 peak_mv [dict get $injection peak_mv]]
+}
+
+# Figures of every code from its own parameters
+# f0 maps each code to its free-running frequency in Hz, 0 where it does not
+# free-run. The middle code takes the parameters and model edges already found for
+# it, and every other code is characterised here, so a locked run that fails stops it.
+proc model::code_figures {f0 parameters edges} {
+    variable middle
+    foreach code [lsort -integer [dict keys $f0]] {
+        if {[dict get $f0 $code] == 0.0} {
+            puts "  code $code does not free-run at this corner, so it has no Q, Iinj/Iosc, swing or width"
+            continue
+        }
+        set own $parameters
+        set own_edges $edges
+        if {$code != $middle} {
+            puts "code $code"
+            set own [characterise $code [dict get $f0 $code]]
+            set own_edges [model::edges $own [run_name edges $code]]
+        }
+        foreach name {q eta swing_v} {
+            lock::figure ${name}_code$code [dict get $own $name]
+        }
+        lock::figure width_code$code [width $own_edges]
+    }
 }
 
 # Relative width of a lock window from its edges, against its middle
