@@ -403,15 +403,22 @@ module gonlock_tb;
     endtask
 
     // Measure outp's mean frequency from its rising edges over a window
-    // The last rise before the window is the first edge counted.
-    task automatic measure(input time window, output real f_ghz);
+    // The last rise before the window is the first edge counted. With own set it
+    // measures the third model, whose codes have their own parameters.
+    task automatic measure_of(input bit own, input time window, output real f_ghz);
         int n_a;
         time t_a;
-        n_a = n_outp_rise;
-        t_a = t_outp_rise;
+        n_a = own ? n_own_rise : n_outp_rise;
+        t_a = own ? t_own_rise : t_outp_rise;
         #(window);
-        if (n_outp_rise - n_a < 2) $fatal(1, "outp stopped before %0t fs", $time);
-        f_ghz = 1.0e6 * real'(n_outp_rise - n_a) / real'(t_outp_rise - t_a);
+        if ((own ? n_own_rise : n_outp_rise) - n_a < 2)
+            $fatal(1, "%s stopped before %0t fs", own ? "the third model's outp" : "outp", $time);
+        f_ghz = 1.0e6 * real'((own ? n_own_rise : n_outp_rise) - n_a)
+              / real'((own ? t_own_rise : t_outp_rise) - t_a);
+    endtask
+
+    task automatic measure(input time window, output real f_ghz);
+        measure_of(1'b0, window, f_ghz);
     endtask
 
     // Check lock: one outp change on each rfin rise, at exactly fin/2
@@ -608,17 +615,6 @@ module gonlock_tb;
         rises = n_rfin_rise - rises;
         shared_locked = n_outp_change - changes == rises && n_outp_off == off;
         own_locked = n_own_change - own_changes == rises && n_own_off == own_off;
-    endtask
-
-    // Measure the third model's outp frequency from its rising edges over a window
-    task automatic measure_own(input time window, output real f_ghz);
-        int n_a;
-        time t_a;
-        n_a = n_own_rise;
-        t_a = t_own_rise;
-        #(window);
-        if (n_own_rise - n_a < 2) $fatal(1, "the third model's outp stopped before %0t fs", $time);
-        f_ghz = 1.0e6 * real'(n_own_rise - n_a) / real'(t_own_rise - t_a);
     endtask
 
     // Stop the input just after a rise, and return the last rise
@@ -941,7 +937,7 @@ module gonlock_tb;
         period = period_of(fin);
         fin = 1.0e6 / real'(period);
         #(200 * PS);
-        measure_own(2 * NS, f);
+        measure_of(1'b1, 2 * NS, f);
         expect_ghz("code 6 pulled, own figures", f, pulled_of(6, fin, dl_own(6)), TOL_BEAT);
         measure(2 * NS, f);
         expect_ghz("code 6 pulled, shared figures", f, beat_of(6, fin), TOL_BEAT);
