@@ -275,14 +275,17 @@ to 40 GHz, or when f0 does not fall from each code to the next, which
 points to swapped code wires or tester records.
 
 Each code gets the input window from 2 f0 (1 + s - w/2) to
-2 f0 (1 + s + w/2). The relative lock width w and the centre shift s are
-taken from the corner with the smallest w in model/parameters.txt, the
-timed model's parameters. The part is rejected when 57 or 66 GHz lies less
-than 0.5 GHz inside the window that holds it, or when two windows next to
-each other in frequency, from the window of 57 GHz to that of 66 GHz,
-overlap by less than 0.5 GHz. Each input frequency then gets the
-code whose window holds it with the largest margin, and the lower code on
-an exact tie. The procedure exits with one of these statuses:
+2 f0 (1 + s + w/2). Each code's relative lock width w is its own, taken
+from the corner where that code's width is smallest in model/parameters.txt
+(the timed model's parameters, columns width_code0 to width_code7), with
+that corner's centre shift s. The part is rejected when 57 or 66 GHz lies
+less than 0.5 GHz inside the window that holds it, or when two windows
+that the pick passes between from 57 to 66 GHz overlap by less than
+0.5 GHz. Each input frequency then gets the code whose window holds it
+with the largest margin, and the lower code on an exact tie. Because the
+widths differ, a narrow window can lie inside a wider one and never be
+picked, so the handovers are found wherever the margins of two windows are
+equal. The procedure exits with one of these statuses:
 
 .. list-table::
    :header-rows: 1
@@ -308,12 +311,12 @@ by fields separated by single spaces. Frequencies are in GHz.
 
    * - Line
      - Contents
-   * - ``width W SOURCE``
-     - Relative lock width, from ``model CORNER`` or ``option``
-   * - ``shift S SOURCE``
-     - Relative shift of the window centre from 2 f0
+   * - ``width CODE W SOURCE``
+     - One line a code: relative lock width, from ``model CORNER`` or ``option``
+   * - ``shift CODE S SOURCE``
+     - One line a code: relative shift of the window centre from 2 f0
    * - ``overlap_ghz X``
-     - Smallest judged overlap of neighbouring windows
+     - Smallest judged overlap of the windows that the pick passes between
    * - ``edge_margin_ghz Y``
      - Smaller margin of 57 and 66 GHz inside their windows
    * - ``code CODE F0 LOW HIGH``
@@ -337,13 +340,27 @@ f0 values::
    6 27.8
    7 26.4
 
-With w = 0.06 and s = 0 given as options (``--width 0.06 --shift 0``), it
-gives this table::
+With w = 0.06 and s = 0 given as options (``--width 0.06 --shift 0``),
+which give every code the same window, it gives this table::
 
    # gonlock trim table
    # lock window from --width and --shift
-   width 0.060 option
-   shift 0.000 option
+   width 0 0.060 option
+   width 1 0.060 option
+   width 2 0.060 option
+   width 3 0.060 option
+   width 4 0.060 option
+   width 5 0.060 option
+   width 6 0.060 option
+   width 7 0.060 option
+   shift 0 0.000 option
+   shift 1 0.000 option
+   shift 2 0.000 option
+   shift 3 0.000 option
+   shift 4 0.000 option
+   shift 5 0.000 option
+   shift 6 0.000 option
+   shift 7 0.000 option
    overlap_ghz 1.078
    edge_margin_ghz 0.934
    code 0 36.3000 70.422 74.778
@@ -411,20 +428,30 @@ macro at 0 dBm only.
    * - ``F0_CODE0_GHZ`` to ``F0_CODE7_GHZ``
      - Free-running output frequency of each code, GHz
    * - ``Q``
-     - Loaded tank Q
+     - Loaded tank Q of code 3
    * - ``ETA``
-     - Injection ratio Iinj/Iosc at 0 dBm
+     - Injection ratio Iinj/Iosc at 0 dBm of code 3
    * - ``SWING_V``
-     - Differential tank swing in lock at 0 dBm, V peak
+     - Differential tank swing in lock at 0 dBm of code 3, V peak
+   * - ``Q_CODE0`` to ``Q_CODE7``
+     - Each code's loaded tank Q, ``Q`` unless set
+   * - ``ETA_CODE0`` to ``ETA_CODE7``
+     - Each code's Iinj/Iosc, ``ETA`` unless set
+   * - ``SWING_V_CODE0`` to ``SWING_V_CODE7``
+     - Each code's swing, ``SWING_V`` unless set
    * - ``SHIFT``
      - Relative shift of the window centre under drive
 
 The model times each input period from two rising edges of rfin and judges
 it whenever the period or the code changes. The window is centred on
-fc = f0 (1 + SHIFT) of output frequency, and its relative width is
-w = k (2/pi) ETA/Q, where k = 0.23 + 0.73 SWING_V/(1 V) accounts for the
-transistors locking over less than the ideal width, and less still at a
-small swing. With the detuning d = fc - fin/2 and dL = fc w/2, an input
+fc = f0 (1 + SHIFT) of output frequency, and the relative width of code c
+is w = k (2/pi) ETA_CODEc/Q_CODEc, where k = 0.23 + 0.73 SWING_V_CODEc/(1 V)
+accounts for the transistors locking over less than the ideal width, and
+less still at a small swing. Each code takes its own Q, ETA and swing,
+because the bank moves all three: at typical Q falls from 5.6 at code 0 to
+3.5 at code 7 and the swing from 1.15 to 0.61 V. The line for k was fitted
+at code 3, for swings of 0.58 to 0.86 V, so the outer codes use it beyond
+the swings that it was fitted on. With the detuning d = fc - fin/2 and dL = fc w/2, an input
 locks when d is no larger than dL in magnitude, and the outputs then
 toggle on rfin's rising edges at exactly fin/2. Outside the window the
 outputs beat at fin/2 + sign(d) sqrt(d^2 - dL^2). When rfin stops for two periods, the
@@ -439,6 +466,18 @@ near 1 mV), so model/parameters.txt gives it no f0 there and the model
 must not be run with code 7 at that corner. The trim never picks code 7
 for 57 to 66 GHz on an ss part.
 
+The model's edges were compared with the transistors' for every code at
+every corner (make code-edges, commit e12ddb3, doc/code_edges.rst, extracted
+core with the bias, buffer, quadrature stage and coil as schematics). Between
+57 and 66 GHz every edge lies within 0.5 GHz of the transistors' except code
+4's upper edge at slow_hot, 0.625 GHz inside the model's, where the code's
+swing (0.48 V) lies below the swings that k was fitted on. Outside the band
+the model holds less well. The upper edges of codes 0 to 2, above 66 GHz,
+lie up to 1.625 GHz inside the model's, because the transistors' windows at
+those codes sit below 2 f0 while the model centres them on it, and at
+slow_hot the lower edges of codes 4 to 6 lie up to 0.875 GHz inside. The
+trim never picks a code near those edges for 57 to 66 GHz.
+
 A change from lock to a beat, or from a stopped input to f0, takes effect
 up to two input periods late, and a new pulled frequency applies from the
 half period in progress. The model locks at once, so it does not show the
@@ -449,20 +488,25 @@ The parameters for each corner are in model/parameters.txt, one row a
 corner, made by ``make model-params`` from block runs of the extracted core
 at that corner. f0 comes from free-running runs, Q from an ac run of the
 tank with the pair's bases held at ac ground, and ETA and SWING_V from a
-locked run at twice f0. Instantiate the model with the columns of the
-corner you simulate (f0_code0_ghz to f0_code7_ghz, q, eta, swing_v and
-shift)::
+locked run at twice f0, each code on its own. Instantiate the model with
+the columns of the corner you simulate (f0_code0_ghz to f0_code7_ghz,
+q_code0 to q_code7, eta_code0 to eta_code7, swing_v_code0 to swing_v_code7,
+q, eta, swing_v and shift)::
 
    gonlock #(
        .F0_CODE0_GHZ(f0_code0_ghz), /* ... */ .F0_CODE7_GHZ(f0_code7_ghz),
-       .Q(q), .ETA(eta), .SWING_V(swing_v), .SHIFT(shift)
+       .Q(q), .ETA(eta), .SWING_V(swing_v), .SHIFT(shift),
+       .Q_CODE0(q_code0), /* ... */ .Q_CODE7(q_code7),
+       .ETA_CODE0(eta_code0), /* ... */ .ETA_CODE7(eta_code7),
+       .SWING_V_CODE0(swing_v_code0), /* ... */ .SWING_V_CODE7(swing_v_code7)
    ) u_prescaler (
        .rfin(rfin), .en(en), .code(code), .outp(clk_p), .outn(clk_n)
    );
 
 The model's own testbench, model/gonlock_tb.sv, checks reset with unknown
 inputs, free running, lock on both sides of the centre, the beat on both
-sides of the window, a stopped input, en and every code. To run it in
+sides of the window, a stopped input, en, every code, and codes with their
+own Q, Iinj/Iosc and swing beside codes that take the shared ones. To run it in
 Icarus::
 
    iverilog -g2012 -o gonlock_tb.vvp model/gonlock.sv model/gonlock_tb.sv
@@ -689,9 +733,10 @@ disable and enable at every corner, at -20 and 85 C. The table gives each
 npn group's largest collector-emitter voltage, its collector current at
 that moment, and its largest reverse collector-base voltage, all at
 fast_hot (1.89 V) and -20 C, where they are highest. The npn13G2 is rated
-BVceo 1.4 V with an open base and BVcbo 3.8 V. A device whose base is held
-by a low impedance stands more than BVceo, and one that is off at its peak
-carries no avalanche current to run away with.
+BVceo 1.4 V with an open base and BVcbo 3.8 V. The buffer sinks are
+npn13G2v, whose model card is rated to 2.5 V of Vce. A device whose base is
+held by a low impedance stands more than BVceo, and one that is off at its
+peak carries no avalanche current to run away with.
 
 .. list-table::
    :header-rows: 1
@@ -703,40 +748,40 @@ carries no avalanche current to run away with.
      - Reverse Vcb peak
      - Base at the Vce peak
    * - Pair (Q1, Q2)
-     - 1.561 V
+     - 1.557 V
      - off
-     - 1.002 V
+     - 1.000 V
      - Pulled low through the 54 fF coupling MIM from the other collector,
        2.2 kohm to the bypassed vbase
    * - Injector Q3
-     - 1.369 V
-     - 1.32 mA
-     - 0.537 V
+     - 1.374 V
+     - 1.71 mA
+     - 0.531 V
      - 1 kohm to vtail and the input divider MIMs
    * - Buffer followers
-     - 1.437 V
-     - 0.62 mA
-     - 0.660 V
+     - 1.402 V
+     - 0.65 mA
+     - 0.656 V
      - The tank node, about 140 ohm differential at resonance
-   * - Buffer sinks
-     - 1.530 V
-     - 2.16 mA
-     - 0.685 V
+   * - Buffer sinks (npn13G2v)
+     - 1.512 V
+     - 2.62 mA
+     - 0.681 V
      - vbuf, the 250 uA diode reference, about 0.4 kohm with its
        degeneration
    * - Quadrature followers
-     - 1.467 V
-     - 1.34 mA
-     - 0.660 V
+     - 1.468 V
+     - 1.36 mA
+     - 0.656 V
      - The tank node
    * - Quadrature sinks
-     - 1.486 V
-     - 1.57 mA
+     - 1.485 V
+     - 1.63 mA
      - 0.954 V
      - vquad through 1 kohm and 40 fF
    * - Quadrature amplifiers and limiters
      - 1.120 V
-     - 0.51 mA
+     - 0.50 mA
      - 0.386 V
      - AC-coupled filter output, 2 kohm to vlimit
    * - Quadrature tails and bias leg
@@ -745,8 +790,13 @@ carries no avalanche current to run away with.
      - 1.421 V
      - vquad, pulled low with quad low
 
-The buffer sinks and the quadrature stage's followers and sinks carry
-current above BVceo at this corner, which is listed under Not met.
+The quadrature stage's followers and sinks carry current above BVceo at
+this corner, and the buffer followers reach 1.402 V in the first cycles of a
+run that starts enabled, which is listed under Not met. The buffer sinks,
+which carried 2.16 mA at 1.53 V as npn13G2, are now npn13G2v. A DC sweep of
+one quadrature sink with its own 1 kohm base feed at bcs and -20 C reverses
+its base current, where weak avalanche cancels it, at 1.575 V, 0.09 V above
+its peak.
 
 Not met
 -------
@@ -756,19 +806,17 @@ budgets of the design plan and records are not, and you should know them:
 
 * The pair's forward collector-base voltage reaches 0.88 V at fast_hot
   and -20 C, against the plan's 0.4 V. It is not a row of the specification.
-* Several npn devices carry current above the npn13G2's open-base BVceo of
-  1.4 V at 1.89 V and -20 C (see Device stress). Their bases are held by bias
-  lines, not left open, but the swing or supply that they see has not been
-  lowered.
-* The timed model gives every code the middle code's relative width. The
-  record of every code at every corner (make code-edges, commit 0f60b46,
-  doc/code_edges.rst), model against the extracted core with the bias,
-  buffer, quadrature stage and coil as schematics, puts code 0's
-  lower edge 0.625 GHz from the model's at typical and 0.875 GHz at
-  slow_cold, and the upper edges of codes 4 and 5 at slow_hot 0.625 and
-  0.875 GHz inside the model's. A chip simulation near those edges can be off
-  by that much. The model holds within 0.375 GHz at code 3 at every corner,
-  and within 0.5 GHz at every other edge between 57 and 66 GHz.
+* The quadrature stage's followers and sinks carry current above the
+  npn13G2's open-base BVceo of 1.4 V at 1.89 V and -20 C, and the buffer
+  followers reach 1.402 V (see Device stress). Their bases are held by the
+  tank or by bias lines, not left open, but the swing or supply that they
+  see has not been lowered.
+* The timed model gives each code its own width, but centres every window
+  on 2 f0. The record of every code at every corner (make code-edges,
+  commit e12ddb3, doc/code_edges.rst), model against the extracted core
+  with the bias, buffer, quadrature stage and coil as schematics, puts code
+  4's upper edge at slow_hot 0.625 GHz inside the model's, the only edge
+  between 57 and 66 GHz that is off by more than 0.5 GHz (see Timed model).
 * The tank runs from the coil pins to the bank are 24 to 60 um long against
   the plan's 10 um. Their 1.9 pH a side is included in every simulation.
 * At one crossed corner (ss with bcs passives, -20 C and 1.71 V) the

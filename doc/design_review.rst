@@ -62,8 +62,9 @@ that covers it. Tests are named by file, benches by sign-off bench and row.
      - 57 and 66 GHz must each lie 0.5 GHz inside a window. The width is to
        come from the narrowest characterised corner of the model.
      - tests/test_trim.py, the edge_66, edge_57, guard_low, guard_high and
-       model-file cases. The trim reads the width and centre shift of the
-       narrowest corner from model/parameters.txt, made by make model-params.
+       model-file cases. The trim reads each code's width, and the centre
+       shift, from that code's narrowest corner in model/parameters.txt,
+       made by make model-params.
    * - R8
      - A timestep search inside the coarse bracket could never fail.
      - Serious
@@ -337,14 +338,17 @@ named.
        from 64.3 to 71.7 GHz against the model's 63.7 to 73.6 GHz.
      - Serious
      - ``make code-edges`` records the model's and the transistors' edges of
-       every code at every corner, and the edges that the code's own Q,
-       Iinj/Iosc and swing give. It puts 4 of 62 edges between 57 and
-       66 GHz more than 0.5 GHz from the model's (code 0's lower edge at
-       typical and slow_cold, codes 4 and 5's upper edges at slow_hot), and
-       one of them stays off with the code's own parameters (code 5 at
-       slow_hot, 0.703 GHz). The model and the trim do not take each code's
-       own width yet, which is listed in signoff/pending.
-     - make code-edges, doc/code_edges.rst (every corner).
+       every code at every corner. With the middle code's width for every
+       code it put 4 of 62 edges between 57 and 66 GHz more than 0.5 GHz
+       from the model's (commit 0f60b46). The model now takes each code's
+       own Q, Iinj/Iosc and swing from that code's ac and locked runs, and
+       the trim takes each code's own width from its narrowest corner. The
+       record at commit e12ddb3 puts 1 of 62 edges off in band (code 4's
+       upper edge at slow_hot, 0.625 GHz), and the datasheet states where
+       the model holds. The rest stays listed in signoff/pending.
+     - make code-edges, doc/code_edges.rst (every corner); model/gonlock_tb.sv
+       (codes with their own Q, Iinj/Iosc and swing); tests/test_trim.py
+       (unequal widths, dashes, nested windows).
    * - X2
      - Every macro figure was labelled as extracted, while the bias,
        buffer and coil are schematics.
@@ -360,8 +364,13 @@ named.
      - The stress bench prints each npn's peak Vce, its reverse Vcb and the
        collector current at the Vce peak, at both temperatures, for the
        pair, Q3, the buffer and the quadrature stage. The datasheet gives
-       them against BVceo and BVcbo. Devices that carry current above BVceo
-       are not yet brought under it, which is listed in signoff/pending.
+       them against BVceo and BVcbo. The buffer sinks, which carried
+       2.16 mA at 1.53 V, are now npn13G2v, rated to 2.5 V in the kit's
+       model card, and their slower fall brought the buffer followers from
+       1.437 to 1.402 V (doc/failures.rst, "Buffer sinks above BVceo", with
+       the three cures that were tried and dropped). The quadrature stage's
+       followers (1.468 V) and sinks (1.485 V) still carry current above
+       BVceo, which is listed in signoff/pending.
      - stress bench, the group figures such as sink_vce_v.
    * - X4
      - The crossed-corner and coil records were made on the schematic core.

@@ -430,3 +430,37 @@ so the coupling changes the injection, but no run has yet measured how much
 of the later pull-in comes from it. The macro is signed off with k = 0, and the datasheet asks for a coil
 whose halves couple at k = 0 or below. The design is not changed for it, and
 it stands in signoff/pending (coil_coupling).
+
+Buffer sinks above BVceo
+------------------------
+
+The stress bench at fast_hot, -20 C and 1.89 V measured the buffer sinks
+(npn13G2, Nx = 10) at 1.53 V of Vce while carrying 2.16 mA, above the
+npn13G2's open-base BVceo of 1.4 V. A DC sweep of one sink with its own
+emitter degeneration and about 400 ohm at its base put the reversal of its
+base current, where weak avalanche cancels it, at 1.66 V at 2.2 mA and
+1.57 V at 0.8 mA (bcs, -20 C). A sink's collector follows the output over
+twice the tank's single-ended swing, from 0.45 to 1.52 V at ff, -20 C with
+code 0, while the output trough left it only 0.31 V at slow_cold. These
+were tried and dropped:
+
+* A resistor between the output and each sink, or more emitter
+  degeneration, moves the trough down with the peak, and slow_cold had no
+  room for it.
+* A cascode on each sink needs two saturation voltages at the trough, about
+  0.5 V, against 0.31 V.
+* A lower collector supply for the followers saturates them at the tank's
+  peak, where they already stand at 0.31 V of Vce.
+
+The sinks are now npn13G2v (Nx = 4, le = 5 um), whose model card is rated
+to 2.5 V of Vce and whose base current did not reverse below 2.4 V in the
+same sweep, with the vbuf reference made of the same device (Nx = 1,
+le = 1.6 um) so that the sinks carry 2.37 mA at typical, as before. They
+load each output with 29 fF against 24 fF and fall more slowly into the
+trough. In trim bench runs on the extracted core with the bias, buffer,
+quadrature stage and coil as schematics, the lowest sink Vce at slow_cold
+rose from 0.319 to 0.344 V, output_swing at slow_hot fell from 467 to
+459 mV, and in the stress bench the followers' Vce peak fell from 1.437
+to 1.402 V, reached once in the first cycles of a run that starts enabled.
+A probe of the same run put their peak at 1.35 V after its disable and
+re-enable.

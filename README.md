@@ -74,8 +74,8 @@ coil as schematics.
 | injector | gonlock_injector.sp | npn13G2 Nx=6 tail at node P. A 13 fF MIM from rfin and a 14 fF MIM to vss divide the drive at its base |
 | bank | gonlock_bank.sp | Bits of 26, 51 and 102 fF MIM a side, each with one floating sg13_lv switch (1, 3 and 5 fingers), two plate pulls to vlow and a gate fed from its code pin |
 | varactor | gonlock_varactor.sp | sg13_lv pmos, well and channel on vfine, gates AC-coupled and biased from vvar (0.6 V) |
-| gonlock_bias | gonlock_bias.sp | npn mirror from iref under one hv enable switch, an hv pmos mirror, vtail (920 uA reference), vbase (vcc - 0.05 V), voff (0.4 V), vvar (0.6 V), vlow (0.2 V), vbuf (250 uA reference), and vquad (380 uA into two emitters) from an iref leg of its own that quad switches |
-| gonlock_buffer | gonlock_buffer.sp | Two npn13G2 emitter followers, 2.5 mA each from npn sinks on vbuf with 80 mV of degeneration |
+| gonlock_bias | gonlock_bias.sp | npn mirror from iref under one hv enable switch, an hv pmos mirror, vtail (920 uA reference), vbase (vcc - 0.05 V), voff (0.4 V), vvar (0.6 V), vlow (0.2 V), vbuf (250 uA into an npn13G2v), and vquad (380 uA into two emitters) from an iref leg of its own that quad switches |
+| gonlock_buffer | gonlock_buffer.sp | Two npn13G2 emitter followers, 2.4 mA each from npn13G2v (high-voltage) sinks on vbuf with 80 mV of degeneration |
 | gonlock_quad | gonlock_quad.sp | Two npn13G2 followers on the tank (3.3 mA sinks), a two-stage RC polyphase filter of 620 ohm rppd and 8.9 and 7.9 fF MIM driven at its I inputs, its joined Q inputs held at ac ground, and for each of I and Q an npn13G2 amplifier (1 mA, 400 ohm) and limiter (2.4 mA, 250 ohm). Every sink group takes vquad through its own RC |
 | gonlock_coil | gonlock_coil.sp | 194 pH differential, Q 10 at 30 GHz and 27 C, tc1 = 3.9e-3, 6 fF a side, halves uncoupled (k = 0), so 48.5 pH common mode. It was 200 pH before the quadrature stage loaded the tank |
 
@@ -134,21 +134,25 @@ low. With quad and en high, outi follows outp, and in lock outq toggles on
 rfin's falling edges, so Q lags I by a quarter period. Outside the window Q
 lags I by a quarter of the pulled or free-running period. With quad or en low,
 outi and outq sit low. The one-sided output range is dL = f0 w / 2 with the relative input
-width
+width of code c
 
-    w = k (2/pi) (Iinj/Iosc) / Q,   k = 0.23 + 0.73 A / 1 V
+    w(c) = k(c) (2/pi) (Iinj/Iosc)(c) / Q(c),   k(c) = 0.23 + 0.73 A(c) / 1 V
 
-where A is the tank's differential swing in lock. The factor k is the
-correction that the transistors show: the plain formula gave windows 19 to
-58 % too wide against the extracted core's edges in the model bench's runs,
-the most at the lowest swing (doc/failures.rst).
+where A(c) is the tank's differential swing in lock at that code. The factor k
+is the correction that the transistors show: the plain formula gave windows 19
+to 58 % too wide against the extracted core's edges at code 3 in the model
+bench's runs, the most at the lowest swing (doc/failures.rst). Each code takes
+its own Q, Iinj/Iosc and A, because the bank moves all three: at typical Q runs
+from 5.6 at code 0 to 3.5 at code 7, and A from 1.15 to 0.61 V. Where they are
+not given, a code takes code 3's.
 
 Its parameters come from block runs of the extracted core at each corner,
-made by the model bench (benches/model.tcl): f0 from free-running runs (code
-3 alone in CI, every code under `make model-params`), Q from an ac run of the tank with the pair's bases held
-at ac ground, and Iinj/Iosc and A from a locked run at twice f0 and 0 dBm,
-where Iinj is the fin component of the tail transistor's collector current
-and Iosc its mean. The bench then finds the model's edges at code 3 in
+made by the model bench (benches/model.tcl): f0 from free-running runs, Q from
+an ac run of the tank with the pair's bases held at ac ground, and Iinj/Iosc
+and A from a locked run at twice f0 and 0 dBm, where Iinj is the fin component
+of the tail transistor's collector current and Iosc its mean. In CI the bench
+runs code 3 alone. Under `make model-params` it runs every code that
+free-runs. The bench then finds the model's edges at code 3 in
 Icarus (model/gonlock_edges.sv), walks the transistors' edges to 0.25 GHz
 from them, and prints the larger edge error as model_agreement's figure.
 `make model-params` runs it at every corner and writes
@@ -159,8 +163,11 @@ benches start their edge searches from the model's edges in the same way.
 |---|---|
 | F0_CODE0_GHZ to F0_CODE7_GHZ | Free-running output frequency of each code |
 | Q | Loaded tank Q at code 3 |
-| ETA | Iinj/Iosc at 0 dBm |
-| SWING_V | Differential tank swing in lock, V peak |
+| ETA | Iinj/Iosc at 0 dBm at code 3 |
+| SWING_V | Differential tank swing in lock at code 3, V peak |
+| Q_CODE0 to Q_CODE7 | Each code's loaded tank Q, Q unless set |
+| ETA_CODE0 to ETA_CODE7 | Each code's Iinj/Iosc, ETA unless set |
+| SWING_V_CODE0 to SWING_V_CODE7 | Each code's swing, SWING_V unless set |
 | SHIFT | Relative shift of the window's centre from 2 f0, 0 in every corner's set |
 
 At slow_hot code 7 does not free-run (its output stays near 1 mV)
@@ -178,12 +185,15 @@ output.
 
 The production trim (trim/gonlock_trim.py) takes the free-running frequency
 of each code, measured at 27 C and 1.8 V with injection off. It gives each
-code the input window 2 f0 (1 + s -+ w/2), with w and s from the narrowest
-corner in model/parameters.txt (slow_hot, w = 0.118, s = 0). A part is
+code the input window 2 f0 (1 + s -+ w/2), with that code's own w from its
+narrowest corner in model/parameters.txt (the columns width_code0 to
+width_code7) and that corner's s, which is 0 at every corner. A part is
 rejected when 57 or 66 GHz lies less than 0.5 GHz inside the window that
-holds it, or when two neighbouring windows between those two overlap by
-less than 0.5 GHz. Each test input gets the code whose window holds it with
-the most margin.
+holds it, or when two windows that the pick passes between from 57 to 66 GHz
+overlap by less than 0.5 GHz. Each input gets the code whose window holds it
+with the most margin. With unequal widths a narrow window can lie inside a
+wider one and never be picked, so the handovers are found where the margins
+of any two windows are equal, not only between neighbours in frequency.
 
 ## Results
 
