@@ -48,16 +48,17 @@ lock-power: layout
 code-edges: layout
 	SIGNOFF="$(SIGNOFF)" tclsh crossings/code_edges.tcl $(or $(JOBS),4) $(RUNS)
 
-# Run one sign-off job a core, at most four
+# Run one sign-off job a core, at most two
 # More jobs than cores time-slice each bench, and a trim bench then passes signoff's
-# 30 minutes. On eight cores a run took 21 % more CPU with four running at once than
-# alone, 31 % with six and 40 % with eight. A container's CPU quota (cgroup cpu.max)
-# counts as its cores, because nproc does not see it.
+# 30 minutes. Jobs that share a machine also run slower: the whole sign-off of commit
+# 3fca0a4 took 185 CPU minutes with two jobs on two cores and 203 with four on eight,
+# over the budget of 200. A container's CPU quota (cgroup cpu.max) counts as its
+# cores, because nproc does not see it.
 CPU_MAX ?= /sys/fs/cgroup/cpu.max
 JOBS_SIGNOFF ?= $(shell n=$$(nproc); \
 	if [ -r $(CPU_MAX) ] && read quota period < $(CPU_MAX) && [ "$$quota" != max ]; then \
 		q=$$(( (quota + period - 1) / period )); [ $$q -lt $$n ] && n=$$q; \
-	fi; echo $$((n < 4 ? n : 4)))
+	fi; echo $$((n < 2 ? n : 2)))
 
 # Run what CI runs
 check: test layout

@@ -76,7 +76,7 @@ stage and coil as schematics, in the sign-off run named under Results.
      - supply
      - 1.71 to 1.89 V
      - Main supply and ground
-     - 13.0 mA enabled at typ, 27.0 mA in quadrature mode, 0.032 uA
+     - 13.0 mA enabled at typ, 27.0 mA in quadrature mode, 0.031 uA
        disabled
    * - rfin
      - input
@@ -540,10 +540,11 @@ made first.
 .. figure:: datasheet_windows.png
 
    Lock windows of all eight codes at each corner from the timed model,
-   with the transistors' edges at code 3 on the extracted core with the
-   bias, buffer, quadrature stage and coil as schematics, found to
-   0.25 GHz. Both come from model/parameters.txt, which make model-params
-   wrote on the circuit of commit be257e6.
+   each code with its own Q, Iinj/Iosc and swing, with the transistors'
+   edges at code 3 on the extracted core with the bias, buffer, quadrature
+   stage and coil as schematics, found to 0.25 GHz. Both come from
+   model/parameters.txt, which make model-params wrote on the circuit of
+   commit e12ddb3, the circuit of the Results run.
 
 .. figure:: datasheet_lock_power.png
 
@@ -560,7 +561,7 @@ made first.
    Differential output into the latch load at 61.5 GHz, code 3, 0 dBm and
    typ, on the extracted core with the bias, buffer, quadrature stage and
    coil as schematics, from 2.3 to 2.5 ns. It comes from the divide bench
-   that make datasheet ran on the circuit and layout of commit 49e2f5d,
+   that make datasheet ran on the circuit and layout of commit 2e58cb9,
    which the Results run's circuit matches.
 
 .. figure:: datasheet_quadrature.png
@@ -569,14 +570,15 @@ made first.
    the extracted core with the bias, buffer, quadrature stage and coil as
    schematics, from 2.3 to 2.5 ns. Q lags I by 91.5 degrees, and both peak
    at 539 mV. It comes from the quad bench that make datasheet ran on the
-   circuit and layout of commit 49e2f5d.
+   circuit and layout of commit 2e58cb9, which the Results run's circuit
+   matches.
 
 Results
 -------
 
 Every figure below comes from the whole sign-off of the macro
 (``signoff run signoff/gonlock.toml``) that ``bash .ci/run`` made on a clean
-clone at commit 4f3a4f3, which ended with SIGNOFF PASS. Each row simulates
+clone at commit 3fca0a4, which ended with SIGNOFF PASS. Each row simulates
 the extracted core with the bias, buffer, quadrature stage and coil as
 schematics. Where a row is judged at several corners, the figure is that of
 the worst corner.
@@ -601,7 +603,7 @@ the worst corner.
      - Locks 61.5 GHz at 0 dBm with code 3
      - drift below 10 deg
      - typ
-     - 0.03 deg
+     - 0.02 deg
      - typ
    * - lock_centred
      - Locks twice its own f0 from noise, code 3
@@ -619,50 +621,50 @@ the worst corner.
      - Overlap of adjacent code windows, so the trim accepts the part
      - at least 0.5 GHz
      - every corner
-     - 4.571 GHz
+     - 4.437 GHz
      - slow_hot
    * - lock_range
      - Locking range at code 3, vfine fixed, 0 dBm, untrimmed
      - at least 5 %
      - every corner
-     - 10.54 % (55.96 to 62.18 GHz)
+     - 10.92 % (55.93 to 62.38 GHz)
      - slow_hot
    * - lock_range_mismatch
      - Locking range at code 3 under mismatch
      - at least 5 %
      - typ, four seeds
-     - 13.39 %
+     - 13.37 %
      - typ, seed 1
    * - wake_lock
      - Locked at 61.5 GHz from 3 ns after the enable edge, trimmed code
      - drift below 10 deg
      - every corner
-     - 4.50 deg
+     - 5.76 deg
      - slow_hot
    * - output_swing
      - Differential output peak into the latch load at every locked test frequency
      - at least 250 mV
      - every corner
-     - 467 mV
+     - 459 mV
      - slow_hot
    * - power
      - Enabled power, locked at 61.5 GHz
      - at most 28 mW
      - typ
-     - 23.41 mW
+     - 23.35 mW
      - typ
    * - idle_current
      - Disabled supply current with iref gated, summed over every pin
      - at most 2 uA
      - fast_hot
-     - 0.055 uA
+     - 0.054 uA
      - fast_hot
    * - model_agreement
      - Model lock edges at code 3 against the transistors
      - within 1 GHz
      - every corner
      - 0.375 GHz
-     - typ, slow_hot, fast_hot
+     - typ, fast_hot
    * - lv_stress
      - Largest voltage between any two terminals of an sg13_lv device
      - at most 1.32 V
@@ -679,13 +681,13 @@ the worst corner.
      - Amplitude imbalance of I and Q in the same runs
      - at most 0.5 dB
      - every corner
-     - 0.361 dB
+     - 0.362 dB
      - slow_hot
    * - quad_swing
      - Differential peak of I and of Q into their latch loads in the same runs
      - at least 250 mV
      - every corner
-     - 267 mV
+     - 268 mV
      - slow_hot
    * - quad_phase_mismatch
      - Quadrature phase error at 61.5 GHz, code 3, under mismatch
@@ -697,29 +699,29 @@ the worst corner.
      - Enabled power in quadrature mode, locked at 61.5 GHz
      - at most 50 mW
      - typ
-     - 48.63 mW
+     - 48.58 mW
      - typ
    * - sensitivity (stretch)
      - Input power needed to lock 61.5 GHz with the trimmed code, searched to 4 dB
      - -10 dBm or better
      - every corner
-     - -11.2 dBm
-     - fast_hot
+     - -15.0 dBm
+     - slow_hot
    * - lock_range_wide (stretch)
      - Locking range at code 3
      - at least 8 %
      - every corner
-     - 10.54 %
+     - 10.92 %
      - slow_hot
 
 The model's figure compares the timed model with the transistors. The trim
 overlap is the trim procedure's reading of production measurements made on
-the same circuit. At typical the lock range is 13.34 % (57.51 to
-65.73 GHz), the supply current 13.0 mA (27.0 mA in quadrature mode), and the
+the same circuit. At typical the lock range is 13.31 % (57.49 to
+65.69 GHz), the supply current 13.0 mA (27.0 mA in quadrature mode), and the
 sensitivity at 61.5 GHz -22.5 dBm. The quadrature phase error at typical is
-1.5 to 2.0 degrees in steady state and 2.40 degrees in the wake-up window
-from 3 ns. The normal output carries 3.6 to 4.9 % of third harmonic in the
-quadrature runs.
+1.6 to 1.7 degrees locked at 57 and 66 GHz and 2.40 degrees in the wake-up window
+from 3 ns. The normal output carries up to 4.3 to 5.5 % of third harmonic in
+the quadrature runs at each corner.
 
 The drawn core's own sign-off (``signoff run signoff/gonlock_core.toml``)
 passes DRC and LVS, and its row core_lock locks twice the free-running

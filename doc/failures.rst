@@ -464,3 +464,16 @@ rose from 0.319 to 0.344 V, output_swing at slow_hot fell from 467 to
 to 1.402 V, reached once in the first cycles of a run that starts enabled.
 A probe of the same run put their peak at 1.35 V after its disable and
 re-enable.
+
+Whole CI over its CPU budget with four jobs
+-------------------------------------------
+
+The whole CI run of commit 3fca0a4 on all eight cores of this machine, four
+sign-off jobs at a time, passed in 54 minutes but took 203 CPU minutes,
+over the budget of 200. The same commit held to two cores, two jobs at a
+time, took 185 CPU minutes in 94 minutes and printed the same figures.
+Jobs that share a machine each run slower (the trim points took 1226 to
+1335 s of ngspice against 968 to 1081 s), and both runs took about 25 % more
+ngspice time than the runs of commit 4f3a4f3 with the same run counts, of
+which the buffer's npn13G2v sinks account for about 3 %. `make check` now
+runs at most two sign-off jobs.

@@ -46,7 +46,7 @@ transistors.
 
 | Pin | Direction | Level | Function | DC current |
 |---|---|---|---|---|
-| vcc, vss | supply | 1.71 to 1.89 V | Main supply and ground | 13.0 mA enabled at typical, 27.0 mA in quadrature mode, 0.032 uA disabled |
+| vcc, vss | supply | 1.71 to 1.89 V | Main supply and ground | 13.0 mA enabled at typical, 27.0 mA in quadrature mode, 0.031 uA disabled |
 | rfin | input | 0 dBm from 50 ohm, 57 to 66 GHz | Divider input, AC-coupled inside | none |
 | outp, outn | output | about vcc - 0.9 V common mode | fin/2 into the next stage's CML latch | into the latch's AC coupling |
 | en | input | vddl logic (1.14 to 1.26 V) | High enables every bias path | 0.000 uA |
@@ -80,15 +80,15 @@ coil as schematics.
 | gonlock_coil | gonlock_coil.sp | 194 pH differential, Q 10 at 30 GHz and 27 C, tc1 = 3.9e-3, 6 fF a side, halves uncoupled (k = 0), so 48.5 pH common mode. It was 200 pH before the quadrature stage loaded the tank |
 
 A set code bit switches its capacitance in, and code 3 is the middle code.
-At typical, code 0 runs free at 34.19 GHz (68.4 GHz of input), code 3 at
-30.93 GHz (61.9 GHz) and code 7 at 27.48 GHz (55.0 GHz), from the trim
+At typical, code 0 runs free at 34.14 GHz (68.3 GHz of input), code 3 at
+30.92 GHz (61.8 GHz) and code 7 at 27.47 GHz (54.9 GHz), from the trim
 bench's free-running runs in the last CI run. The fixed MIM was sized on the
 extracted core, which ran 6 % below the schematic with the first MIM, and
 the coil was cut from 200 to 194 pH when the quadrature stage's followers
-added about 9 fF a side to the tank (doc/failures.rst). With the model's
-width, the trim leaves 57 and 66 GHz at least 2.60 GHz inside the windows
-that hold them at every corner, and the judged windows overlap by 4.57 GHz
-or more.
+added about 9 fF a side to the tank (doc/failures.rst). With each code's
+own width from the model, the trim leaves 57 and 66 GHz at least 2.30 GHz
+inside the windows that hold them at every corner, and the judged windows
+overlap by 4.44 GHz or more.
 The fixed MIM goes from each tank node to vss rather than across the tank,
 so it also loads the tank's common mode, which the pair drives with the
 tail current at fin. The common-mode impedance is about 11 ohm at 61.5 GHz
@@ -199,7 +199,7 @@ of any two windows are equal, not only between neighbours in frequency.
 
 Every figure below comes from the whole sign-off run that `make check`
 makes (`signoff run signoff/gonlock.toml`), from `bash .ci/run` on a clean
-clone at commit 4f3a4f3. Every transistor figure is on the extracted core
+clone at commit 3fca0a4. Every transistor figure is on the extracted core
 with the bias, buffer, quadrature stage and coil as schematics, which
 signoff reports as "met on the schematic". Its last line for the macro is
 SIGNOFF PASS, with 18 of 18 rows and 2 of 2 faults. Where a row is judged at several corners, the worst corner is
@@ -209,42 +209,51 @@ team, with the plots.
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
 | timestep | lock edges move less than 0.24 GHz when the step is halved | 0.000 GHz | typ | extracted core, schematic bias, buffer, quadrature stage and coil |
-| lock_typical | 61.5 GHz locks with code 3, drift below 10 deg | 0.03 deg | typ | the same |
+| lock_typical | 61.5 GHz locks with code 3, drift below 10 deg | 0.02 deg | typ | the same |
 | lock_centred | twice f0 locks from noise, code 3 | 0.30 deg | slow_cold | the same |
 | trimmed_lock | the five test inputs and the inputs beside each handover lock with the trimmed code | 0.30 deg | slow_cold | the same |
-| trim_overlap | adjacent windows overlap by at least 0.5 GHz | 4.571 GHz | slow_hot | the same, and the trim procedure |
-| lock_range | at least 5 % at code 3 | 10.54 % (55.96 to 62.18 GHz) | slow_hot | the same |
-| lock_range_mismatch | at least 5 %, four seeds at typ | 13.39 % | typ, seed 1 | the same |
-| wake_lock | locked from 3 ns after en | 4.50 deg | slow_hot | the same |
-| output_swing | at least 250 mV differential peak | 467 mV | slow_hot | the same |
-| power | at most 28 mW, locked at 61.5 GHz | 23.41 mW (13.0 mA) | typ | the same |
-| idle_current | at most 2 uA disabled, summed over every pin | 0.055 uA | fast_hot | the same |
+| trim_overlap | adjacent windows overlap by at least 0.5 GHz | 4.437 GHz | slow_hot | the same, and the trim procedure |
+| lock_range | at least 5 % at code 3 | 10.92 % (55.93 to 62.38 GHz) | slow_hot | the same |
+| lock_range_mismatch | at least 5 %, four seeds at typ | 13.37 % | typ, seed 1 | the same |
+| wake_lock | locked from 3 ns after en | 5.76 deg | slow_hot | the same |
+| output_swing | at least 250 mV differential peak | 459 mV | slow_hot | the same |
+| power | at most 28 mW, locked at 61.5 GHz | 23.35 mW (13.0 mA) | typ | the same |
+| idle_current | at most 2 uA disabled, summed over every pin | 0.054 uA | fast_hot | the same |
 | lv_stress | at most 1.32 V on any sg13_lv device | 1.285 V | fast_hot, -20 C | the same |
-| model_agreement | model edges within 1 GHz of the transistors' at code 3 | 0.375 GHz | typ, slow_hot, fast_hot | model against the same |
+| model_agreement | model edges within 1 GHz of the transistors' at code 3 | 0.375 GHz | typ, fast_hot | model against the same |
 | quad_phase | at most 3 deg, trimmed code at 57 and 66 GHz and from 3 ns after en at 61.5 GHz | 2.40 deg | typ, wake-up | the same |
-| quad_balance | at most 0.5 dB in the same runs | 0.361 dB | slow_hot | the same |
-| quad_swing | at least 250 mV from I and from Q in the same runs | 267 mV | slow_hot | the same |
+| quad_balance | at most 0.5 dB in the same runs | 0.362 dB | slow_hot | the same |
+| quad_swing | at least 250 mV from I and from Q in the same runs | 268 mV | slow_hot | the same |
 | quad_phase_mismatch | at most 3 deg at 61.5 GHz, code 3, four seeds at typ | 0.33 deg | typ, seed 2 | the same |
-| quad_power | at most 50 mW in quadrature mode, locked at 61.5 GHz | 48.63 mW (27.0 mA) | typ | the same |
-| lock_range_wide (stretch) | at least 8 % | 10.54 % | slow_hot | the same |
-| sensitivity (stretch) | -10 dBm or better, searched to 4 dB | -11.2 dBm (-15.0 to -22.5 dBm at the other corners) | fast_hot | the same |
+| quad_power | at most 50 mW in quadrature mode, locked at 61.5 GHz | 48.58 mW (27.0 mA) | typ | the same |
+| lock_range_wide (stretch) | at least 8 % | 10.92 % | slow_hot | the same |
+| sensitivity (stretch) | -10 dBm or better, searched to 4 dB | -15.0 dBm (-18.8 to -22.5 dBm at the other corners) | slow_hot | the same |
 
-The lock range at code 3 is 13.34 % at typical (57.51 to 65.73 GHz) and
-14.22 % at fast_hot. The model's edges lie 0.125 to 0.375 GHz from the
+The lock range at code 3 is 13.31 % at typical (57.49 to 65.69 GHz) and
+14.18 % at fast_hot. The model's edges lie 0.125 to 0.375 GHz from the
 transistors'. The tank's common-mode impedance at 61.5 GHz is 9.4 to
 11.4 ohm over the corners. The tail current is 5.40 mA without drive and
 6.63 mA locked at 0 dBm at typical, a 23 % rise. The lowest buffer sink Vce
-at an output trough is 0.319 V, at slow_cold. The trim reads w = 0.118 from
-slow_hot, and at slow_hot it picks codes 4 to 0 for 57 to 66 GHz. In the
-quadrature runs the normal output's third harmonic is 3.6 to 4.9 %, and the
-quadrature-mode wake-up gives its worst phase error in the window from 3 ns
-(2.40 deg at typical against 1.52 deg from 5 ns).
+at an output trough is 0.344 V, at slow_cold. The trim takes each code's
+width from its narrowest corner, slow_hot for codes 0 to 6 (0.108 to 0.118)
+and slow_cold for code 7 (0.127), and at slow_hot it picks codes 4 to 0 for
+57 to 66 GHz. In the quadrature runs the normal output's third harmonic
+reaches 4.3 to 5.5 % at each corner, and the quadrature-mode wake-up gives
+its worst phase error in the window from 3 ns (2.40 deg at typical against
+1.54 deg from 5 ns).
 
 The drawn core's own configuration (`signoff run signoff/gonlock_core.toml`)
 passes DRC and LVS, and its row core_lock locks twice the free-running
 frequency at code 3 with the extracted core at every corner (worst 0.30 deg at slow_cold, extracted core with the bias, buffer, quadrature stage and coil as schematics).
 The planted layout fault, a tank wire shifted off its contact
 (tests/faults/tank_wire_off_contact.patch), is caught by lvs.
+
+The bias, the buffer and the quadrature stage each have a configuration of
+their own (signoff/gonlock_bias.toml, gonlock_buffer.toml and
+gonlock_quad.toml), with one locked row each: bias_settle, buffer_gain and
+quad_block_phase. None of the three blocks is drawn yet and their benches
+are not built, so each of these runs ends with SIGNOFF OPEN, with its row
+listed in signoff/pending.
 
 Two circuit faults are planted in blocks that stay schematic, because a
 patch on a core file would not reach the extracted netlist that every row
@@ -352,27 +361,35 @@ change its lock state within 40 steps.
 
 ## Run costs
 
-The last whole CI run (`bash .ci/run` on a clean clone of commit 4f3a4f3,
-with an empty HOME, held to two cores of this machine with `taskset -c 0,1`,
-so that the Makefile ran two sign-off jobs at a time) took 152 CPU
-minutes (9080 s user, 46 s system) in 77 minutes of wall time,
-against the budget of 200 CPU minutes and CI's 120 minutes, and both
-configurations ended with SIGNOFF PASS. The ngspice time by bench was trim
-53 minutes, lock range 20, sensitivity 18, stress 17, model 13, timestep 9,
-divide 6, quad 4 and power 2, and the idle, core and fault runs make up the
-rest. The longest bench point was trim at typical, 28 runs and 852 s of
-ngspice.
+The last whole CI run (`bash .ci/run` on a clean clone of commit 3fca0a4,
+with an empty HOME and a read-only copy of ../shared beside it, held to two
+cores of this machine with `taskset -c 0,1`, so that the Makefile ran two
+sign-off jobs at a time) took 185 CPU minutes (11001 s user, 80 s system)
+in 94 minutes of wall time, against the budget of 200 CPU minutes and CI's
+120 minutes. The macro and the core ended with SIGNOFF PASS, and the bias,
+buffer and quadrature stage configurations with SIGNOFF OPEN. The ngspice
+time by bench was trim 67 minutes, lock range 28, stress 21, sensitivity
+20, model 17, timestep 9, divide 6, quad 4 and power 3, and the idle, core
+and fault runs make up the rest. The longest bench point was trim at
+fast_hot, 28 runs and 1081 s of ngspice.
 
-A later whole CI run of commit 1942288 on a fresh clone, on all eight cores
-of this machine and so four jobs at a time, also passed both configurations,
-in 176 CPU minutes (10528 s user, 59 s system) and 47 minutes of wall time.
-Its longest bench point was trim at 1013 s of ngspice.
+The same commit on a fresh clone on all eight cores of this machine, four
+jobs at a time as the Makefile then allowed, also passed, in 54 minutes of
+wall time but 203 CPU minutes (12083 s user, 87 s system), over the budget,
+because jobs that share a machine each run slower (its trim points took
+1226 to 1335 s of ngspice against 968 to 1081 s on two cores). The two runs
+printed the same figure for every row. `make check` now runs one sign-off
+job a core and at most two, which changes nothing on two cores. The two-core run above is the measure of that setting, and no
+run with two jobs on eight cores was made.
 
-`make check` runs one sign-off job a core, at most four, and takes a
-container's CPU quota (cgroup cpu.max) as its core count. More jobs than cores
-would time-slice every bench, and signoff stops a bench point after 30
-minutes. On eight cores a run takes 21 % more CPU with four running at once
-than alone, and 40 % more with eight.
+`make check` takes a container's CPU quota (cgroup cpu.max) as its core
+count. More jobs than cores would time-slice every bench, and signoff stops
+a bench point after 30 minutes. These runs took about 25 % more ngspice
+time than earlier ones for the same number of runs: the trim bench took 53
+minutes of ngspice at commit 4f3a4f3 on two cores, against 67 here. One trim
+deck timed on an idle core took 52.8 s with the buffer's new npn13G2v sinks
+and 51.3 s with the old npn13G2 ones, so the new sinks account for about
+3 % of it. The rest was not traced.
 
 The quadrature stage's 19 npn devices sit in every run, and make a run about
 45 % dearer (doc/failures.rst). The run at commit be257e6, the first with the
@@ -394,6 +411,6 @@ jobs on a core. The run before the quadrature stage, at commit 933770d, took
 | model/ | The timed model, its testbench and edge finder, the characterisation script and its output, model/parameters.txt |
 | crossings/ | The scripts behind `make crossed`, `make coils`, `make code-edges` and `make lock-power` |
 | trim/ | The production trim procedure (Python) |
-| signoff/ | gonlock.toml and gonlock_core.toml, the locked limits copies and the pending list |
+| signoff/ | gonlock.toml, gonlock_core.toml and the three block configurations, the locked limits copies and the pending list |
 | tests/ | Tests of the trim procedure and the lock measurement, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | The datasheet and its plots (doc/plots.py), the design review table, the design failure notes, the crossed-corner, coil and lock power records, and the layout picture |
