@@ -457,10 +457,11 @@ to 2.5 V of Vce and whose base current did not reverse below 2.4 V in the
 same sweep, with the vbuf reference made of the same device (Nx = 1,
 le = 1.6 um) so that the sinks carry 2.37 mA at typical, as before. They
 load each output with 29 fF against 24 fF and fall more slowly into the
-trough. In trim bench runs on the extracted core with the bias, buffer,
-quadrature stage and coil as schematics, the lowest sink Vce at slow_cold
-rose from 0.319 to 0.344 V, output_swing at slow_hot fell from 467 to
-459 mV, and in the stress bench the followers' Vce peak fell from 1.437
+trough. In the whole CI run of commit 3fca0a4, on the extracted core with
+the bias, buffer, quadrature stage and coil as schematics, the lowest sink
+Vce at slow_cold rose from 0.319 to 0.344 V against the run of 4f3a4f3,
+output_swing at slow_hot fell from 467 to 459 mV, and in the stress bench
+the followers' Vce peak fell from 1.437
 to 1.402 V, reached once in the first cycles of a run that starts enabled.
 A probe of the same run put their peak at 1.35 V after its disable and
 re-enable.
