@@ -463,7 +463,7 @@ Vce at slow_cold rose from 0.319 to 0.344 V against the run of 4f3a4f3,
 output_swing at slow_hot fell from 467 to 459 mV, and in the stress bench
 the followers' Vce peak fell from 1.437
 to 1.402 V, reached once in the first cycles of a run that starts enabled.
-A probe of the same run put their peak at 1.35 V after its disable and
+A probe of the same stress deck put their peak at 1.35 V after its disable and
 re-enable.
 
 Whole CI over its CPU budget with four jobs
