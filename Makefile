@@ -41,12 +41,12 @@ model-params: layout
 # Record the input power to lock at code 3 against input frequency, outside CI
 .PHONY: lock-power
 lock-power: layout
-	SIGNOFF="$(SIGNOFF)" tclsh crossings/lock_power.tcl $(JOBS)
+	SIGNOFF="$(SIGNOFF)" tclsh records/lock_power_curve.tcl $(JOBS)
 
 # Record the model's and the transistors' lock edges of every code at every corner, outside CI
 .PHONY: code-edges
 code-edges: layout
-	SIGNOFF="$(SIGNOFF)" tclsh crossings/code_edges.tcl $(or $(JOBS),4) $(RUNS)
+	SIGNOFF="$(SIGNOFF)" tclsh records/code_edges_table.tcl $(or $(JOBS),4) $(RUNS)
 
 # Run one sign-off job a core, at most two
 # More jobs than cores time-slice each bench, and a trim bench then passes signoff's
@@ -93,8 +93,8 @@ datasheet: layout-png
 # Run the benches at the crossed corners, outside CI
 .PHONY: crossed coils
 crossed: layout
-	SIGNOFF="$(SIGNOFF)" tclsh crossings/corners.tcl $(RUNS)
+	SIGNOFF="$(SIGNOFF)" tclsh records/crossed_corners.tcl $(RUNS)
 
 # Run lock range, swing and stress with coupled coils, outside CI
 coils: layout
-	SIGNOFF="$(SIGNOFF)" tclsh crossings/coils.tcl $(RUNS)
+	SIGNOFF="$(SIGNOFF)" tclsh records/coil_variants.tcl $(RUNS)

@@ -22,7 +22,7 @@ if {[llength $codes] != $argc} {
 sim::init
 
 # Print one failure line and its reason on a single line
-# crossings/code_edges.tcl reads these lines back, so the form is fixed.
+# records/code_edges_table.tcl reads these lines back, so the form is fixed.
 proc failed {code stage message} {
     set reason [string trim [regsub -all {\s+} $message " "]]
     puts "failed c$code $stage: $reason"

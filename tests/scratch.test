@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 configure -verbose {body pass error} {*}$argv
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. crossings scratch.tcl]
+source [file join $here .. records scratch.tcl]
 set work [makeDirectory scratch_work]
 
 # Write a bench log under a run folder as signoff sim lays it out

@@ -409,7 +409,7 @@ jobs on a core. The run before the quadrature stage, at commit 933770d, took
 | layout/ | The core's KLayout script and the picture's generator |
 | benches/ | The Tcl benches, the latch load, the bench drivers, the lock measurement and the simulation runner |
 | model/ | The timed model, its testbench and edge finder, the characterisation script and its output, model/parameters.txt |
-| crossings/ | The scripts behind `make crossed`, `make coils`, `make code-edges` and `make lock-power` |
+| records/ | Runs outside CI that write the records in doc/: `make crossed`, `make coils`, `make code-edges` and `make lock-power`, and the scratch-configuration runner that they share |
 | trim/ | The production trim procedure (Python) |
 | signoff/ | gonlock.toml, gonlock_core.toml and the three block configurations, the locked limits copies and the pending list |
 | tests/ | Tests of the trim procedure and the lock measurement, their inputs in tests/cases/, and the planted faults in tests/faults/ |
