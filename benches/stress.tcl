@@ -57,46 +57,84 @@ set npns [list \
     [list pair q1 [sim::inner xpair.xq1] xdut.corep [sim::inner xpair.bp] [sim::inner p] qnpn13g2] \
     [list pair q2 [sim::inner xpair.xq2] xdut.coren [sim::inner xpair.bn] [sim::inner p] qnpn13g2] \
     [list inj q3 [sim::inner xinj.xq3] [sim::inner p] [sim::inner xinj.b3] 0 qnpn13g2] \
-    [list follower followp xdut.xbuf.xfollowp vcc xdut.tankp outp qnpn13g2] \
-    [list follower follown xdut.xbuf.xfollown vcc xdut.tankn outn qnpn13g2] \
+    [list follower followp xdut.xbuf.xfollowp vcc xdut.bufferinp outp qnpn13g2] \
+    [list follower follown xdut.xbuf.xfollown vcc xdut.bufferinn outn qnpn13g2] \
     [list sink sinkp xdut.xbuf.xsinkp outp xdut.vbuf xdut.xbuf.emitp qnpn13g2v] \
     [list sink sinkn xdut.xbuf.xsinkn outn xdut.vbuf xdut.xbuf.emitn qnpn13g2v] \
 ]
 
-# Quadrature stage npns, as {group name instance collector base emitter}
-# Nets are named as in spice/gonlock_quad.sp and mapped through its ports below.
-set quad_npns {
-    {quad_follower qfollowp xfollowp vcc tankp drivep}
-    {quad_follower qfollown xfollown vcc tankn driven}
-    {quad_sink qsinkp xsinkp drivep vqf emitp}
-    {quad_sink qsinkpb xsinkpb drivep vqf emitp}
-    {quad_sink qsinkn xsinkn driven vqf emitn}
-    {quad_sink qsinknb xsinknb driven vqf emitn}
-    {quad_bias qlimitbias xqlimit vlimit vquad elimit}
-    {quad_amplifier qpreip xpreip preon baseip pretaili}
-    {quad_amplifier qprein xprein preop basein pretaili}
-    {quad_amplifier qpreqp xpreqp preqn baseqp pretailq}
-    {quad_amplifier qpreqn xpreqn preqp baseqn pretailq}
-    {quad_limiter qlimitip xlimitip outin preop taili}
-    {quad_limiter qlimitin xlimitin outip preon taili}
-    {quad_limiter qlimitqp xlimitqp outqn preqp tailq}
-    {quad_limiter qlimitqn xlimitqn outqp preqn tailq}
-    {quad_tail qpretaili xpretaili pretaili vqi preemiti}
-    {quad_tail qpretailq xpretailq pretailq vqq preemitq}
-    {quad_tail qtaili xtaili taili vqi emiti}
-    {quad_tail qtailq xtailq tailq vqq emitq}
+# Group the quadrature stage's npns by instance name, the first pattern that matches
+set quad_groups {
+    xfollow* quad_follower
+    xsink* quad_sink
+    xpretail* quad_tail
+    xtail* quad_tail
+    xpre* quad_amplifier
+    xlimit* quad_limiter
+    * quad_bias
 }
-foreach npn $quad_npns {
-    lassign $npn group name instance collector base emitter
+
+# Take every npn of the quadrature stage from its schematic
+# Nets are mapped through the stage's ports in gonlock.sp.
+set handle [open [file join $sim::root spice/gonlock_quad.sp] r]
+set quad_text [read $handle]
+close $handle
+set quad_npns {}
+foreach {- instance collector base emitter model} [regexp -all -inline -line -nocase \
+        {^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(npn13g2v?)\M} $quad_text] {
+    set name q[string trimleft [string range $instance 1 end] q]
+    foreach {pattern group} $quad_groups {
+        if {[string match $pattern $instance]} {
+            break
+        }
+    }
     set nets [lmap net [list $collector $base $emitter] {
         switch -- $net {
             vcc - outip - outin - outqp - outqn { set net }
             vss { expr 0 }
-            tankp - tankn - vquad { string cat xdut. $net }
+            tankp - tankn { string map {tank xdut.quadin} $net }
+            vquad { string cat xdut. $net }
             default { string cat xdut.xquad. $net }
         }
     }]
-    lappend npns [list $group $name xdut.xquad.$instance {*}$nets qnpn13g2]
+    lappend quad_npns [list $group $name $instance]
+    lappend npns [list $group $name xdut.xquad.$instance {*}$nets q[string tolower $model]]
+}
+
+# Schematic line of each npn, as name {file instance}
+set sources {
+    q1 {spice/gonlock_pair.sp xq1}
+    q2 {spice/gonlock_pair.sp xq2}
+    q3 {spice/gonlock_injector.sp xq3}
+    followp {spice/gonlock_buffer.sp xfollowp}
+    follown {spice/gonlock_buffer.sp xfollown}
+    sinkp {spice/gonlock_buffer.sp xsinkp}
+    sinkn {spice/gonlock_buffer.sp xsinkn}
+}
+foreach npn $quad_npns {
+    lassign $npn group name instance
+    dict set sources $name [list spice/gonlock_quad.sp $instance]
+}
+
+# Resistance at each group's base
+# The tank counts as half its 425 ohm shunt, a bias line as the resistor that feeds it.
+# No base current flows at the reversal, so the resistance moves it by under 1 mV
+# from 10 ohm to 10 kohm.
+set base_ohms {
+    pair 2200 inj 900 follower 212 sink 400
+    quad_follower 212 quad_sink 1000 quad_bias 230 quad_amplifier 2000
+    quad_limiter 400 quad_tail 1000
+}
+
+# Read a device's model and size from its schematic line
+proc device_size {file instance} {
+    set handle [open [file join $sim::root $file] r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -nocase -line "^$instance\\s+(\[^;\n\]*)" $text -> line]} {
+        error "no device $instance in $file"
+    }
+    return [lrange $line 4 end]
 }
 
 # Measure each npn's peak Vce, the base voltage and current at that peak, and its peak reverse Vcb
@@ -147,6 +185,7 @@ foreach npn $npns {
 set worst 0.0
 set worst_pair -Inf
 set worst_q3 -Inf
+set conducting {}
 set runs {
     cycle_code7 {code 7 vfine 0 fin 61.5e9 enable {cycle 1.2e-9 2.4e-9} stop 4.8e-9}
     cycle_code0_quad {code 0 vfine 1.2 fin 61.5e9 enable {cycle 1.2e-9 2.4e-9} stop 4.8e-9 quad 1}
@@ -181,6 +220,9 @@ foreach {name options} $runs {
         set state [expr {$ic > $on_current ? "on" : "off"}]
         puts [format "  %s %s: Vce peak %.3f V at %.3f ns, base %.3f V, ic %.3f mA (%s), reverse Vcb peak %.3f V" \
             $name $device $vce [expr {$time * 1e9}] $vb [expr {$ic * 1e3}] $state $vcb]
+        if {$ic > $on_current} {
+            lappend conducting [list $name $device $group $vce $ic]
+        }
         if {$vce > [dict get $groups $group vce]} {
             dict set groups $group vce $vce
             dict set groups $group ic $ic
@@ -191,6 +233,85 @@ foreach {name options} $runs {
     }
     flush stdout
 }
+
+# Sweep a copy of every npn that conducts at its Vce peak
+# Each copy's emitter draws its peak current through a resistor to -10 V, and one
+# supply sweeps every collector from 1 V. Current sources in the emitters, or a sweep
+# from 0 V that starts the copies saturated, met a singular matrix at the first point.
+# The resistors move no reversal by more than 1 mV.
+set sweep_start 1.0
+set sweep_end 2.8
+set lines [list "vbias bias 0 1" "vminus minus 0 -10" "vsweep collector 0 0"]
+set writes {}
+set index 0
+foreach entry $conducting {
+    lassign $entry run device group vce ic
+    lassign [dict get $sources $device] file instance
+    lappend lines "xtest$index collector base$index emitter$index 0 [device_size $file $instance]" \
+        "rtest$index bias base$index [dict get $base_ohms $group]" \
+        "rtestemitter$index emitter$index minus [format %.6g [expr {10.15 / $ic}]]"
+    lappend writes "let vce$index = v(collector) - v(emitter$index)" \
+        "let ib$index = v(bias) - v(base$index)" \
+        "wrdata sweep$index.txt vce$index ib$index"
+    incr index
+}
+set margin Inf
+set missed {}
+if {$index > 0} {
+    sim::run npn_sweep "[join $lines \n]\n.control\ndc vsweep $sweep_start $sweep_end 0.005\n[join $writes \n]\n.endc"
+}
+
+# Report each margin, the reversal less the peak Vce
+set index 0
+foreach entry $conducting {
+    lassign $entry run device group vce ic
+    set handle [open [file join $sim::dir sweep$index.txt] r]
+    set rows [split [string trim [read $handle]] \n]
+    close $handle
+    set reversal ""
+    lassign [lindex $rows 0] - last_vce - last_ib
+    if {$last_ib <= 0.0} {
+        set reversal $last_vce
+    }
+    foreach row [lrange $rows 1 end] {
+        if {$reversal ne ""} {
+            break
+        }
+        lassign $row - point - ib
+        if {$last_ib > 0.0 && $ib <= 0.0} {
+            set reversal [expr {$last_vce + ($point - $last_vce) * $last_ib / ($last_ib - $ib)}]
+        }
+        set last_vce $point
+        set last_ib $ib
+    }
+    if {$reversal eq ""} {
+        set bound [expr {$last_vce - $vce}]
+        puts [format "  %s %s: no base current reversal below the sweep's end (%.3f V) at %.3f mA, margin above %.3f V" \
+            $run $device $last_vce [expr {$ic * 1e3}] $bound]
+        set margin [expr {min($margin, $bound)}]
+    } else {
+        set gap [expr {$reversal - $vce}]
+        puts [format "  %s %s: base current reverses at %.3f V at %.3f mA, margin %.3f V" \
+            $run $device $reversal [expr {$ic * 1e3}] $gap]
+        set margin [expr {min($margin, $gap)}]
+        if {$gap < 0.1} {
+            lappend missed [format "%s in %s (%.3f V)" $device $run $gap]
+        }
+    }
+    incr index
+}
+flush stdout
+
+# Say plainly where a device misses its 0.1 V
+if {[llength $missed]} {
+    puts "  npn margin MISSED, below 0.1 V at $::env(SIGNOFF_CORNER), $::env(SIGNOFF_TEMP) C: [join $missed {, }]"
+} else {
+    puts "  npn margin met: every conducting npn at least 0.1 V below its reversal"
+}
+if {$margin != Inf} {
+    lock::figure npn_margin_v $margin
+}
+
 lock::figure lv_max_v $worst
 lock::figure pair_vbc_v $worst_pair
 lock::figure q3_vbc_v $worst_q3

@@ -56,10 +56,15 @@ lock::figure swing_mv $swing
 lock::figure sink_vce_min_v $sink
 
 # Wake up at 61.5 GHz and judge the windows from 3, 4 and 5 ns after the enable edge
+# The window from 2 ns is printed too, and judges nothing.
 set code [trim_code $trim 61.5]
 set edge 0.1e-9
 lassign [sim::divider wake code $code fin 61.5e9 enable [list edge $edge] \
-    from [expr {$edge + 3e-9}] stop [expr {$edge + 6.1e-9}]] wave
+    from [expr {$edge + 2e-9}] stop [expr {$edge + 6.1e-9}]] wave
+set early [expr {$edge + 2e-9}]
+set result [lock::worst $wave 61.5e9 [list $early]]
+puts [format "  wake-up, code %d, window from 2.0 ns: drift %.2f deg %s" $code \
+    [dict get $result drift_deg] [dict get $result reason]]
 set starts [list [expr {$edge + 3e-9}] [expr {$edge + 4e-9}] [expr {$edge + 5e-9}]]
 set result [lock::worst $wave 61.5e9 $starts]
 puts [format "  wake-up, code %d: worst window from %.1f ns, drift %.2f deg %s" $code \
@@ -75,15 +80,18 @@ foreach fin {57 66} {
 }
 
 # Wake up at 61.5 GHz in quadrature mode and judge the same three windows
+# The window from 2 ns is printed, and left out of the figures.
 set code [trim_code $trim 61.5]
 lassign [sim::divider wake_quad code $code fin 61.5e9 enable [list edge $edge] quad 1 \
-    from [expr {$edge + 3e-9}] stop [expr {$edge + 6.1e-9}]] wave text outputs
+    from $early stop [expr {$edge + 6.1e-9}]] wave text outputs
 set windows {}
-foreach start $starts {
+foreach start [list $early {*}$starts] {
     set figures [sim::quadrature [lock::drift $wave 61.5e9 $start] $wave $outputs 61.5e9 $start]
     puts [format "  quadrature wake-up, code %d, window from %.1f ns: drift %.2f deg, %s" $code \
         [expr {($start - $edge) * 1e9}] [dict get $figures drift_deg] [sim::quadrature_line $figures]]
-    lappend windows $figures
+    if {$start != $early} {
+        lappend windows $figures
+    }
 }
 lappend quadrature [sim::quadrature_worst $windows]
 

@@ -18,7 +18,8 @@ BANK = {                       # plate, switch w, switch fingers, pull w, gate M
     2: ("8.2u", "32u", 5, "8u", "9u"),
 }
 GATE_L = "0.13u"               # switch and pull length
-RPLATE = ("0.5u", "40u")       # plate bias resistor, drawn as two halves in series (80u)
+RPLATE_L = "0.96u"             # plate bias resistor length, the PCell's shortest
+RPLATE_W = {0: "0.75u", 1: "1u", 2: "1.5u"}   # plate bias resistor width of each bit, 2.1 to 1.0 kohm
 RGATE = ("0.5u", "8u")         # bank gate feed
 CVL = "14u"                    # bypass MIM of the pulls' rail vlow
 CV = "2u"                      # varactor coupling MIM
@@ -31,7 +32,7 @@ QX, QY = 3.7, -10.0            # origin of Q2 (Q1 is its mirror image)
 ROWS = (2, 1, 0)               # bank bits from the top
 PLATE_X = 7.0                  # |x| of a bank plate's inner edge
 GATE_BUS = {2: -5.5, 1: -4.9, 0: -4.3}   # x of each bit's gate line (Metal3)
-RES_PITCH = 1.4                # between plate resistor halves
+RES_PITCH = 1.4                # between a plate resistor and its return to the plate
 OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds", "gonlock_core.gds")
 
 L = {"GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
@@ -336,8 +337,8 @@ for s in (-1, 1):
     box("TopMetal2", s * (PLATE_X - 0.45), top_edge, s * bus, yv - 1.5)
 
 # Bias the plates
-rp = device("rhigh", w=RPLATE[0], l=RPLATE[1], b=0)
-length = um(RPLATE[1])
+rplate = {bit: device("rhigh", w=RPLATE_W[bit], l=RPLATE_L, b=0) for bit in ROWS}
+length = um(RPLATE_L)
 rtop = first[0] + 2.1
 yvoff = yv - 2.25 - rvl                           # voff line, under the vvar line
 for bit in ROWS:
@@ -345,8 +346,8 @@ for bit in ROWS:
     yc = rows[bit][0]
     for s in (-1, 1):
         xa, xb = s * rx, s * (rx + RES_PITCH)
-        for x in (xa, xb):
-            place(rp, x - 0.25, rtop - length)
+        place(rplate[bit], xb - um(RPLATE_W[bit]) / 2, rtop - length)
+        box("Metal1", xa - 0.23, rtop - length - 0.46, xa + 0.23, rtop + 0.41)
         box("Metal1", xa - 0.23 * s, rtop + 0.15, xb + 0.23 * s, rtop + 0.41)
         box("Metal4", xa - 0.15, rtop - length - 0.41, xa + 0.15, yc + 0.15)
         stack(xa - 0.23, rtop - length - 0.46, xa + 0.23, rtop - length - 0.1, 1, 4)

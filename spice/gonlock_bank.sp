@@ -2,15 +2,15 @@
 
 .subckt gonlock_bank tankp tankn code2 code1 code0 voff vlow vss
 * binary bits, one device of each kind a bit, scaled by area and width
-xb0 tankp tankn code0 voff vlow vss gonlock_bank_bit wplate=4.1u wswitch=8u fingers=1 wpull=2u wgate=4.5u
-xb1 tankp tankn code1 voff vlow vss gonlock_bank_bit wplate=5.8u wswitch=16u fingers=3 wpull=4u wgate=6.36u
-xb2 tankp tankn code2 voff vlow vss gonlock_bank_bit wplate=8.2u wswitch=32u fingers=5 wpull=8u wgate=9u
+xb0 tankp tankn code0 voff vlow vss gonlock_bank_bit wplate=4.1u wswitch=8u fingers=1 wpull=2u wgate=4.5u wbias=0.75u
+xb1 tankp tankn code1 voff vlow vss gonlock_bank_bit wplate=5.8u wswitch=16u fingers=3 wpull=4u wgate=6.36u wbias=1u
+xb2 tankp tankn code2 voff vlow vss gonlock_bank_bit wplate=8.2u wswitch=32u fingers=5 wpull=8u wgate=9u wbias=1.5u
 
 * pull rail bypass, 10 ohm at fin for the plates' common-mode current
 xcvl vlow vss cap_cmim w=14u l=14u
 .ends gonlock_bank
 
-.subckt gonlock_bank_bit tankp tankn code voff vlow vss wplate=4.1u wswitch=8u fingers=1 wpull=2u wgate=4.5u
+.subckt gonlock_bank_bit tankp tankn code voff vlow vss wplate=4.1u wswitch=8u fingers=1 wpull=2u wgate=4.5u wbias=0.5u
 * plates, 26 fF a side for bit 0, square MIMs of twice and four times its area above
 xcp tankp platep cap_cmim w={wplate} l={wplate}
 xcn tankn platen cap_cmim w={wplate} l={wplate}
@@ -27,8 +27,12 @@ xmp platep gate vlow vss sg13_lv_nmos w={wpull} l=0.13u
 xmn platen gate vlow vss sg13_lv_nmos w={wpull} l=0.13u
 
 * plate bias when off
-xrp platep voff vss rhigh w=0.5u l=80u
-xrn platen voff vss rhigh w=0.5u l=80u
+* The shortest rhigh, 2.1, 1.5 and 1.0 kohm for bits 0 to 2, so that each off plate
+* reaches voff within the wake-up (0.15 ns on bit 2) while loading the tank by a few
+* percent. An on plate passes 80 to 170 uA from voff into vlow through it, which the
+* bias must sink.
+xrp platep voff vss rhigh w={wbias} l=0.96u
+xrn platen voff vss rhigh w={wbias} l=0.96u
 
 * gate feed, a pure gate load on the code pin
 xrg code gate vss rhigh w=0.5u l=8u

@@ -14,10 +14,4 @@ xsinkp outp vbuf emitp vss npn13G2v Nx=4 le=5u ; 29 fF against 24 fF for an Nx=1
 xsinkn outn vbuf emitn vss npn13G2v Nx=4 le=5u
 xdegenp emitp vss vss rppd w=1u l=0.97u m=10 ; ten copies of the leg's 320 ohm resistor, same 80 mV drop
 xdegenn emitn vss vss rppd w=1u l=0.97u m=10
-
-* Add wire load
-xwireinp inp vss cparasitic c=4f ; short run from the tank
-xwireinn inn vss cparasitic c=4f
-xwireoutp outp vss cparasitic c=6f ; run to the latch
-xwireoutn outn vss cparasitic c=6f
 .ends gonlock_buffer

@@ -3,23 +3,39 @@
 .subckt gonlock_quad vcc vss tankp tankn outip outin outqp outqn vquad
 
 * Follow the tank
-xfollowp vcc tankp drivep vss npn13G2 Nx=2 ; 3.3 mA rest, 1.2 mA peak into the filter
+xfollowp vcc tankp drivep vss npn13G2 Nx=2 ; 2.6 mA rest, 1.2 mA peak into the filter
 xfollown vcc tankn driven vss npn13G2 Nx=2
 
-* Sink 3.3 mA per side
-* At 2.4 mA the followers slewed on the filter and raised the drive's third harmonic
-* from 2 % at the tank to 6 %, which the limiters turn into phase error.
-xsinkp drivep vqf emitp vss npn13G2 Nx=10 ; two Nx=10 a side, 0.16 mA an emitter
-xsinkpb drivep vqf emitp vss npn13G2 Nx=10
-xsinkn driven vqf emitn vss npn13G2 Nx=10
-xsinknb driven vqf emitn vss npn13G2 Nx=10
-xdegenp emitp vss vss rppd w=1u l=0.97u m=20 ; 16 ohm, the leg's 80 mV drop
-xdegenn emitn vss vss rppd w=1u l=0.97u m=20
+* Sink 2.6 mA per side
+* Two Nx=10 sinks a side at 0.16 mA an emitter put 47 fF on each drive node, and the
+* followers slewed on it, which raised the drive's third harmonic. Two Nx=2 at 0.65 mA
+* an emitter put 13 fF there, and the density raises the Vce at which their base
+* current reverses. The collector resistor takes their Vce peak lower still and hides
+* their capacitance from the drive above fin/2.
+xsinkp sinkp vqf emitp vss npn13G2 Nx=2 ; 1.3 mA, the density of their reference
+xsinkpb sinkp vqf emitp vss npn13G2 Nx=2
+xsinkn sinkn vqf emitn vss npn13G2 Nx=2
+xsinknb sinkn vqf emitn vss npn13G2 Nx=2
+xrsinkp drivep sinkp vss rppd w=1u l=0.97u m=10 ; 32 ohm, 80 mV off the sinks' Vce
+xrsinkn driven sinkn vss rppd w=1u l=0.97u m=10
+xdegenp emitp vss vss rppd w=1u l=0.97u m=16 ; 20 ohm, the reference's 55 mV drop
+xdegenn emitn vss vss rppd w=1u l=0.97u m=16
+
+* Reference the sinks at their own density
+* vquad sits at the tails' 0.19 mA an emitter, so a dense sink on it would take a
+* ratio that moves with temperature. A pmos mirror folds one tail unit into a diode
+* at the sinks' density. It sits in the stage to keep the bias block's ports.
+xqsinkfeed sinkfeed vquad esinkfeed vss npn13G2 Nx=1 ; 180 uA, the quadrature reference's density and drop
+xrsinkfeed esinkfeed vss vss rppd w=1u l=0.97u ; 320 ohm
+xmpsinkd sinkfeed sinkfeed vcc vcc sg13_hv_pmos w=16u l=0.45u ng=4
+xmpsink vsink sinkfeed vcc vcc sg13_hv_pmos w=64u l=0.45u ng=16 ; four times the diode, 0.71 mA
+xqsink vsink vsink esink vss npn13G2 Nx=1 ; the sinks' density
+xrsink esink vss vss rppd w=1u l=0.97u m=4 ; 80 ohm
 
 * Filter each sink group's bias
 * Sharing vquad carried each tail's ripple at fin into the others and moved
 * I against Q by several degrees.
-xrvqf vquad vqf vss rppd w=0.5u l=1.8u ; 1 kohm, 4 GHz corner with the MIM
+xrvqf vsink vqf vss rppd w=0.5u l=1.8u ; 1 kohm, 4 GHz corner with the MIM
 xcvqf vqf vss cap_cmim w=5u l=5u ; 40 fF, small enough to charge before the wake-up window
 xrvqi vquad vqi vss rppd w=0.5u l=1.8u
 xcvqi vqi vss cap_cmim w=5u l=5u
@@ -55,6 +71,16 @@ xc2b a0 b1 cap_cmim w=2.25u l=2.25u
 xc2c a1 b2 cap_cmim w=2.25u l=2.25u
 xc2d a2 b3 cap_cmim w=2.25u l=2.25u
 
+* Load the filter outputs equally
+* The drive's third harmonic reaches I and Q with phases 90 degrees apart, where a
+* delay would keep them 270 apart, and moves their zero crossings against each other.
+* An equal MIM on each output is a low-pass that takes the harmonic down more than the
+* fundamental and keeps the 90 degrees.
+xcloadb0 b0 vss cap_cmim w=2.1u l=2.1u ; 7 fF
+xcloadb1 b1 vss cap_cmim w=2.1u l=2.1u
+xcloadb2 b2 vss cap_cmim w=2.1u l=2.1u
+xcloadb3 b3 vss cap_cmim w=2.1u l=2.1u
+
 * Couple the filter into the amplifiers
 * b1 leads b0 by 90 degrees, so b1 and b3 carry I, b0 and b2 carry Q.
 xcouplei1 b1 baseip cap_cmim w=6u l=6u ; 55 fF against about 15 fF of base
@@ -63,8 +89,10 @@ xcoupleq0 b0 baseqp cap_cmim w=6u l=6u
 xcoupleq2 b2 baseqn cap_cmim w=6u l=6u
 
 * Bias the amplifier bases at vcc - 0.35 V
-xrlimit vcc vlimit vss rppd w=1u l=5.3u ; 1.4 kohm
-xqlimit vlimit vquad elimit vss npn13G2 Nx=1
+* The bias device sits near vcc while vquad rises at each wake-up, where an npn13G2's
+* base current reversed, so it is the high-voltage HBT.
+xrlimit vcc vlimit vss rppd w=1u l=6.2u ; 1.7 kohm
+xqlimit vlimit vquad elimit vss npn13G2v Nx=1 le=1.2u ; 210 uA at typical, 190 to 230 uA over the corners
 xrelimit elimit vss vss rppd w=1u l=0.97u
 xcvlimit vlimit vss cap_cmim w=8u l=8u
 xrbip vlimit baseip vss rppd w=0.5u l=3.7u ; 2 kohm
@@ -73,19 +101,19 @@ xrbqp vlimit baseqp vss rppd w=0.5u l=3.7u
 xrbqn vlimit baseqn vss rppd w=0.5u l=3.7u
 
 * Amplify I
-* The filter leaves 90 mV at slow_hot, too little to switch the limiter alone.
-xpreip preon baseip pretaili vss npn13G2 Nx=1 ; 1 mA tail, gain about 2.5 at fin/2
+* The filter leaves about 90 mV from 0.5 V of tank swing, too little to switch the limiter alone.
+xpreip preon baseip pretaili vss npn13G2 Nx=1 ; 1 mA tail, gain about 2.7 at fin/2
 xprein preop basein pretaili vss npn13G2 Nx=1
-xpreloadip vcc preop vss rppd w=1u l=1.45u ; 400 ohm, limiter bases 0.2 V below vcc
-xpreloadin vcc preon vss rppd w=1u l=1.45u
+xpreloadip vcc preop vss rppd w=1u l=2.05u ; 600 ohm, limiter bases 0.3 V below vcc, makes up the filter load's loss
+xpreloadin vcc preon vss rppd w=1u l=2.05u
 xpretaili pretaili vqi preemiti vss npn13G2 Nx=6
 xpredegeni preemiti vss vss rppd w=1u l=0.97u m=6
 
 * Amplify Q
 xpreqp preqn baseqp pretailq vss npn13G2 Nx=1
 xpreqn preqp baseqn pretailq vss npn13G2 Nx=1
-xpreloadqp vcc preqp vss rppd w=1u l=1.45u
-xpreloadqn vcc preqn vss rppd w=1u l=1.45u
+xpreloadqp vcc preqp vss rppd w=1u l=2.05u
+xpreloadqn vcc preqn vss rppd w=1u l=2.05u
 xpretailq pretailq vqq preemitq vss npn13G2 Nx=6
 xpredegenq preemitq vss vss rppd w=1u l=0.97u m=6
 
@@ -106,8 +134,6 @@ xtailq tailq vqq emitq vss npn13G2 Nx=14
 xdegenq emitq vss vss rppd w=1u l=0.97u m=14
 
 * Add wire load
-xwiredrivep drivep vss cparasitic c=4f ; run from the tank
-xwiredriven driven vss cparasitic c=4f
 xwirea0 a0 vss cparasitic c=1f
 xwirea1 a1 vss cparasitic c=1f
 xwirea2 a2 vss cparasitic c=1f
@@ -116,8 +142,4 @@ xwireb0 b0 vss cparasitic c=1f
 xwireb1 b1 vss cparasitic c=1f
 xwireb2 b2 vss cparasitic c=1f
 xwireb3 b3 vss cparasitic c=1f
-xwireoutip outip vss cparasitic c=6f ; run to the latch
-xwireoutin outin vss cparasitic c=6f
-xwireoutqp outqp vss cparasitic c=6f
-xwireoutqn outqn vss cparasitic c=6f
 .ends gonlock_quad

@@ -88,10 +88,10 @@ test quad-1.2 {a quadrature-mode run saves the four I and Q nodes and returns th
     lassign [sim::divider fixed fin 61.5e9 quad 1] wave text outputs
     set body [dict get $::bodies fixed]
     list [dict keys $outputs] \
-        [regexp -line {^save v\(outp\) v\(outn\) vcc#branch\s+v\(outip\) v\(outin\) v\(outqp\) v\(outqn\)$} $body] \
+        [regexp -line {^save v\(outp\) v\(outn\) vcc#branch\s+v\(outip\) v\(outin\) v\(outqp\) v\(outqn\) v\(xdut\.xquad\.drivep\) v\(xdut\.xquad\.driven\)$} $body] \
         [regexp -line {^xquad quad bench_level level=1$} $body] \
-        [regexp -line {^linearize vout vi vq$} $body]
-} -result {{i q} 1 1 1}
+        [regexp -line {^linearize vout vi vq vdrive$} $body]
+} -result {{i q drive} 1 1 1}
 
 test quad-1.3 {a quad option other than 0 or 1 is refused} -body {
     sim::divider fixed fin 61.5e9 quad yes
@@ -122,26 +122,26 @@ test quad-1.10 {a garbled I output in a locked window stops the bench} -body {
 
 test quad-1.11 {the quadrature figures print under their prefix in a fixed order} -body {
     sim::quadrature_print quad_ [dict merge $sim::quadrature_failing {drift_deg 360}]
-} -output "quad_phase_error_deg = 180.00\nquad_imbalance_db = 99.000\nquad_swing_mv = 0.0\nquad_drift_deg = 360.00\nquad_h3_pct = 100.00\n"
+} -output "quad_phase_error_deg = 180.00\nquad_imbalance_db = 99.000\nquad_swing_mv = 0.0\nquad_drift_deg = 360.00\nquad_h3_pct = 100.00\nquad_h3_drive_pct = 100.00\n"
 
 test quad-1.6 {a locked window with Q 93 deg behind I reads 3 deg and its swing} -body {
     set figures [sim::quadrature {locked 1 drift_deg 0.1} [tone 30.75e9 0] \
-        [dict create i [tone 30.75e9 0] q [tone 30.75e9 93]] 61.5e9 2.5e-9]
+        [dict create i [tone 30.75e9 0] q [tone 30.75e9 93] drive [tone 30.75e9 0]] 61.5e9 2.5e-9]
     list [format %.2f [dict get $figures phase_error_deg]] [format %.1f [dict get $figures swing_mv]] \
-        [format %.2f [dict get $figures h3_pct]]
-} -result {3.00 300.0 0.00}
+        [format %.2f [dict get $figures h3_pct]] [format %.2f [dict get $figures h3_drive_pct]]
+} -result {3.00 300.0 0.00 0.00}
 
 test quad-1.7 {the worst of several sets takes each figure's worst} -body {
     set worst [sim::quadrature_worst {
-        {locked 1 drift_deg 0.5 phase_error_deg 2.0 delay_deg 92.0 imbalance_db 0.1 peak_i_mv 300.0 peak_q_mv 280.0 swing_mv 280.0 h3_pct 1.0}
-        {locked 1 drift_deg 0.2 phase_error_deg 4.0 delay_deg 86.0 imbalance_db 0.3 peak_i_mv 260.0 peak_q_mv 290.0 swing_mv 260.0 h3_pct 0.5}
+        {locked 1 drift_deg 0.5 phase_error_deg 2.0 delay_deg 92.0 imbalance_db 0.1 peak_i_mv 300.0 peak_q_mv 280.0 swing_mv 280.0 h3_pct 1.0 h3_drive_pct 3.0}
+        {locked 1 drift_deg 0.2 phase_error_deg 4.0 delay_deg 86.0 imbalance_db 0.3 peak_i_mv 260.0 peak_q_mv 290.0 swing_mv 260.0 h3_pct 0.5 h3_drive_pct 4.0}
     }]
-    lmap key {locked drift_deg phase_error_deg imbalance_db swing_mv h3_pct} {dict get $worst $key}
-} -result {1 0.5 4.0 0.3 260.0 1.0}
+    lmap key {locked drift_deg phase_error_deg imbalance_db swing_mv h3_pct h3_drive_pct} {dict get $worst $key}
+} -result {1 0.5 4.0 0.3 260.0 1.0 4.0}
 
 test quad-1.8 {an unlocked set makes the worst unlocked with failing figures} -body {
     set worst [sim::quadrature_worst [list \
-        {locked 1 drift_deg 0.5 phase_error_deg 2.0 delay_deg 92.0 imbalance_db 0.1 peak_i_mv 300.0 peak_q_mv 280.0 swing_mv 280.0 h3_pct 1.0} \
+        {locked 1 drift_deg 0.5 phase_error_deg 2.0 delay_deg 92.0 imbalance_db 0.1 peak_i_mv 300.0 peak_q_mv 280.0 swing_mv 280.0 h3_pct 1.0 h3_drive_pct 3.0} \
         [sim::quadrature {locked 0 drift_deg 200.0} {} {} 61.5e9 2.5e-9]]]
     lmap key {locked drift_deg phase_error_deg imbalance_db swing_mv} {dict get $worst $key}
 } -result {0 200.0 180.0 99.0 0.0}

@@ -141,8 +141,12 @@ proc quad::average {delays sense} {
     return [list $mean $spread]
 }
 
-proc quad::measure {wave_i wave_q fin ts} {
-    set window $lock::window
+# A window shorter than the lock window suits a stage driven from sources, which
+# settles in a few periods.
+proc quad::measure {wave_i wave_q fin ts {window ""}} {
+    if {$window eq ""} {
+        set window $lock::window
+    }
 
     # Count whole output periods in the window
     # The hair before the floor matches lock::drift, so 66 GHz reached by
@@ -150,7 +154,8 @@ proc quad::measure {wave_i wave_q fin ts} {
     set half [expr {double($fin) / 2.0}]
     set periods [expr {int(floor($half * $window + 1e-9))}]
     if {$periods < 1} {
-        error "quad: input frequency $fin gives no whole period in 1 ns (it must be in Hz)"
+        error [format "quad: input frequency %s gives no whole period in %g ns (it must be in Hz)" \
+            $fin [expr {$window * 1e9}]]
     }
     set stop [expr {$ts + $window}]
     set end [expr {$stop + 2.0 / $half}]
@@ -212,11 +217,15 @@ proc quad::measure {wave_i wave_q fin ts} {
     return $result
 }
 
-# Third harmonic against the fundamental f, percent
-proc quad::harmonic {wave f ts} {
-    set periods [expr {int(floor(double($f) * $lock::window + 1e-9))}]
+# Third harmonic against the fundamental f, percent, over the whole periods of the window
+proc quad::harmonic {wave f ts {window ""}} {
+    if {$window eq ""} {
+        set window $lock::window
+    }
+    set periods [expr {int(floor(double($f) * $window + 1e-9))}]
     if {$periods < 1} {
-        error "quad: fundamental $f holds no whole period in 1 ns (it must be in Hz)"
+        error [format "quad: fundamental %s holds no whole period in %g ns (it must be in Hz)" \
+            $f [expr {$window * 1e9}]]
     }
     set stop [expr {$ts + $periods / double($f)}]
     set span [expr {$stop - $ts}]

@@ -30,7 +30,7 @@ namespace eval sim {
     variable blocks {}
     # Quadrature figures of a run that gives no I and Q to measure
     variable quadrature_failing {phase_error_deg 180.0 imbalance_db 99.0 peak_i_mv 0.0
-        peak_q_mv 0.0 swing_mv 0.0 h3_pct 100.0}
+        peak_q_mv 0.0 swing_mv 0.0 h3_pct 100.0 h3_drive_pct 100.0}
 }
 
 # Read the sign-off environment
@@ -230,7 +230,8 @@ proc sim::macro {fin vpeak code enable vfine {quad 0}} {
 }
 
 # Divider run with start-up noise
-# A quadrature-mode run returns a third element, a dict of the I and Q waves (i, q).
+# A quadrature-mode run returns a third element, a dict of the I and Q waves (i, q) and
+# of the quadrature stage's differential drive at its filter input (drive).
 proc sim::divider {name args} {
     variable dir
 
@@ -243,7 +244,8 @@ proc sim::divider {name args} {
         error "quad must be 0 or 1, not '$quad'"
     }
     set wave [file join $dir $name.txt]
-    set waves [dict create i [file join $dir ${name}_i.txt] q [file join $dir ${name}_q.txt]]
+    set waves [dict create i [file join $dir ${name}_i.txt] q [file join $dir ${name}_q.txt] \
+        drive [file join $dir ${name}_drive.txt]]
     file delete $wave {*}[dict values $waves]
 
     # End the run a ninth of a step late
@@ -258,13 +260,15 @@ proc sim::divider {name args} {
     set vectors {vout}
     set lines [list "let vout = v(outp) - v(outn)"]
     if {$quad} {
-        append save " v(outip) v(outin) v(outqp) v(outqn)"
-        lappend vectors vi vq
-        lappend lines "let vi = v(outip) - v(outin)" "let vq = v(outqp) - v(outqn)"
+        append save " v(outip) v(outin) v(outqp) v(outqn) v(xdut.xquad.drivep) v(xdut.xquad.driven)"
+        lappend vectors vi vq vdrive
+        lappend lines "let vi = v(outip) - v(outin)" "let vq = v(outqp) - v(outqn)" \
+            "let vdrive = v(xdut.xquad.drivep) - v(xdut.xquad.driven)"
     }
     lappend lines "linearize $vectors" "wrdata $wave vout"
     if {$quad} {
-        lappend lines "wrdata [dict get $waves i] vi" "wrdata [dict get $waves q] vq"
+        lappend lines "wrdata [dict get $waves i] vi" "wrdata [dict get $waves q] vq" \
+            "wrdata [dict get $waves drive] vdrive"
     }
 
     # Solve with KLU, which factors the run's matrix in 15 % less time than Sparse 1.3
@@ -395,6 +399,7 @@ proc sim::quadrature {lock wave outputs fin ts} {
     }
     dict set figures swing_mv [expr {min([dict get $measured peak_i_mv], [dict get $measured peak_q_mv])}]
     dict set figures h3_pct [quad::harmonic $wave [expr {$fin / 2.0}] $ts]
+    dict set figures h3_drive_pct [quad::harmonic [dict get $outputs drive] [expr {$fin / 2.0}] $ts]
     return $figures
 }
 
@@ -404,14 +409,14 @@ proc sim::quadrature_line {figures} {
         return "not locked, so the quadrature figures are failing ones: phase error 180 deg, imbalance 99 dB, swing 0 mV"
     }
     dict with figures {
-        return [format "quadrature: Q lags I by %.2f deg (error %.2f deg), I %.1f mV, Q %.1f mV, imbalance %.3f dB, H3 %.2f %%" \
-            $delay_deg $phase_error_deg $peak_i_mv $peak_q_mv $imbalance_db $h3_pct]
+        return [format "quadrature: Q lags I by %.2f deg (error %.2f deg), I %.1f mV, Q %.1f mV, imbalance %.3f dB, H3 %.2f %%, H3 at the filter input %.2f %%" \
+            $delay_deg $phase_error_deg $peak_i_mv $peak_q_mv $imbalance_db $h3_pct $h3_drive_pct]
     }
 }
 
 # Print the judged quadrature figures, each name after a prefix
 proc sim::quadrature_print {prefix figures} {
-    foreach key {phase_error_deg imbalance_db swing_mv drift_deg h3_pct} {
+    foreach key {phase_error_deg imbalance_db swing_mv drift_deg h3_pct h3_drive_pct} {
         lock::figure $prefix$key [dict get $figures $key]
     }
 }
@@ -423,7 +428,7 @@ proc sim::quadrature_worst {sets} {
     }
     set worst [lindex $sets 0]
     foreach figures [lrange $sets 1 end] {
-        foreach key {phase_error_deg imbalance_db drift_deg h3_pct} {
+        foreach key {phase_error_deg imbalance_db drift_deg h3_pct h3_drive_pct} {
             dict set worst $key [expr {max([dict get $worst $key], [dict get $figures $key])}]
         }
         foreach key {swing_mv peak_i_mv peak_q_mv} {
