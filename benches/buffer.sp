@@ -12,7 +12,7 @@ vcc vcc 0 {vdd}
 xen en bench_level level=1
 xquad quad bench_level level=0
 xiref iref bench_iref
-xbias vcc 0 en iref vtail vbase voff vvar vlow vbuf quad vquad gonlock_bias
+xbias vcc 0 en iref vtail vbase voff vvar vlow vbuf quad vquad vsinkq gonlock_bias
 
 * Run from the tank, as in gonlock.sp
 lrunp sourcep inp 7.1p

@@ -9,7 +9,7 @@ vcc vcc 0 {vdd}
 xen en bench_level level=1
 xquadlevel quad bench_level level=1
 xiref iref bench_iref
-xbias vcc 0 en iref vtail vbase voff vvar vlow vbuf quad vquad gonlock_bias
+xbias vcc 0 en iref vtail vbase voff vvar vlow vbuf quad vquad vsinkq gonlock_bias
 
 * Drive the tank nodes about vcc, the coil's centre tap
 * swing is the differential peak of the fundamental. The third harmonic is 3 % of it,
@@ -25,7 +25,7 @@ xrunp inp 0 cparasitic c=1.6f
 xrunn inn 0 cparasitic c=1.6f
 xrun inp inn cparasitic c=1.75f
 
-xdut vcc 0 inp inn outip outin outqp outqn vquad gonlock_quad
+xdut vcc 0 inp inn outip outin outqp outqn vquad vsinkq gonlock_quad
 
 * Run to each latch, as in gonlock.sp
 xrunoutip outip 0 cparasitic c=2f

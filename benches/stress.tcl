@@ -93,7 +93,7 @@ foreach {- instance collector base emitter model} [regexp -all -inline -line -no
             vcc - outip - outin - outqp - outqn { set net }
             vss { expr 0 }
             tankp - tankn { string map {tank xdut.quadin} $net }
-            vquad { string cat xdut. $net }
+            vquad - vsinkq { string cat xdut. $net }
             default { string cat xdut.xquad. $net }
         }
     }]

@@ -478,3 +478,92 @@ Jobs that share a machine each run slower (the trim points took 1226 to
 ngspice time than the runs of commit 4f3a4f3 with the same run counts, of
 which the buffer's npn13G2v sinks account for about 3 %. `make check` now
 runs at most two sign-off jobs.
+
+Third harmonic in the quadrature phase
+--------------------------------------
+
+Driven alone with 3 % of third harmonic at 1.3 V peak, the quadrature stage
+reached 3.1 deg of phase error at typical and 3.3 deg at fast_hot (quadblock
+bench). The error was already in the zero crossings of the filter outputs,
+which carried 5.3 % and 3.9 % of harmonic on I and Q, and the amplifiers and
+limiters kept it. Two Nx=10 sinks a side put 47 fF on each drive node, so
+the followers slewed and the drive carried up to 6 % where the tank carried
+3 %. The sinks are now two Nx=2 a side at 0.65 mA an emitter behind 32 ohm
+(13 fF on the drive), a 7 fF MIM loads each filter output alike as a
+low-pass ahead of the first nonlinear stage, and 600 ohm amplifier loads
+make up the loss.
+
+Quadrature npns at the onset of avalanche
+-----------------------------------------
+
+The stress bench's reversal sweep put the quadrature sinks (Nx=10 at 1.5
+to 1.7 mA) 0.075 to 0.086 V below the Vce at which their base current
+reverses, at fast_hot and -20 C, against the 0.1 V that the design keeps.
+The limiter base-bias npn passed 1.61 to 1.83 V of Vce at 22 to 40 uA just
+after each enable edge, because the MIM on vlimit holds that node at vcc
+while vquad rises, and its margin fell to -0.32 V. The denser sinks
+reverse later, 32 ohm in their collectors lowers their peak, and the
+base-bias device is now an npn13G2v.
+
+Bias settled after the wake-up window
+-------------------------------------
+
+At typical the tail current settled at 3.05 ns after the enable edge, vcc -
+vbase at 3.23, vvar at 3.72, vlow at 4.37 ns, and voff and the off plates
+after 5 ns (bias bench). The iref pin charged from its 100 uA alone, then
+200 uA slewed pg over about 130 um of pmos gate, and the rails were
+resistors fed from that mirror, with vlow's 2 kohm against its 290 fF
+bypass. A MIM now kicks iref up from a buffered enable edge and another
+kicks pg down from the inverted edge, the pg feed is doubled, and voff and
+vlow are npn13G2v followers on a diode-referenced ladder.
+
+Kick on the enable pin slowed the enable
+----------------------------------------
+
+With the iref kick and a wider enable switch hung on en itself, en slowed
+through the bench driver's 1 kohm, charge kept flowing into iref for about
+1 ns, and at fast_hot every leg ran 10 to 20 % high until 2.5 ns. en now
+drives only a small inverter, and a buffer drives the switch gate and the
+kick.
+
+Off plates settled in hundreds of nanoseconds
+---------------------------------------------
+
+Each off plate hung on 220 kohm of rhigh from voff, a time constant of
+about 24 ns, and bit 2's off plate sat at 0.02 V at 3 ns against voff at
+0.38 V. The plate resistors are now the shortest rhigh, 1.0 to 2.1 kohm,
+scaled with the plate, in both the bank schematic and the drawn core, and
+voff comes from a follower.
+
+Small plate resistors pulled up the pull rail
+---------------------------------------------
+
+Each on plate passes (voff - vlow)/R into vlow, about 0.73 mA at code 7,
+and vlow's follower can only source. With a 2 kohm load vlow was pulled up,
+and lv stress reached 1.336 V at fast_hot and -20 C against 1.32 V. vlow now
+carries a 400 ohm load and holds 0.20 V at code 0 and 0.23 V at code 7.
+
+Quadrature legs slow from their own feed
+----------------------------------------
+
+With the bias repaired, the quadrature currents still settled at 2.98 to
+3.61 ns (bias bench at the four corners). Their diode pq took 100 uA from
+its own feed, and the stage folded a tail unit through a pmos mirror into
+the sinks' reference, whose 80 um of gate its 180 uA slewed after vquad
+rose. A kick on pq and a smaller fold gave 2.45 ns at typical, but the
+smaller fold's pmos saturated its feed npn. Feeding the legs from pg, which
+settles by 1.5 ns, through pmos switches in their drains, dropped 0.4 to
+0.5 V in the hv switch even at 64 um, which leaves the mirror in triode at
+slow_cold and ran the stage at 63 % of its current. The sinks' reference
+now sits in the bias on pq, whose feed is doubled to 200 uA, with a kick
+from the inverted enable edge and a pull-up that holds pq at vcc with quad
+low.
+
+Runs between blocks lower f0
+----------------------------
+
+The runs from the tank to the buffer and the quadrature followers, taken
+from a floorplan into the top level, add about 6 fF a side of differential
+load on the tank and 7.1 pH in series to each input, which lowered f0 at
+code 3 by 1.2 % at typical (30.92 to 30.56 GHz, divide bench). The trim
+takes each part's own f0, and model/parameters.txt was regenerated.

@@ -15,9 +15,9 @@ xcoil tankp tankn vcc vss gonlock_coil
 lrunp tankp corep 1.9p
 lrunn tankn coren 1.9p
 xcore corep coren rfin code2 code1 code0 vfine vtail vbase voff vvar vlow vss gonlock_core
-xbias vcc vss en iref vtail vbase voff vvar vlow vbuf quad vquad gonlock_bias
+xbias vcc vss en iref vtail vbase voff vvar vlow vbuf quad vquad vsinkq gonlock_bias
 xbuf vcc vss bufferinp bufferinn outp outn vbuf gonlock_buffer
-xquad vcc vss quadinp quadinn outip outin outqp outqn vquad gonlock_quad
+xquad vcc vss quadinp quadinn outip outin outqp outqn vquad vsinkq gonlock_quad
 
 * runs between blocks
 * The coil sits above the core (56.8 x 106.3 um), whose tank pins lie 12.95 um apart on

@@ -1,6 +1,6 @@
 * gonlock bias
 
-.subckt gonlock_bias vcc vss en iref vtail vbase voff vvar vlow vbuf quad vquad
+.subckt gonlock_bias vcc vss en iref vtail vbase voff vvar vlow vbuf quad vquad vsinkq
 * reference diode, 100 uA from the pin
 xqd iref iref es vss npn13G2 Nx=1
 
@@ -76,15 +76,29 @@ xrvb vcc vbase vss rppd w=1u l=1.65u
 xrvc vbase vcollect vss rppd w=1u l=30u ; 8 kohm, brings qv to the diode's Vce, so both warm alike
 xqv vcollect iref es vss npn13G2 Nx=1
 
-* quadrature feed, 100 uA from iref while en and quad are high
-* A leg of its own with a small pmos diode follows iref faster than pg, which
-* every mirror loads, so that the stage runs before the 3 ns wake-up window opens.
-xqfq pq iref eqf vss npn13G2 Nx=1
-xsquad eqf quad es vss sg13_hv_nmos w=100u l=0.45u ng=20 ; 8 mV, so the leg runs 15 % under the 100 uA diode
-xmpqd pq pq vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2
+* quadrature feed from iref while en and quad are high
+* The stage's legs take a diode of their own, switched at its npn, because a pmos
+* switch in a leg's drain drops too much to keep the mirror in saturation.
+xqfq pq iref eqf vss npn13G2 Nx=2
+xsquad eqf quad es vss sg13_hv_nmos w=100u l=0.45u ng=20 ; its drop runs the leg at about 155 uA
+xmpqd pq pq vcc vcc sg13_hv_pmos w=16u l=0.45u ng=4 ; pg's density
+
+* kick pq down with the inverted enable edge
+* From the feed alone pq took every quadrature current past 2.5 ns. The pull-up holds
+* pq at vcc with quad low, so that the kick cannot start the stage.
+xcpq enb pq cap_cmim w=12u l=12u ; 220 fF against about 250 fF on pq
+xmpqoff pq quad vcc vcc sg13_hv_pmos w=1u l=2u ; a few nA at quad high
 
 * quadrature reference, 380 uA into two emitters
-xmpq vquad pq vcc vcc sg13_hv_pmos w=36u l=0.45u ng=9 ; 4.5 times the diode
+xmpq vquad pq vcc vcc sg13_hv_pmos w=40u l=0.45u ng=10 ; 2.5 times the diode
 xqq vquad vquad eq vss npn13G2 Nx=2
 xreq eq vss vss rppd w=1u l=0.97u m=2 ; 160 ohm, the buffer reference's 80 mV
+
+* quadrature sink reference, 710 uA into one emitter
+* The followers' sinks run at 0.65 mA an emitter, more than three times the tails'
+* density, so they take their own diode near that density rather than a ratio off vquad
+* that would move with temperature.
+xmps vsinkq pq vcc vcc sg13_hv_pmos w=74u l=0.45u ng=20 ; 4.6 times the diode
+xqs vsinkq vsinkq es2 vss npn13G2 Nx=1 ; the sinks' density
+xrs es2 vss vss rppd w=1u l=0.97u m=4 ; 80 ohm
 .ends gonlock_bias

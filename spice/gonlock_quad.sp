@@ -1,6 +1,6 @@
 * gonlock quadrature stage
 
-.subckt gonlock_quad vcc vss tankp tankn outip outin outqp outqn vquad
+.subckt gonlock_quad vcc vss tankp tankn outip outin outqp outqn vquad vsinkq
 
 * Follow the tank
 xfollowp vcc tankp drivep vss npn13G2 Nx=2 ; 2.6 mA rest, 1.2 mA peak into the filter
@@ -12,30 +12,19 @@ xfollown vcc tankn driven vss npn13G2 Nx=2
 * an emitter put 13 fF there, and the density raises the Vce at which their base
 * current reverses. The collector resistor takes their Vce peak lower still and hides
 * their capacitance from the drive above fin/2.
-xsinkp sinkp vqf emitp vss npn13G2 Nx=2 ; 1.3 mA, the density of their reference
+xsinkp sinkp vqf emitp vss npn13G2 Nx=2 ; 1.3 mA, the density of their reference vsinkq
 xsinkpb sinkp vqf emitp vss npn13G2 Nx=2
 xsinkn sinkn vqf emitn vss npn13G2 Nx=2
 xsinknb sinkn vqf emitn vss npn13G2 Nx=2
 xrsinkp drivep sinkp vss rppd w=1u l=0.97u m=10 ; 32 ohm, 80 mV off the sinks' Vce
 xrsinkn driven sinkn vss rppd w=1u l=0.97u m=10
-xdegenp emitp vss vss rppd w=1u l=0.97u m=16 ; 20 ohm, the reference's 55 mV drop
+xdegenp emitp vss vss rppd w=1u l=0.97u m=16 ; 20 ohm, the reference's 52 mV drop
 xdegenn emitn vss vss rppd w=1u l=0.97u m=16
-
-* Reference the sinks at their own density
-* vquad sits at the tails' 0.19 mA an emitter, so a dense sink on it would take a
-* ratio that moves with temperature. A pmos mirror folds one tail unit into a diode
-* at the sinks' density. It sits in the stage to keep the bias block's ports.
-xqsinkfeed sinkfeed vquad esinkfeed vss npn13G2 Nx=1 ; 180 uA, the quadrature reference's density and drop
-xrsinkfeed esinkfeed vss vss rppd w=1u l=0.97u ; 320 ohm
-xmpsinkd sinkfeed sinkfeed vcc vcc sg13_hv_pmos w=16u l=0.45u ng=4
-xmpsink vsink sinkfeed vcc vcc sg13_hv_pmos w=64u l=0.45u ng=16 ; four times the diode, 0.71 mA
-xqsink vsink vsink esink vss npn13G2 Nx=1 ; the sinks' density
-xrsink esink vss vss rppd w=1u l=0.97u m=4 ; 80 ohm
 
 * Filter each sink group's bias
 * Sharing vquad carried each tail's ripple at fin into the others and moved
 * I against Q by several degrees.
-xrvqf vsink vqf vss rppd w=0.5u l=1.8u ; 1 kohm, 4 GHz corner with the MIM
+xrvqf vsinkq vqf vss rppd w=0.5u l=1.8u ; 1 kohm, 4 GHz corner with the MIM
 xcvqf vqf vss cap_cmim w=5u l=5u ; 40 fF, small enough to charge before the wake-up window
 xrvqi vquad vqi vss rppd w=0.5u l=1.8u
 xcvqi vqi vss cap_cmim w=5u l=5u
