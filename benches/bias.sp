@@ -72,8 +72,8 @@ let w_buffer_p = @q.xdut.xbuf.xsinkp.qnpn13g2v[ic]
 let h_buffer_p = @q.xhold.xbuf.xsinkp.qnpn13g2v[ic]
 let w_buffer_n = @q.xdut.xbuf.xsinkn.qnpn13g2v[ic]
 let h_buffer_n = @q.xhold.xbuf.xsinkn.qnpn13g2v[ic]
-let w_quad_follower = @q.xdut.xquad.xsinkp.qnpn13g2[ic] + @q.xdut.xquad.xsinkpb.qnpn13g2[ic] + @q.xdut.xquad.xsinkn.qnpn13g2[ic] + @q.xdut.xquad.xsinknb.qnpn13g2[ic]
-let h_quad_follower = @q.xhold.xquad.xsinkp.qnpn13g2[ic] + @q.xhold.xquad.xsinkpb.qnpn13g2[ic] + @q.xhold.xquad.xsinkn.qnpn13g2[ic] + @q.xhold.xquad.xsinknb.qnpn13g2[ic]
+let w_quad_sink = @q.xdut.xquad.xsinkp.qnpn13g2[ic] + @q.xdut.xquad.xsinkpb.qnpn13g2[ic] + @q.xdut.xquad.xsinkn.qnpn13g2[ic] + @q.xdut.xquad.xsinknb.qnpn13g2[ic]
+let h_quad_sink = @q.xhold.xquad.xsinkp.qnpn13g2[ic] + @q.xhold.xquad.xsinkpb.qnpn13g2[ic] + @q.xhold.xquad.xsinkn.qnpn13g2[ic] + @q.xhold.xquad.xsinknb.qnpn13g2[ic]
 let w_quad_amplifier = @q.xdut.xquad.xpretaili.qnpn13g2[ic] + @q.xdut.xquad.xpretailq.qnpn13g2[ic]
 let h_quad_amplifier = @q.xhold.xquad.xpretaili.qnpn13g2[ic] + @q.xhold.xquad.xpretailq.qnpn13g2[ic]
 let w_quad_limiter = @q.xdut.xquad.xtaili.qnpn13g2[ic] + @q.xdut.xquad.xtailq.qnpn13g2[ic]
@@ -109,9 +109,12 @@ let first = floor(1.5n / step + 0.5) - span
 * Judge each quantity against the held macro's band
 * The 50 ps means keep part of the oscillation, which lands differently in the two
 * runs, so the band spans the held macro's means from 1.5 ns on, widened by 5 % of
-* their average on each side.
+* their average on each side. The quadrature amplifier and limiter tails come last
+* and are printed only, because the row names the tail, the buffer and quadrature
+* sinks, the rails and the plates.
 let settle = 0
-foreach name tail buffer_p buffer_n quad_follower quad_amplifier quad_limiter vbase voff vvar vlow plate0p plate0n plate1p plate1n plate2p plate2n
+let count = 0
+foreach name tail buffer_p buffer_n quad_sink vbase voff vvar vlow plate0p plate0n plate1p plate1n plate2p plate2n quad_amplifier quad_limiter
   let sum_w = integ(w_$name)
   let sum_h = integ(h_$name)
   let mean_w = (sum_w[span, points - 1] - sum_w[0, points - 1 - span]) / 50p
@@ -126,7 +129,9 @@ foreach name tail buffer_p buffer_n quad_follower quad_amplifier quad_limiter vb
   let value = mean(held)
   echo {$name}_held = $&value
   echo {$name}_settle_ns = $&own
-  if own gt settle
+  let count = count + 1
+  let judged = (own gt settle) * (count lt 15)
+  if judged
     let settle = own
   end
 end

@@ -567,3 +567,12 @@ from a floorplan into the top level, add about 6 fF a side of differential
 load on the tank and 7.1 pH in series to each input, which lowered f0 at
 code 3 by 1.2 % at typical (30.92 to 30.56 GHz, divide bench). The trim
 takes each part's own f0, and model/parameters.txt was regenerated.
+
+A last attempt fed both quadrature legs from pg in both modes and dumped
+them to vss through an nmos with quad low, driven by a NOR of quad and enb
+that draws nothing while disabled. It costs about 2 mW in normal mode, and
+the extra 114 um of gate on pg needed a larger pg kick: with 13 um the rails
+and plates slowed to 2.1 to 2.3 ns, and with 17 um every quantity settled
+by 1.55 ns at typical and 1.33 ns at fast_hot, but slow_hot took 2.07 ns and
+slow_cold 3.97 ns, because the kick that suits one corner overshoots
+another. It was dropped, and bias_settle stays unmet.
