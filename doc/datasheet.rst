@@ -36,7 +36,7 @@ Block diagram
       +------------------^------------------------+
                          | vtail vbase voff vvar vlow  vbuf
                     gonlock_bias  <--- iref, en, quad
-                         | vquad, only while en and quad are high
+                         | vquad, vsinkq, only while en and quad are high
                  gonlock_quad (on tankp, tankn): followers, two-stage RC
                  polyphase filter driven at its I inputs, amplifier and
                  limiter for each of I and Q ---> outip, outin, outqp, outqn
@@ -76,7 +76,7 @@ stage and coil as schematics, in the sign-off run named under Results.
      - supply
      - 1.71 to 1.89 V
      - Main supply and ground
-     - 13.0 mA enabled at typ, 27.0 mA in quadrature mode, 0.031 uA
+     - 13.87 mA enabled at typ, 27.44 mA in quadrature mode, 0.024 uA
        disabled
    * - rfin
      - input
@@ -233,7 +233,12 @@ low and iref gated the macro draws leakage only. To start the divider:
 
 The output is locked from 3 ns after the enable edge. The row wake_lock
 checks this at 61.5 GHz with the trimmed code at every corner, with the
-input present and the code set before en rises. Lower en and gate iref to
+input present and the code set before en rises. The bias kicks its lines
+at the enable edge, and the trim bench's wake-ups find the output already
+locked in the window from 2 ns at every corner (0.28 to 0.61 deg of drift,
+and 0.04 to 0.64 deg in quadrature mode), which no row judges. The bias
+settles its currents, rails and bank plates within 5 % by 1.4 to 2.7 ns
+(bias_settle, see Not met). Lower en and gate iref to
 power the macro down between bursts. Change the code only while en is low,
 because a code change while enabled has not been run on the transistors.
 
@@ -249,12 +254,24 @@ inputs are joined and held at ac ground, so that each stage is an RC-CR pair
 whose outputs lie 90 degrees apart for any RC, and the spread of the
 resistors and MIMs shows up only as amplitude, which the limiters remove.
 The stage's phase error comes from mismatch and from the divider's third
-harmonic, which the quadrature runs print. An amplifier and a limiter for
-each of I and Q drive the latch loads.
+harmonic, which the quadrature runs print. The followers' sinks are dense
+(two Nx=2 a side at 0.65 mA an emitter, behind 32 ohm), so that the
+followers do not slew and add harmonic of their own, and an equal 7 fF MIM
+on each filter output takes the harmonic down before the first nonlinear
+stage. An amplifier and a limiter for each of I and Q drive the latch
+loads.
 
 Set quad with the code, before en rises, and change it only while en is low.
 quad is a static strap and a gate load. With quad low the stage draws no
-current, and every row of the specification is judged in that mode. The
+current, and every row of the specification is judged in that mode.
+Quadrature mode costs 13.57 mA at typical (49.39 mW in all, power bench).
+The bias repair that settles the lines within the wake-up adds 0.90 mA in
+both modes (doubled pg feed, rail followers, level shift and the doubled
+quadrature feed). The stage's third-harmonic repair returns 0.45 mA: its
+sinks fall from 3.3 to 2.6 mA a side (-1.40 mA), their own reference in the
+bias takes 0.71 mA, and the feed of the quadrature legs 0.07 mA more (design
+values; the measured sums are 23.35 to 24.97 mW in normal mode and 48.58 to
+49.39 mW in quadrature mode against commit 3fca0a4). The
 quadrature outputs are running from 3 ns after the enable edge, like the
 normal output.
 
@@ -578,7 +595,8 @@ Results
 
 Every figure below comes from the whole sign-off of the macro
 (``signoff run signoff/gonlock.toml``) that ``bash .ci/run`` made on a clean
-clone at commit 3fca0a4, which ended with SIGNOFF PASS. Each row simulates
+clone at commit e508d23, which ended with SIGNOFF FAIL: quad_phase_mismatch
+is missed under mismatch, and the macro is not signed off. Each row simulates
 the extracted core with the bias, buffer, quadrature stage and coil as
 schematics. Where a row is judged at several corners, the figure is that of
 the worst corner.
@@ -609,119 +627,123 @@ the worst corner.
      - Locks twice its own f0 from noise, code 3
      - drift below 10 deg
      - every corner
-     - 0.30 deg
+     - 0.12 deg
      - slow_cold
    * - trimmed_lock
      - Locks 57, 59.25, 61.5, 63.75 and 66 GHz at 0 dBm with the trimmed code, and the inputs 0.1 GHz either side of each handover
      - drift below 10 deg
      - every corner
-     - 0.30 deg
+     - 0.12 deg
      - slow_cold
    * - trim_overlap
      - Overlap of adjacent code windows, so the trim accepts the part
      - at least 0.5 GHz
      - every corner
-     - 4.437 GHz
-     - slow_hot
+     - 4.370 GHz
+     - slow_cold
    * - lock_range
      - Locking range at code 3, vfine fixed, 0 dBm, untrimmed
      - at least 5 %
      - every corner
-     - 10.92 % (55.93 to 62.38 GHz)
+     - 10.46 % (55.72 to 61.87 GHz)
      - slow_hot
    * - lock_range_mismatch
      - Locking range at code 3 under mismatch
      - at least 5 %
      - typ, four seeds
-     - 13.37 %
-     - typ, seed 1
+     - 12.96 %
+     - typ, seed 2
    * - wake_lock
      - Locked at 61.5 GHz from 3 ns after the enable edge, trimmed code
      - drift below 10 deg
      - every corner
-     - 5.76 deg
-     - slow_hot
+     - 0.79 deg
+     - slow_cold
    * - output_swing
      - Differential output peak into the latch load at every locked test frequency
      - at least 250 mV
      - every corner
-     - 459 mV
+     - 441.5 mV
      - slow_hot
    * - power
      - Enabled power, locked at 61.5 GHz
      - at most 28 mW
      - typ
-     - 23.35 mW
+     - 24.97 mW
      - typ
    * - idle_current
      - Disabled supply current with iref gated, summed over every pin
      - at most 2 uA
      - fast_hot
-     - 0.054 uA
+     - 0.046 uA
      - fast_hot
    * - model_agreement
      - Model lock edges at code 3 against the transistors
      - within 1 GHz
      - every corner
      - 0.375 GHz
-     - typ, fast_hot
+     - slow_hot
    * - lv_stress
      - Largest voltage between any two terminals of an sg13_lv device
      - at most 1.32 V
      - every corner at -20 and 85 C
-     - 1.285 V
+     - 1.299 V
      - fast_hot, -20 C
    * - quad_phase
      - Quadrature phase error with the trimmed code at 57 and 66 GHz and at 61.5 GHz from 3 ns after the enable edge
      - at most 3 deg
      - every corner
-     - 2.40 deg
-     - typ, wake-up
+     - 1.71 deg
+     - typ
    * - quad_balance
      - Amplitude imbalance of I and Q in the same runs
      - at most 0.5 dB
      - every corner
-     - 0.362 dB
+     - 0.307 dB
      - slow_hot
    * - quad_swing
      - Differential peak of I and of Q into their latch loads in the same runs
      - at least 250 mV
      - every corner
-     - 268 mV
+     - 308.7 mV
      - slow_hot
    * - quad_phase_mismatch
      - Quadrature phase error at 61.5 GHz, code 3, under mismatch
      - at most 3 deg
      - typ, four seeds
-     - 0.33 deg
-     - typ, seed 2
+     - 3.70 deg, missed
+     - typ, seed 1
    * - quad_power
      - Enabled power in quadrature mode, locked at 61.5 GHz
      - at most 50 mW
      - typ
-     - 48.58 mW
+     - 49.39 mW
      - typ
    * - sensitivity (stretch)
      - Input power needed to lock 61.5 GHz with the trimmed code, searched to 4 dB
      - -10 dBm or better
      - every corner
-     - -15.0 dBm
+     - -11.2 dBm
      - slow_hot
    * - lock_range_wide (stretch)
      - Locking range at code 3
      - at least 8 %
      - every corner
-     - 10.92 %
+     - 10.46 %
      - slow_hot
 
 The model's figure compares the timed model with the transistors. The trim
 overlap is the trim procedure's reading of production measurements made on
-the same circuit. At typical the lock range is 13.31 % (57.49 to
-65.69 GHz), the supply current 13.0 mA (27.0 mA in quadrature mode), and the
-sensitivity at 61.5 GHz -22.5 dBm. The quadrature phase error at typical is
-1.6 to 1.7 degrees locked at 57 and 66 GHz and 2.40 degrees in the wake-up window
-from 3 ns. The normal output carries up to 4.3 to 5.5 % of third harmonic in
-the quadrature runs at each corner.
+the same circuit. At typical the lock range is 13.78 % (56.98 to
+65.41 GHz), the supply current 13.87 mA (27.44 mA in quadrature mode), and
+the sensitivity at 61.5 GHz -22.5 dBm. The quadrature phase error at
+typical is 1.71 and 0.56 degrees locked at 57 and 66 GHz and 1.22 degrees in
+the wake-up window from 3 ns. The normal output carries 3.4 to 4.9 % of
+third harmonic in the quadrature runs at each corner, and the drive at the
+quadrature filter's input 2.7 to 3.4 %. Under mismatch at typical the
+quadrature phase error reached 3.70 degrees in one of four samples (1.48,
+1.88, 3.09 and 3.70), which misses quad_phase_mismatch; before this
+release's third-harmonic repair it was 0.33 degrees at most.
 
 The drawn core's own sign-off (``signoff run signoff/gonlock_core.toml``)
 passes DRC and LVS, and its row core_lock locks twice the free-running
@@ -750,69 +772,79 @@ peak carries no avalanche current to run away with.
      - Reverse Vcb peak
      - Base at the Vce peak
    * - Pair (Q1, Q2)
-     - 1.557 V
+     - 1.474 V
      - off
-     - 1.000 V
+     - 0.899 V
      - Pulled low through the 54 fF coupling MIM from the other collector,
        2.2 kohm to the bypassed vbase
    * - Injector Q3
-     - 1.374 V
+     - 1.359 V
      - 1.71 mA
-     - 0.531 V
+     - 0.512 V
      - 1 kohm to vtail and the input divider MIMs
    * - Buffer followers
-     - 1.402 V
-     - 0.65 mA
-     - 0.656 V
-     - The tank node, about 140 ohm differential at resonance
+     - 1.415 V
+     - 0.82 mA
+     - 0.600 V
+     - The tank node through its run, about 140 ohm differential at resonance
    * - Buffer sinks (npn13G2v)
-     - 1.512 V
-     - 2.62 mA
-     - 0.681 V
+     - 1.490 V
+     - 2.69 mA
+     - 0.658 V
      - vbuf, the 250 uA diode reference, about 0.4 kohm with its
        degeneration
    * - Quadrature followers
-     - 1.468 V
-     - 1.36 mA
-     - 0.656 V
-     - The tank node
+     - 1.462 V
+     - 0.95 mA
+     - 0.600 V
+     - The tank node through its run
    * - Quadrature sinks
-     - 1.485 V
-     - 1.63 mA
-     - 0.954 V
-     - vquad through 1 kohm and 40 fF
+     - 1.467 V
+     - off
+     - 1.026 V
+     - vsinkq through 1 kohm and 40 fF; while they conduct, their Vce
+       stays 0.253 V below reversal
    * - Quadrature amplifiers and limiters
-     - 1.120 V
-     - 0.50 mA
-     - 0.386 V
+     - 1.230 V
+     - 0.59 mA
+     - 0.492 V
      - AC-coupled filter output, 2 kohm to vlimit
    * - Quadrature tails and bias leg
-     - 1.896 V
+     - 1.890 V
      - off
-     - 1.421 V
+     - 1.458 V
      - vquad, pulled low with quad low
 
-The quadrature stage's followers and sinks carry current above BVceo at
-this corner, and the buffer followers reach 1.402 V in the first cycles of a
-run that starts enabled, which is listed under Not met. The buffer sinks,
-which carried 2.16 mA at 1.53 V as npn13G2, are now npn13G2v. A DC sweep of
-one quadrature sink with its own 1 kohm base feed at bcs and -20 C reverses
-its base current, where weak avalanche cancels it, at 1.575 V, 0.09 V above
-its peak.
+The stress bench also sweeps each npn that conducts at its Vce peak alone,
+with its own base resistance and current at the run's process and
+temperature, and prints its margin to the Vce where its base current
+reverses, the onset of avalanche for that base. Every such device keeps at
+least 0.176 V (a quadrature follower at fast_hot and -20 C), against the
+0.1 V that the design keeps, at every corner and both temperatures. The
+buffer followers peak at 1.415 V with 0.82 mA, 0.299 V from their
+reversal, and the quadrature sinks, now two Nx=2 a side behind 32 ohm, keep
+0.253 V.
 
 Not met
 -------
 
-Every row of the specification and every quadrature row is met. These
-budgets of the design plan and records are not, and you should know them:
+One row of the specification is missed, and the three block rows are not
+signed off, because the blocks are not drawn:
 
-* The pair's forward collector-base voltage reaches 0.88 V at fast_hot
+* quad_phase_mismatch: under mismatch at typical the quadrature phase error
+  reached 3.70 deg in one of four samples, against at most 3 deg.
+* bias_settle: the quantities that the bias sets settle within 5 % by
+  2.17 ns at typical, 2.67 ns at slow_cold, 2.63 ns at slow_hot and 1.38 ns
+  at fast_hot, against at most 2 ns. The output is locked from 2 ns at every
+  corner all the same (see Operation).
+* buffer_gain and quad_block_phase are met on the schematics, and wait for
+  the drawn buffer and quadrature stage.
+
+These budgets of the design plan and records are not met either, and you
+should know them:
+
+* The pair's forward collector-base voltage reaches 0.90 V at fast_hot
   and -20 C, against the plan's 0.4 V. It is not a row of the specification.
-* The quadrature stage's followers and sinks carry current above the
-  npn13G2's open-base BVceo of 1.4 V at 1.89 V and -20 C, and the buffer
-  followers reach 1.402 V (see Device stress). Their bases are held by the
-  tank or by bias lines, not left open, but the swing or supply that they
-  see has not been lowered.
 * The timed model gives each code its own width, but centres every window
   on 2 f0. The record of every code at every corner (make code-edges,
   commit e12ddb3, doc/code_edges.rst), model against the extracted core
@@ -822,13 +854,15 @@ budgets of the design plan and records are not, and you should know them:
 * The tank runs from the coil pins to the bank are 24 to 60 um long against
   the plan's 10 um. Their 1.9 pH a side is included in every simulation.
 * At one crossed corner (ss with bcs passives, -20 C and 1.71 V) the
-  buffer sinks' Vce fell to 0.281 V at the output trough, against the plan's
-  0.3 V, and the quadrature phase error reached 3.31 deg, against 3 deg at the
-  locked corners (make crossed, commit fe9567a, doc/crossed_corners.rst, on
-  the extracted core with the bias, buffer, quadrature stage and coil as
-  schematics). In quadrature mode at ff with wcs
-  passives, 1.89 V and -20 C the macro drew 50.9 mW, above the 50 mW that
-  holds at typical.
+  quadrature phase error reached 3.08 deg, against 3 deg at the locked
+  corners, and in quadrature mode at ff with wcs passives, 1.89 V and
+  -20 C the macro drew 52.42 mW, above the 50 mW that holds at typical
+  (make crossed, commit e508d23, trim and power benches only,
+  doc/crossed_corners.rst, on the extracted core with the bias, buffer,
+  quadrature stage and coil as schematics). At ff with wcs passives and
+  85 C the power bench's 61.5 GHz run with code 3 did not lock (194 deg),
+  so its power figure there is that of an unlocked run; the trim picks
+  another code for 61.5 GHz at that crossing.
 * With a two-turn coil whose halves couple at k = +0.5, wake_lock and the
   quadrature rows miss at slow_hot (see Coil).
 * At slow_hot code 7 does not free-run. The trim does not pick it for 57 to

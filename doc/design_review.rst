@@ -369,8 +369,9 @@ named.
        model card, and their slower fall brought the buffer followers from
        1.437 to 1.402 V (doc/failures.rst, "Buffer sinks above BVceo", with
        the three cures that were tried and dropped). The quadrature stage's
-       followers (1.468 V) and sinks (1.485 V) still carry current above
-       BVceo, which is listed in signoff/pending.
+       devices were repaired with Y7 below, and every npn that conducts at
+       its Vce peak keeps at least 0.176 V from the Vce at which its base
+       current reverses.
      - stress bench, the group figures such as sink_vce_v.
    * - X4
      - The crossed-corner and coil records were made on the schematic core.
@@ -395,3 +396,87 @@ named.
      - Every target that simulates depends on ``layout``.
      - Makefile (divide, crossed, coils, model-params, lock-power,
        code-edges, datasheet).
+   * - Y1, DP3
+     - The drive's third harmonic set the quadrature error: the followers
+       slewed on 47 fF of their own sinks, the drive carried 4.5 to 5.8 %
+       against 1.4 to 1.5 % at the tank, and the stage alone reached 3.1
+       to 4.3 deg at 1.3 V peak.
+     - Serious
+     - Two Nx=2 sinks a side at 0.65 mA an emitter behind 32 ohm (13 fF),
+       with their own reference in the bias, a 7 fF MIM on each filter
+       output and 600 ohm amplifier loads. The stage draws 0.45 mA less
+       in quadrature mode than before. Under mismatch the phase error now
+       reaches 3.70 deg at typical, which misses quad_phase_mismatch and is
+       listed in signoff/pending. Every quadrature run prints the third
+       harmonic at the filter's input.
+     - quadblock bench, quad_block_phase (signoff/gonlock_quad.toml);
+       trim bench, quad_phase, quad_h3_drive_pct; make crossed,
+       doc/crossed_corners.rst.
+   * - Y2, DP1
+     - The bias lines settled 1.0 to 5.5 ns after the enable edge, and a
+       2 % band on a line at one Vbe does not show that its current has
+       settled.
+     - Serious
+     - MIM kicks from a buffered enable edge on iref, pg and pq, a doubled
+       pg feed, npn13G2v followers for voff and vlow, and mirror pairs sized
+       for equal heating (qt shifted 0.15 V above its base line, qv behind
+       8 kohm). The tail and buffer sink currents, the rails and every off
+       plate settle within 5 % by 1.1 to 1.9 ns, but the quadrature sinks
+       take 2.17 ns at typical, so bias_settle stays listed in
+       signoff/pending with five attempts in doc/failures.rst.
+     - bias bench, bias_settle (signoff/gonlock_bias.toml), which judges
+       currents and plates on 50 ps means against a run with en held high.
+       The trim bench prints its wake-up windows from 2 ns.
+   * - Y3, DP2
+     - The bank's off plates hung on 220 kohm and settled in hundreds of
+       nanoseconds.
+     - Serious
+     - The plate resistors are the shortest rhigh, 1.0 to 2.1 kohm, in the
+       bank schematic and in layout/gonlock_core.py, and voff is a follower
+       that draws nothing while disabled. vlow carries 400 ohm, because the
+       on plates now pass current into it.
+     - bias bench (each off plate at code 0); gonlock_core drc, lvs and
+       pex; stress bench, lv_stress; idle bench, idle_current.
+   * - Y4
+     - quad_power had 2.7 % of margin and quad_swing 7 %.
+     - Minor
+     - The stage's repair returns 0.45 mA in quadrature mode, against
+       0.90 mA that the bias repair adds in both modes: quad_power is
+       49.39 mW at typical and 52.42 mW at ff with wcs passives and -20 C
+       (make crossed), and quad_swing 308.7 mV at slow_hot.
+     - power bench, quad_power; trim bench, quad_swing; make crossed for
+       the crossings' power.
+   * - Y5
+     - crossings/ held more than crossings, and two files shared a name.
+     - Minor
+     - The runs outside CI that write records in doc/ are in records/, each
+       named for the page that it writes.
+     - records/ (make crossed, coils, code-edges, lock-power).
+   * - Y7
+     - The output sinks ran 0.04 to 0.08 V from the Vce at which their base
+       current reverses.
+     - Minor
+     - The quadrature sinks are denser and sit behind 32 ohm, the limiter
+       base bias is an npn13G2v, and the buffer sinks were already
+       npn13G2v.
+     - stress bench, npn_margin_v: every npn that conducts at its Vce peak
+       gets a DC sweep at the run's process and temperature with its own
+       base resistance and current, and the bench prints its margin and
+       any device under 0.1 V.
+   * - DP4
+     - Drawing would drop the runs between blocks with the blocks' wire
+       loads.
+     - Serious
+     - The runs from the tank to the buffer and the quadrature followers
+       (7.1 pH and 1.6 fF a side, 1.75 fF across) and from each output to
+       its pins (2 fF a side, 2.1 fF across) are in spice/gonlock.sp from a
+       floorplan of the four blocks, and left the block schematics in the
+       same change. The block benches place the same runs.
+     - spice/gonlock.sp; buffer and quadblock benches.
+   * - DP5
+     - The filter's ring forces one crossing of I over Q.
+     - Serious
+     - Each output is to get equal crossings with both neighbours when the
+       stage is drawn. The stage is not drawn yet.
+     - Not built yet: gonlock_quad's lvs and extraction, listed in
+       signoff/pending until the stage is drawn.

@@ -576,3 +576,25 @@ and plates slowed to 2.1 to 2.3 ns, and with 17 um every quantity settled
 by 1.55 ns at typical and 1.33 ns at fast_hot, but slow_hot took 2.07 ns and
 slow_cold 3.97 ns, because the kick that suits one corner overshoots
 another. It was dropped, and bias_settle stays unmet.
+
+Quadrature phase under mismatch
+-------------------------------
+
+After the third-harmonic repair the quad bench with four mismatch samples
+at typical gave 1.48, 1.88, 3.09 and 3.70 deg, against at most 3 deg and
+0.33 deg before (whole CI run of commit e508d23, extracted core with the
+bias, buffer, quadrature stage and coil as schematics). The same bench
+with the 7 fF filter-output loads taken out gave 0.15 to 4.23 deg, and
+with the 400 ohm amplifier loads back 1.44 to 3.81 deg, so neither is the
+cause. The denser Nx=2 sinks and their 32 ohm collector resistors, which
+set the balance of the drive into the filter, are the changes not yet
+separated. The row stays in signoff/pending.
+
+Whole CI over its CPU budget with the larger bias
+-------------------------------------------------
+
+The whole CI run of commit e508d23 on two cores took 220 CPU minutes in
+113 minutes, against the budget of 200. The bias repair about doubled the
+bias block's devices, which every macro run carries, and the trim bench
+grew from 67 to 81 minutes of ngspice. The three block benches and a second
+DRC of the core add about 8 minutes.

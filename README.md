@@ -28,7 +28,7 @@ quadrature stage also gives I and Q at fin/2 for the receiver's I/Q mixers.
    +------------------^------------------------+
                       | vtail vbase voff vvar vlow  vbuf
                  gonlock_bias  <--- iref, en, quad
-                      | vquad, only while en and quad are high
+                      | vquad, vsinkq, only while en and quad are high
               gonlock_quad (on tankp, tankn): followers, two-stage RC polyphase
               filter driven at its I inputs, amplifier and limiter for each of
               I and Q ---> outip, outin, outqp, outqn
@@ -46,7 +46,7 @@ transistors.
 
 | Pin | Direction | Level | Function | DC current |
 |---|---|---|---|---|
-| vcc, vss | supply | 1.71 to 1.89 V | Main supply and ground | 13.0 mA enabled at typical, 27.0 mA in quadrature mode, 0.031 uA disabled |
+| vcc, vss | supply | 1.71 to 1.89 V | Main supply and ground | 13.87 mA enabled at typical, 27.44 mA in quadrature mode, 0.024 uA disabled |
 | rfin | input | 0 dBm from 50 ohm, 57 to 66 GHz | Divider input, AC-coupled inside | none |
 | outp, outn | output | about vcc - 0.9 V common mode | fin/2 into the next stage's CML latch | into the latch's AC coupling |
 | en | input | vddl logic (1.14 to 1.26 V) | High enables every bias path | 0.000 uA |
@@ -68,34 +68,40 @@ coil as schematics.
 
 | Block | File | Contents |
 |---|---|---|
-| gonlock | gonlock.sp | Top level: coil, tank runs, core, bias, buffer and quadrature stage |
+| gonlock | gonlock.sp | Top level: coil, tank runs, core, bias, buffer, quadrature stage and the runs between blocks |
 | gonlock_core | gonlock_core.sp | Pair, injector, bank, varactor, a 425 ohm rppd tank shunt and a 77 fF MIM from each tank node to vss |
 | pair | gonlock_pair.sp | npn13G2 Nx=4 pair, 54 fF MIM base coupling, 2.2 kohm rppd base bias from vbase, 151 fF vbase bypass |
 | injector | gonlock_injector.sp | npn13G2 Nx=6 tail at node P. A 13 fF MIM from rfin and a 14 fF MIM to vss divide the drive at its base |
-| bank | gonlock_bank.sp | Bits of 26, 51 and 102 fF MIM a side, each with one floating sg13_lv switch (1, 3 and 5 fingers), two plate pulls to vlow and a gate fed from its code pin |
+| bank | gonlock_bank.sp | Bits of 26, 51 and 102 fF MIM a side, each with one floating sg13_lv switch (1, 3 and 5 fingers), two plate pulls to vlow, a 2.1, 1.5 or 1.0 kohm rhigh from each plate to voff and a gate fed from its code pin |
 | varactor | gonlock_varactor.sp | sg13_lv pmos, well and channel on vfine, gates AC-coupled and biased from vvar (0.6 V) |
-| gonlock_bias | gonlock_bias.sp | npn mirror from iref under one hv enable switch, an hv pmos mirror, vtail (920 uA reference), vbase (vcc - 0.05 V), voff (0.4 V), vvar (0.6 V), vlow (0.2 V), vbuf (250 uA into an npn13G2v), and vquad (380 uA into two emitters) from an iref leg of its own that quad switches |
+| gonlock_bias | gonlock_bias.sp | npn mirror from iref under one hv enable switch driven by a buffered en, MIM kicks from the enable edge on iref, pg and pq, an hv pmos mirror (400 uA feed), vtail (920 uA reference, heated like the injector), vbase (vcc - 0.05 V), voff (0.4 V) and vlow (0.2 V) from npn13G2v followers, vvar (0.6 V), vbuf (250 uA into an npn13G2v), and from a 155 uA leg of its own that quad switches, vquad (380 uA into two emitters) and vsinkq (710 uA into one emitter, the quadrature sinks' density) |
 | gonlock_buffer | gonlock_buffer.sp | Two npn13G2 emitter followers, 2.4 mA each from npn13G2v (high-voltage) sinks on vbuf with 80 mV of degeneration |
-| gonlock_quad | gonlock_quad.sp | Two npn13G2 followers on the tank (3.3 mA sinks), a two-stage RC polyphase filter of 620 ohm rppd and 8.9 and 7.9 fF MIM driven at its I inputs, its joined Q inputs held at ac ground, and for each of I and Q an npn13G2 amplifier (1 mA, 400 ohm) and limiter (2.4 mA, 250 ohm). Every sink group takes vquad through its own RC |
+| gonlock_quad | gonlock_quad.sp | Two npn13G2 followers on the tank, each with two Nx=2 sinks (2.6 mA) on vsinkq behind 32 ohm, a two-stage RC polyphase filter of 620 ohm rppd and 8.9 and 7.9 fF MIM driven at its I inputs, its joined Q inputs held at ac ground, a 7 fF MIM on each filter output, and for each of I and Q an npn13G2 amplifier (1 mA, 600 ohm) and limiter (2.4 mA, 250 ohm). Every sink group takes its reference through its own RC |
 | gonlock_coil | gonlock_coil.sp | 194 pH differential, Q 10 at 30 GHz and 27 C, tc1 = 3.9e-3, 6 fF a side, halves uncoupled (k = 0), so 48.5 pH common mode. It was 200 pH before the quadrature stage loaded the tank |
 
 A set code bit switches its capacitance in, and code 3 is the middle code.
-At typical, code 0 runs free at 34.14 GHz (68.3 GHz of input), code 3 at
-30.92 GHz (61.8 GHz) and code 7 at 27.47 GHz (54.9 GHz), from the trim
+At typical, code 0 runs free at 33.87 GHz (67.7 GHz of input), code 3 at
+30.66 GHz (61.3 GHz) and code 7 at 27.28 GHz (54.6 GHz), from the trim
 bench's free-running runs in the last CI run. The fixed MIM was sized on the
 extracted core, which ran 6 % below the schematic with the first MIM, and
 the coil was cut from 200 to 194 pH when the quadrature stage's followers
 added about 9 fF a side to the tank (doc/failures.rst). With each code's
-own width from the model, the trim leaves 57 and 66 GHz at least 2.30 GHz
+own width from the model, the trim leaves 57 and 66 GHz at least 2.69 GHz
 inside the windows that hold them at every corner, and the judged windows
-overlap by 4.44 GHz or more.
+overlap by 4.37 GHz or more. The runs between blocks lowered f0 by about
+1.2 %, and model/parameters.txt was characterised again with them.
 The fixed MIM goes from each tank node to vss rather than across the tank,
 so it also loads the tank's common mode, which the pair drives with the
 tail current at fin. The common-mode impedance is about 11 ohm at 61.5 GHz
 (the divide bench prints it at every corner), against 37 ohm in the first
 cut, and that raised the lock range and the output swing. An off bank
 plate sits at voff and follows the tank through its MIM, while an on plate
-is held at vlow. Every path from vcc to vss passes a device that en turns
+is held at vlow. Each plate is biased through the shortest rhigh (1.0 to
+2.1 kohm), so that an off plate reaches voff within the wake-up, and voff
+and vlow come from npn13G2v followers that can charge about 0.4 pF of off
+plates at code 0. At each enable edge, MIM kicks from a buffered enable
+put most of the charge on iref, on the pmos mirror line pg and on the
+quadrature line pq, so that the lines do not wait for 100 uA to slew them. Every path from vcc to vss passes a device that en turns
 off, and the nodes that rise to vcc while disabled (vbase, the follower
 bases) touch only hv or npn devices.
 
@@ -109,17 +115,26 @@ under node P, and each bank switch sits on the axis between its plates.
 The coil is defined at the core's tank pins. The pair's collectors are
 8.5 um below the pins, but the bank hangs 24 to 60 um down a TopMetal2 bus,
 so gonlock.sp carries 1.9 pH a side of run inductance, worked out from the
-drawn lengths by the formula beside it. The coil's coupling k is a
+drawn lengths by the formula beside it. gonlock.sp also carries the runs
+between blocks from a floorplan of the four blocks (the buffer west of the
+coil's leads, the quadrature stage east of them): 7.1 pH and 1.6 fF a side
+with 1.75 fF across from the tank to each of the buffer and the quadrature
+followers, and 2 fF a side with 2.1 fF across from each output pair to its
+pins. The block schematics no longer carry these loads, and the block
+benches place the same runs. The coil's coupling k is a
 parameter of its subcircuit. `make coils` reruns the lock range, swing and
 stress at k = -0.15 and +0.5 (doc/coil_variants.rst), and `make crossed`
 runs the benches at five crossed corners (doc/crossed_corners.rst). Both
-records were made at commit fe9567a on the extracted core, with the bias,
-buffer, quadrature stage and coil as schematics. At the
-crossings every row held except the quadrature phase error, 3.31 deg at ss
-with bcs passives and -20 C, and the quadrature power, 50.9 mW at ff with wcs
-passives and -20 C against a limit set at typical. With the halves coupled at
-k = +0.5, wake_lock and the quadrature wake-up missed at slow_hot. Each miss
-stands in signoff/pending.
+records were made on the extracted core, with the bias, buffer,
+quadrature stage and coil as schematics: the coil variants at commit
+fe9567a, and the crossings at commit e508d23 with the trim and power
+benches only. At the crossings every trim row held except the quadrature
+phase error, 3.08 deg at ss with bcs passives and -20 C, and the quadrature
+power reached 52.42 mW at ff with wcs passives and -20 C against a limit set
+at typical. The buffer sinks kept 0.31 V at the output trough there, inside
+the plan's 0.3 V. With the coil's halves coupled at k = +0.5, wake_lock and
+the quadrature wake-up missed at slow_hot. Each miss stands in
+signoff/pending.
 
 ## Timed model
 
@@ -199,48 +214,61 @@ of any two windows are equal, not only between neighbours in frequency.
 
 Every figure below comes from the whole sign-off run that `make check`
 makes (`signoff run signoff/gonlock.toml`), from `bash .ci/run` on a clean
-clone at commit 3fca0a4. Every transistor figure is on the extracted core
+clone at commit e508d23. Every transistor figure is on the extracted core
 with the bias, buffer, quadrature stage and coil as schematics, which
 signoff reports as "met on the schematic". Its last line for the macro is
-SIGNOFF PASS, with 18 of 18 rows and 2 of 2 faults. Where a row is judged at several corners, the worst corner is
-given. The datasheet (doc/datasheet.rst) gives the same rows for the SoC
-team, with the plots.
+SIGNOFF FAIL: 17 of 18 rows and 2 of 2 faults pass, and quad_phase_mismatch
+is missed under mismatch (3.70 deg against at most 3). That row is now
+listed in signoff/pending, and the whole macro sign-off was not rerun with
+it. The macro is not signed off. Where a row is
+judged at several corners, the worst corner is given. The datasheet
+(doc/datasheet.rst) gives the same rows for the SoC team, with the plots.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
 | timestep | lock edges move less than 0.24 GHz when the step is halved | 0.000 GHz | typ | extracted core, schematic bias, buffer, quadrature stage and coil |
 | lock_typical | 61.5 GHz locks with code 3, drift below 10 deg | 0.02 deg | typ | the same |
-| lock_centred | twice f0 locks from noise, code 3 | 0.30 deg | slow_cold | the same |
-| trimmed_lock | the five test inputs and the inputs beside each handover lock with the trimmed code | 0.30 deg | slow_cold | the same |
-| trim_overlap | adjacent windows overlap by at least 0.5 GHz | 4.437 GHz | slow_hot | the same, and the trim procedure |
-| lock_range | at least 5 % at code 3 | 10.92 % (55.93 to 62.38 GHz) | slow_hot | the same |
-| lock_range_mismatch | at least 5 %, four seeds at typ | 13.37 % | typ, seed 1 | the same |
-| wake_lock | locked from 3 ns after en | 5.76 deg | slow_hot | the same |
-| output_swing | at least 250 mV differential peak | 459 mV | slow_hot | the same |
-| power | at most 28 mW, locked at 61.5 GHz | 23.35 mW (13.0 mA) | typ | the same |
-| idle_current | at most 2 uA disabled, summed over every pin | 0.054 uA | fast_hot | the same |
-| lv_stress | at most 1.32 V on any sg13_lv device | 1.285 V | fast_hot, -20 C | the same |
-| model_agreement | model edges within 1 GHz of the transistors' at code 3 | 0.375 GHz | typ, fast_hot | model against the same |
-| quad_phase | at most 3 deg, trimmed code at 57 and 66 GHz and from 3 ns after en at 61.5 GHz | 2.40 deg | typ, wake-up | the same |
-| quad_balance | at most 0.5 dB in the same runs | 0.362 dB | slow_hot | the same |
-| quad_swing | at least 250 mV from I and from Q in the same runs | 268 mV | slow_hot | the same |
-| quad_phase_mismatch | at most 3 deg at 61.5 GHz, code 3, four seeds at typ | 0.33 deg | typ, seed 2 | the same |
-| quad_power | at most 50 mW in quadrature mode, locked at 61.5 GHz | 48.58 mW (27.0 mA) | typ | the same |
-| lock_range_wide (stretch) | at least 8 % | 10.92 % | slow_hot | the same |
-| sensitivity (stretch) | -10 dBm or better, searched to 4 dB | -15.0 dBm (-18.8 to -22.5 dBm at the other corners) | slow_hot | the same |
+| lock_centred | twice f0 locks from noise, code 3 | 0.12 deg | slow_cold | the same |
+| trimmed_lock | the five test inputs and the inputs beside each handover lock with the trimmed code | 0.12 deg | slow_cold | the same |
+| trim_overlap | adjacent windows overlap by at least 0.5 GHz | 4.370 GHz | slow_cold | the same, and the trim procedure |
+| lock_range | at least 5 % at code 3 | 10.46 % | slow_hot | the same |
+| lock_range_mismatch | at least 5 %, four seeds at typ | 12.96 % | typ, seed 2 | the same |
+| wake_lock | locked from 3 ns after en | 0.79 deg | slow_cold | the same |
+| output_swing | at least 250 mV differential peak | 441.5 mV | slow_hot | the same |
+| power | at most 28 mW, locked at 61.5 GHz | 24.97 mW (13.87 mA) | typ | the same |
+| idle_current | at most 2 uA disabled, summed over every pin | 0.046 uA | fast_hot | the same |
+| lv_stress | at most 1.32 V on any sg13_lv device | 1.299 V | fast_hot, -20 C | the same |
+| model_agreement | model edges within 1 GHz of the transistors' at code 3 | 0.375 GHz | slow_hot | model against the same |
+| quad_phase | at most 3 deg, trimmed code at 57 and 66 GHz and from 3 ns after en at 61.5 GHz | 1.71 deg | typ | the same |
+| quad_balance | at most 0.5 dB in the same runs | 0.307 dB | slow_hot | the same |
+| quad_swing | at least 250 mV from I and from Q in the same runs | 308.7 mV | slow_hot | the same |
+| quad_phase_mismatch | at most 3 deg at 61.5 GHz, code 3, four seeds at typ | 3.70 deg, missed (1.48, 1.88, 3.09 and 3.70) | typ, seed 1 | the same |
+| quad_power | at most 50 mW in quadrature mode, locked at 61.5 GHz | 49.39 mW (27.44 mA) | typ | the same |
+| lock_range_wide (stretch) | at least 8 % | 10.46 % | slow_hot | the same |
+| sensitivity (stretch) | -10 dBm or better, searched to 4 dB | -11.2 dBm (-26.2 dBm at best) | slow_hot | the same |
 
-The lock range at code 3 is 13.31 % at typical (57.49 to 65.69 GHz) and
-14.18 % at fast_hot. The model's edges lie 0.125 to 0.375 GHz from the
-transistors'. The tank's common-mode impedance at 61.5 GHz is 9.4 to
-11.4 ohm over the corners. The tail current is 5.40 mA without drive and
-6.63 mA locked at 0 dBm at typical, a 23 % rise. The lowest buffer sink Vce
-at an output trough is 0.344 V, at slow_cold. The trim takes each code's
-width from its narrowest corner, slow_hot for codes 0 to 6 (0.108 to 0.118)
-and slow_cold for code 7 (0.127), and at slow_hot it picks codes 4 to 0 for
-57 to 66 GHz. In the quadrature runs the normal output's third harmonic
-reaches 4.3 to 5.5 % at each corner, and the quadrature-mode wake-up gives
-its worst phase error in the window from 3 ns (2.40 deg at typical against
-1.54 deg from 5 ns).
+Before the third-harmonic repair (commit 3fca0a4) quad_phase_mismatch
+read 0.33 deg. Taking the 7 fF filter-output loads out gave 0.15 to 4.23 deg
+and 400 ohm amplifier loads gave 1.44 to 3.81 deg in the same bench (quad
+bench at typ with four samples, outside CI), so neither is the cause. The
+denser Nx=2 sinks and their 32 ohm collector resistors, which set the
+drive's balance into the filter, are not yet separated from the rest.
+
+The lock range at code 3 is 13.78 % at typical (56.98 to 65.41 GHz) and
+14.32 % at fast_hot. The model's edges lie 0.125 to 0.375 GHz from the
+transistors'. The tank's common-mode impedance at 61.5 GHz is 9.7 to
+11.7 ohm over the corners. The tail current is 5.44 mA without drive and
+6.63 mA locked at 0 dBm at typical, a 22 % rise. The lowest buffer sink Vce
+at an output trough is 0.339 V, at slow_cold. In the quadrature runs the
+normal output's third harmonic reaches 3.4 to 4.9 % and the drive at the
+filter input 2.7 to 3.4 % at each corner.
+
+Both wake-ups of the trim bench print the window from 2 ns after the enable
+edge, which judges nothing. It is locked at every corner: the normal output
+drifts 0.28 to 0.61 deg and the quadrature-mode wake-up 0.04 to 0.64 deg,
+where at commit aefe051 the same window at typical drifted 230 deg, still
+unlocked. From 3 ns wake_lock reads 0.11 to 0.79 deg, against 2.03 to
+5.76 deg before the bias repair.
 
 The drawn core's own configuration (`signoff run signoff/gonlock_core.toml`)
 passes DRC and LVS, and its row core_lock locks twice the free-running
@@ -250,10 +278,22 @@ The planted layout fault, a tank wire shifted off its contact
 
 The bias, the buffer and the quadrature stage each have a configuration of
 their own (signoff/gonlock_bias.toml, gonlock_buffer.toml and
-gonlock_quad.toml), with one locked row each: bias_settle, buffer_gain and
-quad_block_phase. None of the three blocks is drawn yet and their benches
-are not built, so each of these runs ends with SIGNOFF OPEN, with its row
-listed in signoff/pending.
+gonlock_quad.toml), with one locked row each, judged by a plain ngspice deck
+(see Testbenches). None of the three blocks is drawn yet, so none of these
+runs can end with SIGNOFF PASS. In the same CI run buffer_gain was met on
+the schematic at every corner (worst -1.105 dB at slow_hot, against at
+least -1.5 dB), and quad_block_phase was met on the schematic at every corner (worst
+1.56 deg at typical, against at most 2 deg, with 4.5 to 6.3 % of third
+harmonic at the filter input). bias_settle was missed on
+the schematic: 2.17 ns at typical, 2.67 ns at slow_cold, 2.63 ns at
+slow_hot and 1.38 ns at fast_hot, against at most 2 ns, so gonlock_bias
+ended with SIGNOFF FAIL. Its unmet item is now listed in signoff/pending
+with the five attempts that doc/failures.rst records, and `signoff run
+signoff/gonlock_bias.toml` on the next commit alone ended with SIGNOFF OPEN
+and the same figures. The bias bench also
+prints the quadrature amplifier and limiter tails, which the row does not
+name: 2.06 to 3.46 ns. The bias configuration lists the drawn core, so it
+also passes the core's DRC and LVS.
 
 Two circuit faults are planted in blocks that stay schematic, because a
 patch on a core file would not reach the extracted netlist that every row
@@ -294,7 +334,7 @@ means that every failure is listed in signoff/pending.
 | `make layout` | Draws the core into build/gds/gonlock_core.gds |
 | `make layout-png` | Draws the core and writes doc/gonlock_core_layout.png |
 | `make check` | Runs what CI runs: the tests, the layout, `signoff run` on every configuration in signoff/, then prints signoff/pending |
-| `make crossed` | Runs the benches at five crossed corners outside CI and writes doc/crossed_corners.rst |
+| `make crossed` | Runs the benches at five crossed corners outside CI and writes doc/crossed_corners.rst (records/crossed_corners.tcl) |
 | `make coils` | Runs lock range, swing and stress with the coil at k = -0.15 and +0.5 outside CI and writes doc/coil_variants.rst |
 | `make code-edges` | Walks the transistors' lock edges of every code at every corner from the model's, outside CI, and writes doc/code_edges.rst |
 
@@ -348,58 +388,46 @@ figures.
 | divide | Free-running, 61.5 GHz, twice f0, code 3, and an ac run of the tank's common-mode impedance | lock_typical, lock_centred |
 | lockrange | Each edge at code 3 walked in 0.25 GHz steps from the model's edge of the corner in model/parameters.txt (a corner without a row there runs the model's block runs first) | lock_range, lock_range_mismatch, lock_range_wide |
 | model | A free-running run of code 3 (of every code under `make model-params`), the tank's ac run, a locked run at twice f0 at code 3, the model's edges in Icarus, then the transistors' edges walked from them to 0.25 GHz | model_agreement |
-| trim | Eight free-running runs at 27 C and 1.8 V, the trim procedure, the five test inputs and the inputs either side of each handover at the corner's own temperature and supply, and a wake-up, all with quad low. Then quadrature-mode runs at 57 and 66 GHz and a quadrature-mode wake-up at 61.5 GHz with the trimmed codes, judged over the same windows from 3 ns. Prints the lowest buffer sink Vce and the normal output's third harmonic in the quadrature runs | trimmed_lock, trim_overlap, wake_lock, output_swing, quad_phase, quad_balance, quad_swing |
+| trim | Eight free-running runs at 27 C and 1.8 V, the trim procedure, the five test inputs and the inputs either side of each handover at the corner's own temperature and supply, and a wake-up, all with quad low. Then quadrature-mode runs at 57 and 66 GHz and a quadrature-mode wake-up at 61.5 GHz with the trimmed codes, judged over the same windows from 3 ns. Both wake-ups also print their window from 2 ns, which judges nothing. Prints the lowest buffer sink Vce, and in the quadrature runs the normal output's third harmonic and the drive's at the filter input | trimmed_lock, trim_overlap, wake_lock, output_swing, quad_phase, quad_balance, quad_swing |
 | quad | 61.5 GHz with code 3 in quadrature mode | quad_phase_mismatch |
 | power | One locked run at 61.5 GHz, one in quadrature mode, and one without drive, for the tail current | power, quad_power |
 | idle | One transient with en low, iref off, every code bit set, vfine at 1.2 V and quad high, summing the current of every source | idle_current |
-| stress | Code 7 with quad low and code 0 with quad high, each through a disable and enable, at vfine 0 and 1.2 V. Prints the peak Vce, reverse Vcb and the collector current at the Vce peak of every npn in the signal path | lv_stress |
+| stress | Code 7 with quad low and code 0 with quad high, each through a disable and enable, at vfine 0 and 1.2 V. Prints the peak Vce, reverse Vcb and the collector current at the Vce peak of every npn in the signal path, and for each npn that conducts at its peak its margin to the Vce at which its base current reverses (npn_margin_v) | lv_stress |
 | sensitivity | The trim, the -30 dBm end, which fails the bench where it locks, then a bisection on input power to 4 dB from 0 dBm, whose lock the trim bench runs | sensitivity |
 | core | Free-running and twice f0 at code 3, with the drawn core alone listed (signoff/gonlock_core.toml) | core_lock |
+| bias | benches/bias.sp, a plain deck: two macros at code 0 in quadrature mode, one woken at 20 ps and one held enabled, each oscillator started by a 30 ps kick across its tank (the woken one at 1 ns), 4 ns at 1 ps. Each quantity's 50 ps means must stay inside the held macro's range of means from 1.5 ns on, widened by 5 % of their average, and the deck prints each one's time from the enable edge. The quadrature amplifier and limiter tails, which the row does not name, are printed and not judged (signoff/gonlock_bias.toml, with the drawn core) | bias_settle |
+| buffer | benches/buffer.sp, a plain deck: three buffers, each with its own bias schematic and the runs to and from it, driven at 0.5 V peak differential at 28.5, 30.75 and 33 GHz into a latch load; the fundamental from six periods (signoff/gonlock_buffer.toml) | buffer_gain |
+| quadblock | benches/quadblock.sp, a plain deck, and benches/quadblock.tcl, which measures each case with the project's quadrature measurement: the stage with its bias schematic and runs, driven at 0.5 and 1.3 V peak with 3 % of third harmonic at 0, 90, 180 and 270 degrees at 28.5, 30.75 and 33 GHz, 24 cases in a loop of 0.55 ns transients judged from 0.4 ns (signoff/gonlock_quad.toml) | quad_block_phase |
 
 An edge search fails when twice f0 does not lock, or when a walk does not
 change its lock state within 40 steps.
 
 ## Run costs
 
-The last whole CI run (`bash .ci/run` on a clean clone of commit 3fca0a4,
+The last whole CI run (`bash .ci/run` on a clean clone of commit e508d23,
 with an empty HOME and a read-only copy of ../shared beside it, held to two
 cores of this machine with `taskset -c 0,1`, so that the Makefile ran two
-sign-off jobs at a time) took 185 CPU minutes (11001 s user, 80 s system)
-in 94 minutes of wall time, against the budget of 200 CPU minutes and CI's
-120 minutes. The macro and the core ended with SIGNOFF PASS, and the bias,
-buffer and quadrature stage configurations with SIGNOFF OPEN. The ngspice
-time by bench was trim 67 minutes, lock range 28, stress 21, sensitivity
-20, model 17, timestep 9, divide 6, quad 4 and power 3, and the idle, core
-and fault runs make up the rest. The longest bench point was trim at
-fast_hot, 28 runs and 1081 s of ngspice.
+sign-off jobs at a time) took 220 CPU minutes (13131 s user, 92 s system)
+in 113 minutes of wall time. That is over the budget of 200 CPU minutes,
+and close to CI's 120 minutes. For its first 44 minutes `make crossed` ran
+beside it on three other cores, which the run of commit 3fca0a4 showed can
+slow shared jobs by up to 10 %. The ngspice time by bench was trim 81
+minutes, lock range 27, sensitivity 23, model 16, timestep 12, divide 8 and
+quad 4, and the stress, power, idle, fault and block runs make up the rest.
+The block configurations took about 8 minutes between them: the bias bench
+235 s at two jobs, the quadblock bench 140 s, the buffer bench 14 s, and the
+core's DRC once more in the bias configuration, 127 s.
 
-The same commit on a fresh clone on all eight cores of this machine, four
-jobs at a time as the Makefile then allowed, also passed, in 54 minutes of
-wall time but 203 CPU minutes (12083 s user, 87 s system), over the budget,
-because jobs that share a machine each run slower (its trim points took
-1226 to 1335 s of ngspice against 968 to 1081 s on two cores). The two runs
-printed the same figure for every row. `make check` now runs one sign-off
-job a core and at most two, which changes nothing on two cores. The two-core run above is the measure of that setting, and no
-run with two jobs on eight cores was made.
+Against the run of commit 3fca0a4 (185 CPU minutes, 94 minutes) the trim
+bench grew from 67 to 81 minutes of ngspice. The bias now has about twice
+as many devices (the enable buffer, the followers, the kicks, the
+quadrature references), and every macro run carries them. The CPU budget
+is listed in signoff/pending until a whole run is back under 200 minutes.
 
-`make check` takes a container's CPU quota (cgroup cpu.max) as its core
-count. More jobs than cores would time-slice every bench, and signoff stops
-a bench point after 30 minutes. These runs took about 25 % more ngspice
-time than earlier ones for the same number of runs: the trim bench took 53
-minutes of ngspice at commit 4f3a4f3 on two cores, against 67 here. One trim
-deck timed on an idle core took 52.8 s with the buffer's new npn13G2v sinks
-and 51.3 s with the old npn13G2 ones, so the new sinks account for about
-3 % of it. The rest was not traced.
-
-The quadrature stage's 19 npn devices sit in every run, and make a run about
-45 % dearer (doc/failures.rst). The run at commit be257e6, the first with the
-stage, took 298 CPU minutes in 56 minutes on eight cores, six jobs at a time.
-It was cut by judging runs that only decide lock from 1.5 ns instead of 2 ns,
-by KLU, by seeding the lock range and timestep searches from
-model/parameters.txt, by running code 3 alone in the model bench, by dropping
-the sensitivity search's 0 dBm run, which the trim bench runs, and by fewer
-jobs on a core. The run before the quadrature stage, at commit 933770d, took
-168 CPU minutes in 33 minutes.
+`make check` runs one sign-off job a core and at most two, and takes a
+container's CPU quota (cgroup cpu.max) as its core count. More jobs than
+cores would time-slice every bench, and signoff stops a bench point after
+30 minutes.
 
 ## Repository
 
@@ -407,7 +435,7 @@ jobs on a core. The run before the quadrature stage, at commit 933770d, took
 |---|---|
 | spice/ | One block a file: gonlock (top), core, pair, injector, bank, varactor, bias, buffer, quadrature stage, coil |
 | layout/ | The core's KLayout script and the picture's generator |
-| benches/ | The Tcl benches, the latch load, the bench drivers, the lock measurement and the simulation runner |
+| benches/ | The Tcl benches, the block benches (plain decks bias.sp, buffer.sp and quadblock.sp), the latch load, the bench drivers, the lock measurement and the simulation runner |
 | model/ | The timed model, its testbench and edge finder, the characterisation script and its output, model/parameters.txt |
 | records/ | Runs outside CI that write the records in doc/: `make crossed`, `make coils`, `make code-edges` and `make lock-power`, and the scratch-configuration runner that they share |
 | trim/ | The production trim procedure (Python) |
