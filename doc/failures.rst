@@ -586,9 +586,15 @@ at typical gave 1.48, 1.88, 3.09 and 3.70 deg, against at most 3 deg and
 bias, buffer, quadrature stage and coil as schematics). The same bench
 with the 7 fF filter-output loads taken out gave 0.15 to 4.23 deg, and
 with the 400 ohm amplifier loads back 1.44 to 3.81 deg, so neither is the
-cause. The denser Nx=2 sinks and their 32 ohm collector resistors, which
-set the balance of the drive into the filter, are the changes not yet
-separated. The row stays in signoff/pending.
+cause. With the 32 ohm collector resistors shorted the samples gave 0.37
+to 3.22 deg, and with Nx=4 sinks (twice the current) 1.03 to 3.41 deg, so
+the sinks are not the cause either. With every block as its schematic
+(signoff sim --schematic) the same bench met the row, 0.68 to 1.57 deg,
+with the plate resistors as drawn and with 16 times their area alike. The
+miss therefore comes with the extracted core, whose f0 at code 3 sits
+lower, or with a mismatch draw that its netlist splits differently; the
+two are not yet separated. These probes were runs outside CI on commit
+e508d23. The row stays in signoff/pending.
 
 Whole CI over its CPU budget with the larger bias
 -------------------------------------------------

@@ -248,11 +248,12 @@ judged at several corners, the worst corner is given. The datasheet
 | sensitivity (stretch) | -10 dBm or better, searched to 4 dB | -11.2 dBm (-26.2 dBm at best) | slow_hot | the same |
 
 Before the third-harmonic repair (commit 3fca0a4) quad_phase_mismatch
-read 0.33 deg. Taking the 7 fF filter-output loads out gave 0.15 to 4.23 deg
-and 400 ohm amplifier loads gave 1.44 to 3.81 deg in the same bench (quad
-bench at typ with four samples, outside CI), so neither is the cause. The
-denser Nx=2 sinks and their 32 ohm collector resistors, which set the
-drive's balance into the filter, are not yet separated from the rest.
+read 0.33 deg. Runs of the quad bench at typ with four samples, outside CI,
+put the cause elsewhere than the stage's repair: without the 7 fF
+filter-output loads, with 400 ohm amplifier loads, with the 32 ohm sink
+resistors shorted or with Nx=4 sinks, one or more samples still missed,
+while with the core as its schematic every sample met the row (0.68 to
+1.57 deg). doc/failures.rst gives the figures.
 
 The lock range at code 3 is 13.78 % at typical (56.98 to 65.41 GHz) and
 14.32 % at fast_hot. The model's edges lie 0.125 to 0.375 GHz from the
