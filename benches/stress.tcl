@@ -79,6 +79,7 @@ set quad_groups {
 set handle [open [file join $sim::root spice/gonlock_quad.sp] r]
 set quad_text [read $handle]
 close $handle
+set schematics(spice/gonlock_quad.sp) $quad_text
 set quad_npns {}
 foreach {- instance collector base emitter model} [regexp -all -inline -line -nocase \
         {^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(npn13g2v?)\M} $quad_text] {
@@ -126,11 +127,14 @@ set base_ohms {
     quad_limiter 400 quad_tail 1000
 }
 
-# Read a device's model and size from its schematic line
+# Read a device's model and size from its schematic line, each file once
 proc device_size {file instance} {
-    set handle [open [file join $sim::root $file] r]
-    set text [read $handle]
-    close $handle
+    if {![info exists ::schematics($file)]} {
+        set handle [open [file join $sim::root $file] r]
+        set ::schematics($file) [read $handle]
+        close $handle
+    }
+    set text $::schematics($file)
     if {![regexp -nocase -line "^$instance\\s+(\[^;\n\]*)" $text -> line]} {
         error "no device $instance in $file"
     }
