@@ -238,7 +238,9 @@ at the enable edge, and the trim bench's wake-ups find the output already
 locked in the window from 2 ns at every corner (0.28 to 0.61 deg of drift,
 and 0.04 to 0.64 deg in quadrature mode), which no row judges. The bias
 settles its currents, rails and bank plates within 5 % by 1.4 to 2.7 ns
-(bias_settle, see Not met). Lower en and gate iref to
+(bias_settle, see Not met). Both figures come from the whole CI run of
+commit e508d23, on the extracted core with the bias, buffer, quadrature
+stage and coil as schematics. Lower en and gate iref to
 power the macro down between bursts. Change the code only while en is low,
 because a code change while enabled has not been run on the transistors.
 
@@ -264,7 +266,9 @@ loads.
 Set quad with the code, before en rises, and change it only while en is low.
 quad is a static strap and a gate load. With quad low the stage draws no
 current, and every row of the specification is judged in that mode.
-Quadrature mode costs 13.57 mA at typical (49.39 mW in all, power bench).
+Quadrature mode costs 13.57 mA at typical (49.39 mW in all, power bench in
+the whole CI run of commit e508d23, extracted core with the bias, buffer,
+quadrature stage and coil as schematics).
 The bias repair that settles the lines within the wake-up adds 0.90 mA in
 both modes (doubled pg feed, rail followers, level shift and the doubled
 quadrature feed). The stage's third-harmonic repair returns 0.45 mA: its

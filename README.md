@@ -88,8 +88,11 @@ the coil was cut from 200 to 194 pH when the quadrature stage's followers
 added about 9 fF a side to the tank (doc/failures.rst). With each code's
 own width from the model, the trim leaves 57 and 66 GHz at least 2.69 GHz
 inside the windows that hold them at every corner, and the judged windows
-overlap by 4.37 GHz or more. The runs between blocks lowered f0 by about
-1.2 %, and model/parameters.txt was characterised again with them.
+overlap by 4.37 GHz or more. The runs between blocks lowered f0 at code 3
+by about 1.2 % at typical (divide bench, 30.92 to 30.56 GHz on the extracted
+core with the other blocks as schematics, a run outside CI), and
+model/parameters.txt was characterised again with them (`make model-params`
+on the circuit of commit 2e2072a).
 The fixed MIM goes from each tank node to vss rather than across the tank,
 so it also loads the tank's common mode, which the pair drives with the
 tail current at fin. The common-mode impedance is about 11 ohm at 61.5 GHz
