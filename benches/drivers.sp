@@ -32,15 +32,15 @@ rsource out 0 1meg
 cwire out 0 100f
 .ends bench_iref_edge
 
-* enable low from toff to ton
-.subckt bench_cycle out toff=1n ton=3n
-vcycle drive 0 pwl(0 {vddl} {toff} {vddl} {toff+20p} 0 {ton} 0 {ton+20p} {vddl})
-rcycle drive out 1k
-.ends bench_cycle
+* enable rising at twake, low from toff to ton
+.subckt bench_wake out twake=0.1n toff=1n ton=3n
+vwake drive 0 pwl(0 0 {twake} 0 {twake+20p} {vddl} {toff} {vddl} {toff+20p} 0 {ton} 0 {ton+20p} {vddl})
+rwake drive out 1k
+.ends bench_wake
 
-* reference current gated with the enable cycle
-.subckt bench_iref_cycle out toff=1n ton=3n
-iref 0 out pwl(0 100u {toff} 100u {toff+20p} 0 {ton} 0 {ton+20p} 100u)
+* reference current gated with the same enable
+.subckt bench_iref_wake out twake=0.1n toff=1n ton=3n
+iref 0 out pwl(0 0 {twake} 0 {twake+20p} 100u {toff} 100u {toff+20p} 0 {ton} 0 {ton+20p} 100u)
 rsource out 0 1meg
 cwire out 0 100f
-.ends bench_iref_cycle
+.ends bench_iref_wake

@@ -141,7 +141,8 @@ proc device_size {file instance} {
     return [lrange $line 4 end]
 }
 
-# Measure each npn's peak Vce, the base voltage and current at that peak, and its peak reverse Vcb
+# Measure each npn's Vce while disabled, its peak Vce with the base voltage and current
+# then, and its peak reverse Vcb
 # ngspice passes a measured value on to a later command with seven digits, which can
 # round above the peak, so the peak time is taken where Vce first comes within 10 uV
 # of its peak.
@@ -156,6 +157,7 @@ foreach npn $npns {
         "let vce_$name = $vc - $ve" \
         "let vcb_$name = $vc - $vb" \
         "let ic_$name = $probe" \
+        "meas tran ${name}_disabled find vce_$name at=0.05e-9" \
         "meas tran ${name}_vce max vce_$name" \
         "let level_$name = ${name}_vce - 1e-5" \
         "meas tran ${name}_time when vce_$name=level_$name" \
@@ -171,31 +173,32 @@ set measure [join $measures \n]
 set on_current 10e-6
 set groups {}
 foreach npn $npns {
-    dict set groups [lindex $npn 0] {vce -Inf ic 0.0 vcb -Inf}
+    dict set groups [lindex $npn 0] {vce -Inf ic 0.0 vcb -Inf disabled -Inf}
 }
 
-# Cycle each bank extreme through a disable and enable, at both ends of vfine
-# Each run is locked before the disable and again after the enable, and each gave
-# more stress than a plain locked run of the same code, so those runs were dropped.
-# Code 7 runs with quad low and code 0 with quad high. At fast_hot both codes were run
-# in both modes, and the largest lv voltages were (quad low, then quad high):
-#   code 7: 1.2832 and 1.2830 V at -20 C, 1.2805 and 1.2815 V at 85 C
-#   code 0: 1.2078 and 1.2136 V at -20 C, 1.1367 and 1.1440 V at 85 C
-# Code 0 stresses more with quad high at both temperatures. Code 7 sets lv_max_v and
-# moves by 1 mV or less between the modes, so it keeps quad low, which gives the larger
-# figure at -20 C, where the row is worst. That run also holds the quadrature stage off
-# beside a running tank, which gave the stage's bias device (xqlimit) 1.89 V of Vce,
-# against 1.76 V with quad high.
+# Wake each run from the disabled operating point, then disable and enable it
+# The wake-up from a long disabled state lifts the on bank gates most, because the
+# rails and plates start near 0 V. Code 7 runs with quad low and code 0 with quad high,
+# at both ends of vfine, and the code that the trim picks for 61.5 GHz at 0.6 V. The
+# code 7 run also holds the quadrature stage off beside a running tank, which gives the
+# stage's bias device (xqlimit) its largest Vce.
+set trim [trim_part]
+if {[dict get $trim status] ne "accepted"} {
+    error "the trim procedure rejected this part, so 61.5 GHz has no trimmed code"
+}
+set trimmed [trim_code $trim 61.5]
 set worst 0.0
 set worst_pair -Inf
 set worst_q3 -Inf
 set conducting {}
-set runs {
-    cycle_code7 {code 7 vfine 0 fin 61.5e9 enable {cycle 1.2e-9 2.4e-9} stop 4.8e-9}
-    cycle_code0_quad {code 0 vfine 1.2 fin 61.5e9 enable {cycle 1.2e-9 2.4e-9} stop 4.8e-9 quad 1}
-}
+set enable {wake 0.1e-9 2.6e-9 3.8e-9}
+set runs [list \
+    wake_code7 [list code 7 vfine 0 quad 0] \
+    wake_code0_quad [list code 0 vfine 1.2 quad 1] \
+    wake_code${trimmed}_trimmed [list code $trimmed vfine 0.6 quad 0]]
 foreach {name options} $runs {
-    lassign [sim::divider $name {*}$options from 0 save $save measure $measure] wave text
+    lassign [sim::divider $name {*}$options fin 61.5e9 enable $enable stop 6.2e-9 from 0 \
+        save $save measure $measure] wave text
     set peak 0.0
     for {set i 0} {$i < $index} {incr i} {
         set value [sim::value $text pair$i]
@@ -221,9 +224,10 @@ foreach {name options} $runs {
         set vb [sim::value $text ${device}_vb]
         set ic [sim::value $text ${device}_ic]
         set vcb [sim::value $text ${device}_vcb]
+        set disabled [sim::value $text ${device}_disabled]
         set state [expr {$ic > $on_current ? "on" : "off"}]
-        puts [format "  %s %s: Vce peak %.3f V at %.3f ns, base %.3f V, ic %.3f mA (%s), reverse Vcb peak %.3f V" \
-            $name $device $vce [expr {$time * 1e9}] $vb [expr {$ic * 1e3}] $state $vcb]
+        puts [format "  %s %s: Vce %.3f V disabled, peak %.3f V at %.3f ns, base %.3f V, ic %.3f mA (%s), reverse Vcb peak %.3f V" \
+            $name $device $disabled $vce [expr {$time * 1e9}] $vb [expr {$ic * 1e3}] $state $vcb]
         if {$ic > $on_current} {
             lappend conducting [list $name $device $group $vce $ic]
         }
@@ -233,6 +237,9 @@ foreach {name options} $runs {
         }
         if {$vcb > [dict get $groups $group vcb]} {
             dict set groups $group vcb $vcb
+        }
+        if {$disabled > [dict get $groups $group disabled]} {
+            dict set groups $group disabled $disabled
         }
     }
     flush stdout
@@ -325,4 +332,5 @@ dict for {group peak} $groups {
     lock::figure ${group}_vce_v [dict get $peak vce]
     lock::figure ${group}_ic_at_vce_ma [expr {[dict get $peak ic] * 1e3}]
     lock::figure ${group}_vcb_rev_v [dict get $peak vcb]
+    lock::figure ${group}_vce_disabled_v [dict get $peak disabled]
 }

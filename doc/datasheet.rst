@@ -42,7 +42,7 @@ Block diagram
                  limiter for each of I and Q ---> outip, outin, outqp, outqn
 
 The core (pair, injector, bank, varactor, tank shunt and fixed MIM) is
-drawn from the PDK's parameterized cells and has an area of 6038 um2. Only
+drawn from the PDK's parameterized cells and has an area of 6149 um2. Only
 the core is drawn. The bias block, the output buffer, the quadrature stage
 and the coil are verified as schematics around the extracted core, so every
 transistor figure below is labelled "extracted core, schematic bias, buffer,
@@ -691,8 +691,8 @@ the worst corner.
      - Largest voltage between any two terminals of an sg13_lv device
      - at most 1.32 V
      - every corner at -20 and 85 C
-     - 1.299 V
-     - fast_hot, -20 C
+     - 1.298 V
+     - fast_hot, 85 C
    * - quad_phase
      - Quadrature phase error with the trimmed code at 57 and 66 GHz and at 61.5 GHz from 3 ns after the enable edge
      - at most 3 deg
@@ -756,78 +756,99 @@ frequency at code 3 at every corner.
 Device stress
 -------------
 
-In the same sign-off run, the stress bench cycles code 7 (quad low) and code 0 (quad high) through a
-disable and enable at every corner, at -20 and 85 C. The table gives each
-npn group's largest collector-emitter voltage, its collector current at
-that moment, and its largest reverse collector-base voltage, all at
-fast_hot (1.89 V) and -20 C, where they are highest. The npn13G2 is rated
-BVceo 1.4 V with an open base and BVcbo 3.8 V. The buffer sinks are
-npn13G2v, whose model card is rated to 2.5 V of Vce. A device whose base is
-held by a low impedance stands more than BVceo, and one that is off at its
-peak carries no avalanche current to run away with.
+The stress bench wakes the macro from its disabled operating point at every
+corner, at -20 and 85 C, runs it locked at 61.5 GHz, disables it for
+1.2 ns and enables it again. It does this with code 7 (quad low, vfine 0),
+code 0 (quad high, vfine 1.2 V) and the code that the trim picks for
+61.5 GHz (quad low, vfine 0.6 V). The table gives each npn group's largest
+collector-emitter voltage with its collector current at that moment, its
+largest reverse collector-base voltage, and its Vce while disabled, each at
+the corner and temperature where it is largest. The slow corners give the
+same figures at the same temperature, so they are named ss, 1.71 V. The
+npn13G2 is rated BVceo 1.4 V with an open base and BVcbo 3.8 V. The buffer
+sinks are npn13G2v, whose model card is rated to 2.5 V of Vce. A device
+whose base is held by a low impedance stands more than BVceo, and one that
+is off at its peak carries no avalanche current to run away with.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 12 14 14 38
+   :widths: 18 20 18 16 28
 
    * - Devices
-     - Vce peak
-     - Current then
+     - Vce peak, current then
      - Reverse Vcb peak
+     - Vce disabled
      - Base at the Vce peak
    * - Pair (Q1, Q2)
-     - 1.474 V
-     - off
-     - 0.899 V
+     - 1.530 V, off (ss, 1.71 V, -20 C)
+     - 0.964 V (ss, 1.71 V, -20 C)
+     - 0.393 V
      - Pulled low through the 54 fF coupling MIM from the other collector,
        2.2 kohm to the bypassed vbase
    * - Injector Q3
-     - 1.359 V
-     - 1.71 mA
-     - 0.512 V
-     - 1 kohm to vtail and the input divider MIMs
+     - 1.896 V, 0.095 mA (fast_hot, 85 C)
+     - 1.915 V (fast_hot, 85 C)
+     - 1.754 V (fast_hot, 85 C)
+     - 0.68 V and rising from vtail through 1 kohm, 0.59 ns after the
+       enable edge, before node P has fallen from its disabled level
    * - Buffer followers
-     - 1.415 V
-     - 0.82 mA
-     - 0.600 V
+     - 1.434 V, 0.96 mA (fast_hot, -20 C)
+     - 0.610 V (fast_hot, -20 C)
+     - 0.483 V
      - The tank node through its run, about 140 ohm differential at resonance
    * - Buffer sinks (npn13G2v)
-     - 1.490 V
-     - 2.69 mA
-     - 0.658 V
+     - 1.606 V, off (fast_hot, 85 C)
+     - 1.267 V (fast_hot, 85 C)
+     - 1.538 V
      - vbuf, the 250 uA diode reference, about 0.4 kohm with its
        degeneration
    * - Quadrature followers
-     - 1.462 V
-     - 0.95 mA
-     - 0.600 V
+     - 1.471 V, 0.78 mA (fast_hot, -20 C)
+     - 0.610 V (fast_hot, -20 C)
+     - 0.467 V
      - The tank node through its run
    * - Quadrature sinks
-     - 1.467 V
-     - off
-     - 1.026 V
-     - vsinkq through 1 kohm and 40 fF; while they conduct, their Vce
-       stays 0.253 V below reversal
+     - 1.547 V, off (fast_hot, 85 C)
+     - 1.266 V (fast_hot, 85 C)
+     - 1.521 V
+     - vsinkq through 1 kohm and 40 fF
    * - Quadrature amplifiers and limiters
-     - 1.230 V
-     - 0.59 mA
-     - 0.492 V
+     - 1.207 V, 0.63 mA (fast_hot, -20 C)
+     - 0.434 V (fast_hot, -20 C)
+     - 0.479 V
      - AC-coupled filter output, 2 kohm to vlimit
-   * - Quadrature tails and bias leg
+   * - Quadrature limiter tails
+     - 1.683 V, 0.016 mA (fast_hot, 85 C)
+     - 1.251 V (fast_hot, 85 C)
+     - 1.547 V
+     - vsinkq through its own RC, which the enable edge's kick on pq
+       lifts briefly with quad high or low
+   * - Quadrature bias leg
+     - 1.902 V, off (fast_hot, -20 C)
+     - 1.613 V (fast_hot, 85 C)
      - 1.890 V
-     - off
-     - 1.458 V
      - vquad, pulled low with quad low
+
+While the macro is disabled, vbase rises to vcc and node P follows it one
+weak Vbe below, so Q3 holds 1.32 V (ss, 1.71 V, -20 C) to 1.75 V
+(fast_hot, 85 C) of Vce for as long as the macro is off. The buffer and
+quadrature sinks and the quadrature tails and bias leg also hold most of
+vcc while disabled, with no current.
 
 The stress bench also sweeps each npn that conducts at its Vce peak alone,
 with its own base resistance and current at the run's process and
 temperature, and prints its margin to the Vce where its base current
-reverses, the onset of avalanche for that base. Every such device keeps at
-least 0.176 V (a quadrature follower at fast_hot and -20 C), against the
-0.1 V that the design keeps, at every corner and both temperatures. The
-buffer followers peak at 1.415 V with 0.82 mA, 0.299 V from their
-reversal, and the quadrature sinks, now two Nx=2 a side behind 32 ohm, keep
-0.253 V.
+reverses, the onset of avalanche for that base. Away from the wake-up edge
+every such device keeps at least 0.105 V (Q1 at fast_hot, 85 C), against
+the 0.1 V that the design keeps. The buffer followers keep 0.206 V and the
+quadrature followers 0.150 V, both at fast_hot, -20 C. At the wake-up Q3
+passes its reversal by up to 0.440 V (fast_hot, 85 C, at 0.08 mA), the
+limiter tails by up to 0.293 V (fast_hot, 85 C, at 13 uA), and at
+fast_hot, -20 C with quad low the quadrature sinks reach 0.035 V past
+theirs at 20 uA at the end of the run (see Not met).
+
+These figures come from the stress bench at every corner on the extracted
+core, with the bias, buffer, quadrature stage and coil as schematics.
 
 Not met
 -------
@@ -847,8 +868,11 @@ signed off, because the blocks are not drawn:
 These budgets of the design plan and records are not met either, and you
 should know them:
 
-* The pair's forward collector-base voltage reaches 0.90 V at fast_hot
+* The pair's forward collector-base voltage reaches 0.827 V at fast_hot
   and -20 C, against the plan's 0.4 V. It is not a row of the specification.
+* At each wake-up from the disabled state, Q3 and the quadrature limiter
+  tails pass the Vce at which their base current reverses, at 0.2 mA or
+  less, against the plan's margin of 0.1 V below it (see Device stress).
 * The timed model gives each code its own width, but centres every window
   on 2 f0. The record of every code at every corner (make code-edges,
   commit e12ddb3, doc/code_edges.rst), model against the extracted core

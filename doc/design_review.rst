@@ -369,9 +369,9 @@ named.
        model card, and their slower fall brought the buffer followers from
        1.437 to 1.402 V (doc/failures.rst, "Buffer sinks above BVceo", with
        the three cures that were tried and dropped). The quadrature stage's
-       devices were repaired with Y7 below, and every npn that conducts at
-       its Vce peak keeps at least 0.176 V from the Vce at which its base
-       current reverses.
+       devices were repaired with Y7 below. Away from the wake-up edge
+       every npn that conducts at its Vce peak keeps at least 0.105 V from
+       the Vce at which its base current reverses (S2 below).
      - stress bench, the group figures such as sink_vce_v.
    * - X4
      - The crossed-corner and coil records were made on the schematic core.
@@ -480,3 +480,17 @@ named.
        stage is drawn. The stage is not drawn yet.
      - Not built yet: gonlock_quad's lvs and extraction, listed in
        signoff/pending until the stage is drawn.
+   * - S1
+     - Waking from the disabled state lifted the on bank gates to 1.370 V
+       at fast_hot, 85 C.
+     - Serious
+     - Gate MIMs of four times the area, fed through 3.4 kohm, hold them
+       at 1.298 V.
+     - stress bench wake-ups, lv_stress.
+   * - S2
+     - The npn stress table came from 1.2 ns disable cycles and missed the
+       wake-up peaks (Q3 1.896 V).
+     - Minor
+     - The table is taken from the wake-up runs, with each peak's corner
+       and the disabled Vce.
+     - stress bench group figures.

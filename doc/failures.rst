@@ -604,3 +604,40 @@ The whole CI run of commit e508d23 on two cores took 220 CPU minutes in
 bias block's devices, which every macro run carries, and the trim bench
 grew from 67 to 81 minutes of ngspice. The three block benches and a second
 DRC of the core add about 8 minutes.
+
+Bank gates lifted at each wake-up
+---------------------------------
+
+Started from the disabled operating point, the stress bench, on the
+extracted core with the bias, buffer, quadrature stage and coil as
+schematics, measured 1.370 V from bit 2's gate to vss at fast_hot, 85 C, code 7, and 1.367 V
+with the trimmed code 4, against the 1.32 V limit. While the macro is
+disabled, vlow, voff and the bank plates sit near 0 V. About 1 ns after the
+enable edge they rise by 0.25 to 0.35 V within 0.3 ns, and couple into each
+on gate through the gate capacitance of its switch and pulls, about 90 fF
+on bit 2. That gate hung on a 9 um MIM (123 fF) and was fed from its code
+pin through 26 kohm, so it rose 0.11 V above vddl and stayed up for
+nanoseconds. The stress runs had woken the macro after only 1.2 ns off,
+before the rails had fallen, and read 1.299 V.
+
+In runs of the same wake-up on the extracted netlist with the devices
+resized, the shortest rhigh feed (3.4 kohm) alone gave 1.351 V, because
+the code pin's 1 kohm source then sets the time constant, and gate MIMs of
+twice the area gave 1.332 V. Each gate MIM now has four times its area (9,
+12.7 and 18 um a side), and the feed is the shortest rhigh. The stress bench
+now wakes every run from the disabled operating point, and measured
+1.298 V at fast_hot, 85 C. The core grew from 6038 to 6149 um2.
+
+npn avalanche margin at the wake-up
+-----------------------------------
+
+The same wake-ups, on the same netlists, put Q3 and the quadrature limiter tails past the Vce at
+which their base current reverses. While disabled, vbase rises to vcc and
+node P follows one weak Vbe below it, so Q3 holds 1.32 to 1.75 V of Vce.
+At the enable edge vtail turns Q3 on before node P falls, and Q3 peaks at
+1.896 V with 0.095 mA at fast_hot, 85 C, 0.44 V past its reversal. The
+limiter tails peak at 1.68 V with 16 uA at the wake-up even with quad low,
+and the quadrature sinks at fast_hot, -20 C, with quad low, were still
+rising at the end of the run (1.53 V at 19 uA). Every other conducting
+npn keeps at least 0.105 V. This is a budget of the design plan rather than
+a row, and it is not repaired yet. It is listed in signoff/pending.

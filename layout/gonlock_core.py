@@ -13,14 +13,14 @@ CFIX = "7.1u"                  # fixed tank MIM, one to vss on each side
 CFIX_SLOT = 8.45               # height kept for the fixed MIMs, so a re-size moves nothing else
 RQ = ("2u", "3u")              # tank shunt
 BANK = {                       # plate, switch w, switch fingers, pull w, gate MIM
-    0: ("4.1u", "8u", 1, "2u", "4.5u"),
-    1: ("5.8u", "16u", 3, "4u", "6.36u"),
-    2: ("8.2u", "32u", 5, "8u", "9u"),
+    0: ("4.1u", "8u", 1, "2u", "9u"),
+    1: ("5.8u", "16u", 3, "4u", "12.7u"),
+    2: ("8.2u", "32u", 5, "8u", "18u"),
 }
 GATE_L = "0.13u"               # switch and pull length
 RPLATE_L = "0.96u"             # plate bias resistor length, the PCell's shortest
 RPLATE_W = {0: "0.75u", 1: "1u", 2: "1.5u"}   # plate bias resistor width of each bit, 2.1 to 1.0 kohm
-RGATE = ("0.5u", "8u")         # bank gate feed
+RGATE = ("0.5u", "0.96u")      # bank gate feed, the PCell's shortest
 CVL = "14u"                    # bypass MIM of the pulls' rail vlow
 CV = "2u"                      # varactor coupling MIM
 VAR = ("1u", "0.5u")           # varactor pmos w, l

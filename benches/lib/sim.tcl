@@ -194,7 +194,8 @@ proc sim::value {text name} {
 }
 
 # Macro with its load and drivers
-# enable is on, off, {edge T} (rises at T) or {cycle T1 T2} (falls at T1, rises at T2).
+# enable is on, off, {edge T} (rises at T) or {wake T1 T2 T3} (rises at T1, falls at T2,
+# rises again at T3). Every mode but on starts from the disabled operating point.
 # With quad set, the I and Q outputs drive latch loads of their own.
 proc sim::macro {fin vpeak code enable vfine {quad 0}} {
     switch -- [lindex $enable 0] {
@@ -208,9 +209,10 @@ proc sim::macro {fin vpeak code enable vfine {quad 0}} {
             set ton [lindex $enable 1]
             set en "xen en bench_edge ton=$ton\nxiref iref bench_iref_edge ton=$ton"
         }
-        cycle {
-            lassign $enable - toff ton
-            set en "xen en bench_cycle toff=$toff ton=$ton\nxiref iref bench_iref_cycle toff=$toff ton=$ton"
+        wake {
+            lassign $enable - twake toff ton
+            set times "twake=$twake toff=$toff ton=$ton"
+            set en "xen en bench_wake $times\nxiref iref bench_iref_wake $times"
         }
         default {
             error "unknown enable mode $enable"

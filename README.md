@@ -72,7 +72,7 @@ coil as schematics.
 | gonlock_core | gonlock_core.sp | Pair, injector, bank, varactor, a 425 ohm rppd tank shunt and a 77 fF MIM from each tank node to vss |
 | pair | gonlock_pair.sp | npn13G2 Nx=4 pair, 54 fF MIM base coupling, 2.2 kohm rppd base bias from vbase, 151 fF vbase bypass |
 | injector | gonlock_injector.sp | npn13G2 Nx=6 tail at node P. A 13 fF MIM from rfin and a 14 fF MIM to vss divide the drive at its base |
-| bank | gonlock_bank.sp | Bits of 26, 51 and 102 fF MIM a side, each with one floating sg13_lv switch (1, 3 and 5 fingers), two plate pulls to vlow, a 2.1, 1.5 or 1.0 kohm rhigh from each plate to voff and a gate fed from its code pin |
+| bank | gonlock_bank.sp | Bits of 26, 51 and 102 fF MIM a side, each with one floating sg13_lv switch (1, 3 and 5 fingers), two plate pulls to vlow, a 2.1, 1.5 or 1.0 kohm rhigh from each plate to voff, and a gate fed from its code pin through 3.4 kohm and held by a 9, 12.7 or 18 um MIM to vss |
 | varactor | gonlock_varactor.sp | sg13_lv pmos, well and channel on vfine, gates AC-coupled and biased from vvar (0.6 V) |
 | gonlock_bias | gonlock_bias.sp | npn mirror from iref under one hv enable switch driven by a buffered en, MIM kicks from the enable edge on iref, pg and pq, an hv pmos mirror (400 uA feed), vtail (920 uA reference, heated like the injector), vbase (vcc - 0.05 V), voff (0.4 V) and vlow (0.2 V) from npn13G2v followers, vvar (0.6 V), vbuf (250 uA into an npn13G2v), and from a 155 uA leg of its own that quad switches, vquad (380 uA into two emitters) and vsinkq (710 uA into one emitter, the quadrature sinks' density) |
 | gonlock_buffer | gonlock_buffer.sp | Two npn13G2 emitter followers, 2.4 mA each from npn13G2v (high-voltage) sinks on vbuf with 80 mV of degeneration |
@@ -109,7 +109,7 @@ off, and the nodes that rise to vcc while disabled (vbase, the follower
 bases) touch only hv or npn devices.
 
 The core is drawn from the kit's PCells by layout/gonlock_core.py, which
-`make layout` runs. It is 6038 um2. The pair, the bank bits and the
+`make layout` runs. It is 6149 um2. The pair, the bank bits and the
 varactor are mirrored about the tank's axis, the injector sits on the axis
 under node P, and each bank switch sits on the axis between its plates.
 
@@ -240,7 +240,7 @@ judged at several corners, the worst corner is given. The datasheet
 | output_swing | at least 250 mV differential peak | 441.5 mV | slow_hot | the same |
 | power | at most 28 mW, locked at 61.5 GHz | 24.97 mW (13.87 mA) | typ | the same |
 | idle_current | at most 2 uA disabled, summed over every pin | 0.046 uA | fast_hot | the same |
-| lv_stress | at most 1.32 V on any sg13_lv device | 1.299 V | fast_hot, -20 C | the same |
+| lv_stress | at most 1.32 V on any sg13_lv device | 1.298 V | fast_hot, 85 C | the same |
 | model_agreement | model edges within 1 GHz of the transistors' at code 3 | 0.375 GHz | slow_hot | model against the same |
 | quad_phase | at most 3 deg, trimmed code at 57 and 66 GHz and from 3 ns after en at 61.5 GHz | 1.71 deg | typ | the same |
 | quad_balance | at most 0.5 dB in the same runs | 0.307 dB | slow_hot | the same |
@@ -313,9 +313,12 @@ typical before the quadrature stage was added. A tail reference ten times too na
 
 The stress bench also prints the peak forward collector-base voltage of the
 pair and of Q3, and the peak Vce of every npn in the signal path with its
-collector current at that moment. Q3 reaches 0.360 V forward at most
-(slow_cold, -20 C), inside the plan's 0.5 V. The pair reaches 0.88 V
-(fast_hot, -20 C) against the plan's 0.4 V, which is listed in
+collector current at that moment. Q3 reaches 0.403 V forward at most
+(ss, 1.71 V, -20 C), inside the plan's 0.5 V. The pair reaches 0.827 V
+(fast_hot, -20 C) against the plan's 0.4 V. At each wake-up Q3 and the
+quadrature limiter tails pass the Vce at which their base current
+reverses, at small currents (Q3 1.896 V with 0.095 mA at fast_hot, 85 C),
+against the plan's margin of 0.1 V. Both misses are listed in
 signoff/pending. The datasheet's device stress table gives every npn's
 peaks against BVceo and BVcbo.
 
@@ -396,7 +399,7 @@ figures.
 | quad | 61.5 GHz with code 3 in quadrature mode | quad_phase_mismatch |
 | power | One locked run at 61.5 GHz, one in quadrature mode, and one without drive, for the tail current | power, quad_power |
 | idle | One transient with en low, iref off, every code bit set, vfine at 1.2 V and quad high, summing the current of every source | idle_current |
-| stress | Code 7 with quad low and code 0 with quad high, each through a disable and enable, at vfine 0 and 1.2 V. Prints the peak Vce, reverse Vcb and the collector current at the Vce peak of every npn in the signal path, and for each npn that conducts at its peak its margin to the Vce at which its base current reverses (npn_margin_v) | lv_stress |
+| stress | The trim, then code 7 with quad low at vfine 0, code 0 with quad high at vfine 1.2 V and the code that the trim picks for 61.5 GHz at 0.6 V, each woken from the disabled operating point and then disabled for 1.2 ns and enabled again. Prints the peak Vce, reverse Vcb and the collector current at the Vce peak of every npn in the signal path, and for each npn that conducts at its peak its margin to the Vce at which its base current reverses (npn_margin_v) | lv_stress |
 | sensitivity | The trim, the -30 dBm end, which fails the bench where it locks, then a bisection on input power to 4 dB from 0 dBm, whose lock the trim bench runs | sensitivity |
 | core | Free-running and twice f0 at code 3, with the drawn core alone listed (signoff/gonlock_core.toml) | core_lock |
 | bias | benches/bias.sp, a plain deck: two macros at code 0 in quadrature mode, one woken at 20 ps and one held enabled, each oscillator started by a 30 ps kick across its tank (the woken one at 1 ns), 4 ns at 1 ps. Each quantity's 50 ps means must stay inside the held macro's range of means from 1.5 ns on, widened by 5 % of their average, and the deck prints each one's time from the enable edge. The quadrature amplifier and limiter tails, which the row does not name, are printed and not judged (signoff/gonlock_bias.toml, with the drawn core) | bias_settle |
