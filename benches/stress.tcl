@@ -179,25 +179,21 @@ foreach npn $npns {
 # Wake each run from the disabled operating point, then disable and enable it
 # The wake-up from a long disabled state lifts the on bank gates most, because the
 # rails and plates start near 0 V. Code 7 runs with quad low and code 0 with quad high,
-# at both ends of vfine, and the code that the trim picks for 61.5 GHz at 0.6 V. The
-# code 7 run also holds the quadrature stage off beside a running tank, which gives the
-# stage's bias device (xqlimit) its largest Vce.
-set trim [trim_part]
-if {[dict get $trim status] ne "accepted"} {
-    error "the trim procedure rejected this part, so 61.5 GHz has no trimmed code"
-}
-set trimmed [trim_code $trim 61.5]
+# at both ends of vfine, and the code that the trim picks for 61.5 GHz (trim_picks_61p5)
+# at 0.6 V. The code 7 run also holds the quadrature stage off beside a running tank,
+# which gives the stage's bias device (xqlimit) its largest Vce.
+set trimmed [trimmed_61p5]
 set worst 0.0
 set worst_pair -Inf
 set worst_q3 -Inf
 set conducting {}
-set enable {wake 0.1e-9 2.6e-9 3.8e-9}
+set enable {wake 0.1e-9 2.2e-9 3.4e-9}
 set runs [list \
     wake_code7 [list code 7 vfine 0 quad 0] \
     wake_code0_quad [list code 0 vfine 1.2 quad 1] \
     wake_code${trimmed}_trimmed [list code $trimmed vfine 0.6 quad 0]]
 foreach {name options} $runs {
-    lassign [sim::divider $name {*}$options fin 61.5e9 enable $enable stop 6.2e-9 from 0 \
+    lassign [sim::divider $name {*}$options fin 61.5e9 enable $enable stop 5.0e-9 from 0 \
         save $save measure $measure] wave text
     set peak 0.0
     for {set i 0} {$i < $index} {incr i} {

@@ -18,6 +18,8 @@ if {[dict get $trim status] eq "rejected"} {
     exit 0
 }
 
+check_trimmed_61p5 $trim
+
 # Measure the buffer sinks' Vce over the lock window
 set save "v(xdut.xbuf.emitp) v(xdut.xbuf.emitn)"
 set window "from=$sim::from to=[expr {$sim::from + 1e-9}]"

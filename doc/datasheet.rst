@@ -757,8 +757,8 @@ Device stress
 -------------
 
 The stress bench wakes the macro from its disabled operating point at every
-corner, at -20 and 85 C, runs it locked at 61.5 GHz, disables it for
-1.2 ns and enables it again. It does this with code 7 (quad low, vfine 0),
+corner, at -20 and 85 C, runs it locked at 61.5 GHz for 2.1 ns, disables it
+for 1.2 ns and enables it again. It does this with code 7 (quad low, vfine 0),
 code 0 (quad high, vfine 1.2 V) and the code that the trim picks for
 61.5 GHz (quad low, vfine 0.6 V). The table gives each npn group's largest
 collector-emitter voltage with its collector current at that moment, its
@@ -792,8 +792,8 @@ is off at its peak carries no avalanche current to run away with.
      - 0.68 V and rising from vtail through 1 kohm, 0.59 ns after the
        enable edge, before node P has fallen from its disabled level
    * - Buffer followers
-     - 1.434 V, 0.96 mA (fast_hot, -20 C)
-     - 0.610 V (fast_hot, -20 C)
+     - 1.433 V, 0.97 mA (fast_hot, -20 C)
+     - 0.598 V (fast_hot, -20 C)
      - 0.483 V
      - The tank node through its run, about 140 ohm differential at resonance
    * - Buffer sinks (npn13G2v)
@@ -803,8 +803,8 @@ is off at its peak carries no avalanche current to run away with.
      - vbuf, the 250 uA diode reference, about 0.4 kohm with its
        degeneration
    * - Quadrature followers
-     - 1.471 V, 0.78 mA (fast_hot, -20 C)
-     - 0.610 V (fast_hot, -20 C)
+     - 1.462 V, 1.01 mA (fast_hot, -20 C)
+     - 0.598 V (fast_hot, -20 C)
      - 0.467 V
      - The tank node through its run
    * - Quadrature sinks
@@ -813,8 +813,8 @@ is off at its peak carries no avalanche current to run away with.
      - 1.521 V
      - vsinkq through 1 kohm and 40 fF
    * - Quadrature amplifiers and limiters
-     - 1.207 V, 0.63 mA (fast_hot, -20 C)
-     - 0.434 V (fast_hot, -20 C)
+     - 1.195 V, 0.59 mA (fast_hot, -20 C)
+     - 0.414 V (fast_hot, -20 C)
      - 0.479 V
      - AC-coupled filter output, 2 kohm to vlimit
    * - Quadrature limiter tails
@@ -824,7 +824,7 @@ is off at its peak carries no avalanche current to run away with.
      - vsinkq through its own RC, which the enable edge's kick on pq
        lifts briefly with quad high or low
    * - Quadrature bias leg
-     - 1.902 V, off (fast_hot, -20 C)
+     - 1.899 V, 0.010 mA (fast_hot, -20 C)
      - 1.613 V (fast_hot, 85 C)
      - 1.890 V
      - vquad, pulled low with quad low
@@ -833,19 +833,19 @@ While the macro is disabled, vbase rises to vcc and node P follows it one
 weak Vbe below, so Q3 holds 1.32 V (ss, 1.71 V, -20 C) to 1.75 V
 (fast_hot, 85 C) of Vce for as long as the macro is off. The buffer and
 quadrature sinks and the quadrature tails and bias leg also hold most of
-vcc while disabled, with no current.
+vcc while disabled, and pass leakage only.
 
 The stress bench also sweeps each npn that conducts at its Vce peak alone,
 with its own base resistance and current at the run's process and
 temperature, and prints its margin to the Vce where its base current
-reverses, the onset of avalanche for that base. Away from the wake-up edge
-every such device keeps at least 0.105 V (Q1 at fast_hot, 85 C), against
-the 0.1 V that the design keeps. The buffer followers keep 0.206 V and the
-quadrature followers 0.150 V, both at fast_hot, -20 C. At the wake-up Q3
+reverses, the onset of avalanche for that base. Apart from the three
+cases below, every such device keeps at least 0.105 V (Q1 at fast_hot,
+85 C), against the 0.1 V that the design keeps. The buffer followers keep 0.207 V and the
+quadrature followers 0.182 V, both at fast_hot, -20 C. At the wake-up Q3
 passes its reversal by up to 0.440 V (fast_hot, 85 C, at 0.08 mA), the
 limiter tails by up to 0.293 V (fast_hot, 85 C, at 13 uA), and at
-fast_hot, -20 C with quad low the quadrature sinks reach 0.035 V past
-theirs at 20 uA at the end of the run (see Not met).
+fast_hot, -20 C with quad low the quadrature sinks reach their reversal
+(1.518 V at 49 uA), still rising at the end of the run (see Not met).
 
 These figures come from the stress bench at every corner on the extracted
 core, with the bias, buffer, quadrature stage and coil as schematics.
@@ -868,7 +868,7 @@ signed off, because the blocks are not drawn:
 These budgets of the design plan and records are not met either, and you
 should know them:
 
-* The pair's forward collector-base voltage reaches 0.827 V at fast_hot
+* The pair's forward collector-base voltage reaches 0.820 V at fast_hot
   and -20 C, against the plan's 0.4 V. It is not a row of the specification.
 * At each wake-up from the disabled state, Q3 and the quadrature limiter
   tails pass the Vce at which their base current reverses, at 0.2 mA or

@@ -187,7 +187,8 @@ named.
        the limit with the gates at vddl (doc/failures.rst).
      - idle bench, idle_ua as the sum of vcc, en, code2..0 at code 7,
        vfine at 1.2 V and iref, with each pin printed. stress bench,
-       lv_max_v, at vfine 0 and 1.2 V through a disable and enable.
+       lv_max_v, at vfine 0, 0.6 and 1.2 V, woken from the disabled state
+       and then through a disable and enable.
    * - T5
      - A run stopped with "timestep too small" at exactly its stop time.
      - Serious
@@ -369,9 +370,10 @@ named.
        model card, and their slower fall brought the buffer followers from
        1.437 to 1.402 V (doc/failures.rst, "Buffer sinks above BVceo", with
        the three cures that were tried and dropped). The quadrature stage's
-       devices were repaired with Y7 below. Away from the wake-up edge
-       every npn that conducts at its Vce peak keeps at least 0.105 V from
-       the Vce at which its base current reverses (S2 below).
+       devices were repaired with Y7 below. Every npn that conducts at its
+       Vce peak keeps at least 0.105 V from the Vce at which its base
+       current reverses, except Q3, the limiter tails and the quadrature
+       sinks after a wake-up (S2 below, signoff/pending).
      - stress bench, the group figures such as sink_vce_v.
    * - X4
      - The crossed-corner and coil records were made on the schematic core.

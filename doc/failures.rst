@@ -638,6 +638,22 @@ At the enable edge vtail turns Q3 on before node P falls, and Q3 peaks at
 1.896 V with 0.095 mA at fast_hot, 85 C, 0.44 V past its reversal. The
 limiter tails peak at 1.68 V with 16 uA at the wake-up even with quad low,
 and the quadrature sinks at fast_hot, -20 C, with quad low, were still
-rising at the end of the run (1.53 V at 19 uA). Every other conducting
+rising at the end of the run (1.518 V at 49 uA). Every other conducting
 npn keeps at least 0.105 V. This is a budget of the design plan rather than
 a row, and it is not repaired yet. It is listed in signoff/pending.
+
+Stress bench too costly with a trim at each point
+-------------------------------------------------
+
+The first wake-up stress bench trimmed the part at each of its eight points
+to find the code for 61.5 GHz, and ran each woken run to 6.2 ns. Its
+ngspice time grew from about 8 to 25 minutes in the whole CI run of commit
+2210a55 (47 minutes of wall time on two cores of this machine). The last
+landing's CI run took about 2.6 times as long as the same work here, so
+this one would have taken an estimated 124 minutes there, against CI's 120. The stress bench now takes the trimmed code of each locked
+corner from a table in benches/lib/trim.tcl, which the trim bench checks
+against its own pick at every corner, and it trims only at a corner that
+the table lacks. The runs end at 5.0 ns, 1.6 ns after the second enable
+edge, later than the bank gate and Q3 peaks that follow an edge (1.2 and
+0.6 ns after it). The quadrature sinks' Vce at fast_hot, -20 C was still
+rising at the end of both versions of the run.

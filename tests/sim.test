@@ -199,4 +199,34 @@ test failure-1.6 {errors and a lost timestep fail wherever they come} -body {
         [sim::failure "$op_found\ndoAnalyses: TRAN:  Timestep too small; time = 3.6e-09"]
 } -result {{Error: no such vector vi} {doAnalyses: TRAN:  Timestep too small; time = 3.6e-09}}
 
+test trimmed-1.1 {a locked corner takes its trimmed code from the table without a trim} -setup {
+    set ::decks {}
+    set ::env(SIGNOFF_CORNER) fast_hot
+} -body {
+    list [trimmed_61p5] $::decks
+} -result {4 {}}
+
+test trimmed-1.2 {a trim that picks the table's code passes the check} -setup {
+    set ::env(SIGNOFF_CORNER) slow_hot
+} -body {
+    check_trimmed_61p5 {picks {{57.0 4} {61.5 2} {66.0 0}}}
+} -output "  the trim picks code 2 for 61.5 GHz, as the stress bench's table gives\n"
+
+test trimmed-1.3 {a trim that picks another code than the table stops the bench} -setup {
+    set ::env(SIGNOFF_CORNER) typ
+} -body {
+    check_trimmed_61p5 {picks {{57.0 5} {61.5 4} {66.0 1}}}
+} -returnCodes error -match glob -result {the trim picks code 4 for 61.5 GHz at typ, but *gives the stress bench code 3}
+
+test trimmed-1.4 {a corner that the table lacks is reported and not checked} -setup {
+    set ::env(SIGNOFF_CORNER) nocorner
+} -body {
+    check_trimmed_61p5 {picks {{61.5 6}}}
+} -output "  the trim picks code 6 for 61.5 GHz, and nocorner is not in the stress bench's table\n"
+
+test wake-1.1 {a wake run drives en and iref with the same three edges from the disabled state} -body {
+    set lines [sim::macro 61.5e9 0.632 7 {wake 0.1e-9 2.2e-9 3.4e-9} 0]
+    lsearch -all -inline -regexp [split $lines \n] {^x(en|iref) }
+} -result {{xen en bench_wake twake=0.1e-9 toff=2.2e-9 ton=3.4e-9} {xiref iref bench_iref_wake twake=0.1e-9 toff=2.2e-9 ton=3.4e-9}}
+
 cleanupTests

@@ -61,3 +61,39 @@ proc trim_code {trim fin} {
     }
     return $code
 }
+
+# Code that the trim picks for 61.5 GHz at each locked corner
+# The stress bench wakes this code at eight points, where a trim at each would add eight
+# free-running runs a point. The trim bench stops where its own pick differs.
+set trim_picks_61p5 {typ 3 slow_cold 2 slow_hot 2 fast_hot 4}
+
+# Trimmed code for 61.5 GHz at this corner, from the table or, at any other corner, from a trim
+proc trimmed_61p5 {} {
+    global trim_picks_61p5
+    set corner $::env(SIGNOFF_CORNER)
+    if {[dict exists $trim_picks_61p5 $corner]} {
+        return [dict get $trim_picks_61p5 $corner]
+    }
+    puts "  $corner has no trimmed code in the table, so the part is trimmed here"
+    set trim [trim_part]
+    if {[dict get $trim status] ne "accepted"} {
+        error "the trim procedure rejected this part, so 61.5 GHz has no trimmed code"
+    }
+    return [trim_code $trim 61.5]
+}
+
+# Stop when the trim's pick for 61.5 GHz differs from the table
+proc check_trimmed_61p5 {trim} {
+    global trim_picks_61p5
+    set corner $::env(SIGNOFF_CORNER)
+    set code [trim_code $trim 61.5]
+    if {![dict exists $trim_picks_61p5 $corner]} {
+        puts "  the trim picks code $code for 61.5 GHz, and $corner is not in the stress bench's table"
+        return
+    }
+    if {[dict get $trim_picks_61p5 $corner] != $code} {
+        error "the trim picks code $code for 61.5 GHz at $corner, but trim_picks_61p5 in\
+            benches/lib/trim.tcl gives the stress bench code [dict get $trim_picks_61p5 $corner]"
+    }
+    puts "  the trim picks code $code for 61.5 GHz, as the stress bench's table gives"
+}

@@ -314,7 +314,7 @@ typical before the quadrature stage was added. A tail reference ten times too na
 The stress bench also prints the peak forward collector-base voltage of the
 pair and of Q3, and the peak Vce of every npn in the signal path with its
 collector current at that moment. Q3 reaches 0.403 V forward at most
-(ss, 1.71 V, -20 C), inside the plan's 0.5 V. The pair reaches 0.827 V
+(ss, 1.71 V, -20 C), inside the plan's 0.5 V. The pair reaches 0.820 V
 (fast_hot, -20 C) against the plan's 0.4 V. At each wake-up Q3 and the
 quadrature limiter tails pass the Vce at which their base current
 reverses, at small currents (Q3 1.896 V with 0.095 mA at fast_hot, 85 C),
@@ -395,11 +395,11 @@ figures.
 | divide | Free-running, 61.5 GHz, twice f0, code 3, and an ac run of the tank's common-mode impedance | lock_typical, lock_centred |
 | lockrange | Each edge at code 3 walked in 0.25 GHz steps from the model's edge of the corner in model/parameters.txt (a corner without a row there runs the model's block runs first) | lock_range, lock_range_mismatch, lock_range_wide |
 | model | A free-running run of code 3 (of every code under `make model-params`), the tank's ac run, a locked run at twice f0 at code 3, the model's edges in Icarus, then the transistors' edges walked from them to 0.25 GHz | model_agreement |
-| trim | Eight free-running runs at 27 C and 1.8 V, the trim procedure, the five test inputs and the inputs either side of each handover at the corner's own temperature and supply, and a wake-up, all with quad low. Then quadrature-mode runs at 57 and 66 GHz and a quadrature-mode wake-up at 61.5 GHz with the trimmed codes, judged over the same windows from 3 ns. Both wake-ups also print their window from 2 ns, which judges nothing. Prints the lowest buffer sink Vce, and in the quadrature runs the normal output's third harmonic and the drive's at the filter input | trimmed_lock, trim_overlap, wake_lock, output_swing, quad_phase, quad_balance, quad_swing |
+| trim | Eight free-running runs at 27 C and 1.8 V, the trim procedure (stopping where its pick for 61.5 GHz differs from the stress bench's table), the five test inputs and the inputs either side of each handover at the corner's own temperature and supply, and a wake-up, all with quad low. Then quadrature-mode runs at 57 and 66 GHz and a quadrature-mode wake-up at 61.5 GHz with the trimmed codes, judged over the same windows from 3 ns. Both wake-ups also print their window from 2 ns, which judges nothing. Prints the lowest buffer sink Vce, and in the quadrature runs the normal output's third harmonic and the drive's at the filter input | trimmed_lock, trim_overlap, wake_lock, output_swing, quad_phase, quad_balance, quad_swing |
 | quad | 61.5 GHz with code 3 in quadrature mode | quad_phase_mismatch |
 | power | One locked run at 61.5 GHz, one in quadrature mode, and one without drive, for the tail current | power, quad_power |
 | idle | One transient with en low, iref off, every code bit set, vfine at 1.2 V and quad high, summing the current of every source | idle_current |
-| stress | The trim, then code 7 with quad low at vfine 0, code 0 with quad high at vfine 1.2 V and the code that the trim picks for 61.5 GHz at 0.6 V, each woken from the disabled operating point and then disabled for 1.2 ns and enabled again. Prints the peak Vce, reverse Vcb and the collector current at the Vce peak of every npn in the signal path, and for each npn that conducts at its peak its margin to the Vce at which its base current reverses (npn_margin_v) | lv_stress |
+| stress | Code 7 with quad low at vfine 0, code 0 with quad high at vfine 1.2 V and the code that the trim picks for 61.5 GHz at 0.6 V, each woken from the disabled operating point at 61.5 GHz, disabled 2.1 ns later for 1.2 ns and enabled again. The trimmed code comes from a table in benches/lib/trim.tcl, which the trim bench checks against its own pick at every corner. Prints the peak Vce, reverse Vcb and the collector current at the Vce peak of every npn in the signal path, and for each npn that conducts at its peak its margin to the Vce at which its base current reverses (npn_margin_v) | lv_stress |
 | sensitivity | The trim, the -30 dBm end, which fails the bench where it locks, then a bisection on input power to 4 dB from 0 dBm, whose lock the trim bench runs | sensitivity |
 | core | Free-running and twice f0 at code 3, with the drawn core alone listed (signoff/gonlock_core.toml) | core_lock |
 | bias | benches/bias.sp, a plain deck: two macros at code 0 in quadrature mode, one woken at 20 ps and one held enabled, each oscillator started by a 30 ps kick across its tank (the woken one at 1 ns), 4 ns at 1 ps. Each quantity's 50 ps means must stay inside the held macro's range of means from 1.5 ns on, widened by 5 % of their average, and the deck prints each one's time from the enable edge. The quadrature amplifier and limiter tails, which the row does not name, are printed and not judged (signoff/gonlock_bias.toml, with the drawn core) | bias_settle |
