@@ -235,11 +235,11 @@ The output is locked from 3 ns after the enable edge. The row wake_lock
 checks this at 61.5 GHz with the trimmed code at every corner, with the
 input present and the code set before en rises. The bias kicks its lines
 at the enable edge, and the trim bench's wake-ups find the output already
-locked in the window from 2 ns at every corner (0.28 to 0.61 deg of drift,
-and 0.04 to 0.64 deg in quadrature mode), which no row judges. The bias
+locked in the window from 2 ns at every corner (0.16 to 1.83 deg of drift,
+and 0.17 to 0.65 deg in quadrature mode), which no row judges. The bias
 settles its currents, rails and bank plates within 5 % by 1.4 to 2.7 ns
 (bias_settle, see Not met). Both figures come from the whole CI run of
-commit e508d23, on the extracted core with the bias, buffer, quadrature
+commit 0b40cc1, on the extracted core with the bias, buffer, quadrature
 stage and coil as schematics. Lower en and gate iref to
 power the macro down between bursts. Change the code only while en is low,
 because a code change while enabled has not been run on the transistors.
@@ -267,7 +267,7 @@ Set quad with the code, before en rises, and change it only while en is low.
 quad is a static strap and a gate load. With quad low the stage draws no
 current, and every row of the specification is judged in that mode.
 Quadrature mode costs 13.57 mA at typical (49.39 mW in all, power bench in
-the whole CI run of commit e508d23, extracted core with the bias, buffer,
+the whole CI run of commit 0b40cc1, extracted core with the bias, buffer,
 quadrature stage and coil as schematics).
 The bias repair that settles the lines within the wake-up adds 0.90 mA in
 both modes (doubled pg feed, rail followers, level shift and the doubled
@@ -599,8 +599,9 @@ Results
 
 Every figure below comes from the whole sign-off of the macro
 (``signoff run signoff/gonlock.toml``) that ``bash .ci/run`` made on a clean
-clone at commit e508d23, which ended with SIGNOFF FAIL: quad_phase_mismatch
-is missed under mismatch, and the macro is not signed off. Each row simulates
+clone at commit 0b40cc1, which ended with SIGNOFF OPEN: quad_phase_mismatch
+is missed under mismatch and listed as open, and the macro is not signed
+off. Each row simulates
 the extracted core with the bias, buffer, quadrature stage and coil as
 schematics. Where a row is judged at several corners, the figure is that of
 the worst corner.
@@ -619,26 +620,26 @@ the worst corner.
      - Shift of the lock edges when the maximum step is halved
      - below 0.24 GHz
      - typ
-     - 0.000 GHz
+     - 0.062 GHz
      - typ
    * - lock_typical
      - Locks 61.5 GHz at 0 dBm with code 3
      - drift below 10 deg
      - typ
-     - 0.02 deg
+     - 0.03 deg
      - typ
    * - lock_centred
      - Locks twice its own f0 from noise, code 3
      - drift below 10 deg
      - every corner
-     - 0.12 deg
+     - 0.09 deg
      - slow_cold
    * - trimmed_lock
      - Locks 57, 59.25, 61.5, 63.75 and 66 GHz at 0 dBm with the trimmed code, and the inputs 0.1 GHz either side of each handover
      - drift below 10 deg
      - every corner
-     - 0.12 deg
-     - slow_cold
+     - 0.11 deg
+     - fast_hot
    * - trim_overlap
      - Overlap of adjacent code windows, so the trim accepts the part
      - at least 0.5 GHz
@@ -661,13 +662,13 @@ the worst corner.
      - Locked at 61.5 GHz from 3 ns after the enable edge, trimmed code
      - drift below 10 deg
      - every corner
-     - 0.79 deg
-     - slow_cold
+     - 0.44 deg
+     - slow_hot
    * - output_swing
      - Differential output peak into the latch load at every locked test frequency
      - at least 250 mV
      - every corner
-     - 441.5 mV
+     - 441.2 mV
      - slow_hot
    * - power
      - Enabled power, locked at 61.5 GHz
@@ -697,13 +698,13 @@ the worst corner.
      - Quadrature phase error with the trimmed code at 57 and 66 GHz and at 61.5 GHz from 3 ns after the enable edge
      - at most 3 deg
      - every corner
-     - 1.71 deg
+     - 1.70 deg
      - typ
    * - quad_balance
      - Amplitude imbalance of I and Q in the same runs
      - at most 0.5 dB
      - every corner
-     - 0.307 dB
+     - 0.305 dB
      - slow_hot
    * - quad_swing
      - Differential peak of I and of Q into their latch loads in the same runs
@@ -715,7 +716,7 @@ the worst corner.
      - Quadrature phase error at 61.5 GHz, code 3, under mismatch
      - at most 3 deg
      - typ, four seeds
-     - 3.70 deg, missed
+     - 3.69 deg, missed
      - typ, seed 1
    * - quad_power
      - Enabled power in quadrature mode, locked at 61.5 GHz
@@ -741,12 +742,12 @@ overlap is the trim procedure's reading of production measurements made on
 the same circuit. At typical the lock range is 13.78 % (56.98 to
 65.41 GHz), the supply current 13.87 mA (27.44 mA in quadrature mode), and
 the sensitivity at 61.5 GHz -22.5 dBm. The quadrature phase error at
-typical is 1.71 and 0.56 degrees locked at 57 and 66 GHz and 1.22 degrees in
-the wake-up window from 3 ns. The normal output carries 3.4 to 4.9 % of
+typical is 1.70 and 0.56 degrees locked at 57 and 66 GHz and 1.29 degrees in
+the wake-up windows from 3 ns. The normal output carries 3.3 to 4.9 % of
 third harmonic in the quadrature runs at each corner, and the drive at the
-quadrature filter's input 2.7 to 3.4 %. Under mismatch at typical the
-quadrature phase error reached 3.70 degrees in one of four samples (1.48,
-1.88, 3.09 and 3.70), which misses quad_phase_mismatch; before this
+quadrature filter's input 2.7 to 3.3 %. Under mismatch at typical the
+quadrature phase error reached 3.69 degrees in one of four samples (3.69,
+1.48, 1.89 and 3.08), which misses quad_phase_mismatch; before this
 release's third-harmonic repair it was 0.33 degrees at most.
 
 The drawn core's own sign-off (``signoff run signoff/gonlock_core.toml``)
@@ -847,8 +848,9 @@ limiter tails by up to 0.293 V (fast_hot, 85 C, at 13 uA), and at
 fast_hot, -20 C with quad low the quadrature sinks reach their reversal
 (1.518 V at 49 uA), still rising at the end of the run (see Not met).
 
-These figures come from the stress bench at every corner on the extracted
-core, with the bias, buffer, quadrature stage and coil as schematics.
+These figures come from the stress bench in the whole CI run of commit
+0b40cc1, on the extracted core with the bias, buffer, quadrature stage and
+coil as schematics.
 
 Not met
 -------
@@ -857,9 +859,9 @@ One row of the specification is missed, and the three block rows are not
 signed off, because the blocks are not drawn:
 
 * quad_phase_mismatch: under mismatch at typical the quadrature phase error
-  reached 3.70 deg in one of four samples, against at most 3 deg.
+  reached 3.69 deg in one of four samples, against at most 3 deg.
 * bias_settle: the quantities that the bias sets settle within 5 % by
-  2.17 ns at typical, 2.67 ns at slow_cold, 2.63 ns at slow_hot and 1.38 ns
+  2.17 ns at typical, 2.68 ns at slow_cold, 2.64 ns at slow_hot and 1.39 ns
   at fast_hot, against at most 2 ns. The output is locked from 2 ns at every
   corner all the same (see Operation).
 * buffer_gain and quad_block_phase are met on the schematics, and wait for

@@ -603,7 +603,10 @@ The whole CI run of commit e508d23 on two cores took 220 CPU minutes in
 113 minutes, against the budget of 200. The bias repair about doubled the
 bias block's devices, which every macro run carries, and the trim bench
 grew from 67 to 81 minutes of ngspice. The three block benches and a second
-DRC of the core add about 8 minutes.
+DRC of the core add about 8 minutes. No cut was made. The whole CI run of
+commit 0b40cc1, on two cores of a faster machine, took 90 CPU minutes in
+46 minutes, inside the budget, with the same benches and the longer stress
+bench.
 
 Bank gates lifted at each wake-up
 ---------------------------------

@@ -217,35 +217,34 @@ of any two windows are equal, not only between neighbours in frequency.
 
 Every figure below comes from the whole sign-off run that `make check`
 makes (`signoff run signoff/gonlock.toml`), from `bash .ci/run` on a clean
-clone at commit e508d23. Every transistor figure is on the extracted core
+clone at commit 0b40cc1. Every transistor figure is on the extracted core
 with the bias, buffer, quadrature stage and coil as schematics, which
 signoff reports as "met on the schematic". Its last line for the macro is
-SIGNOFF FAIL: 17 of 18 rows and 2 of 2 faults pass, and quad_phase_mismatch
-is missed under mismatch (3.70 deg against at most 3). That row is now
-listed in signoff/pending, and the whole macro sign-off was not rerun with
-it. The macro is not signed off. Where a row is
+SIGNOFF OPEN: 17 of 18 rows and 2 of 2 faults pass, and quad_phase_mismatch,
+missed under mismatch (3.69 deg against at most 3), is listed in
+signoff/pending. The macro is not signed off. Where a row is
 judged at several corners, the worst corner is given. The datasheet
 (doc/datasheet.rst) gives the same rows for the SoC team, with the plots.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| timestep | lock edges move less than 0.24 GHz when the step is halved | 0.000 GHz | typ | extracted core, schematic bias, buffer, quadrature stage and coil |
-| lock_typical | 61.5 GHz locks with code 3, drift below 10 deg | 0.02 deg | typ | the same |
-| lock_centred | twice f0 locks from noise, code 3 | 0.12 deg | slow_cold | the same |
-| trimmed_lock | the five test inputs and the inputs beside each handover lock with the trimmed code | 0.12 deg | slow_cold | the same |
+| timestep | lock edges move less than 0.24 GHz when the step is halved | 0.062 GHz | typ | extracted core, schematic bias, buffer, quadrature stage and coil |
+| lock_typical | 61.5 GHz locks with code 3, drift below 10 deg | 0.03 deg | typ | the same |
+| lock_centred | twice f0 locks from noise, code 3 | 0.09 deg | slow_cold | the same |
+| trimmed_lock | the five test inputs and the inputs beside each handover lock with the trimmed code | 0.11 deg | fast_hot | the same |
 | trim_overlap | adjacent windows overlap by at least 0.5 GHz | 4.370 GHz | slow_cold | the same, and the trim procedure |
 | lock_range | at least 5 % at code 3 | 10.46 % | slow_hot | the same |
 | lock_range_mismatch | at least 5 %, four seeds at typ | 12.96 % | typ, seed 2 | the same |
-| wake_lock | locked from 3 ns after en | 0.79 deg | slow_cold | the same |
-| output_swing | at least 250 mV differential peak | 441.5 mV | slow_hot | the same |
+| wake_lock | locked from 3 ns after en | 0.44 deg | slow_hot | the same |
+| output_swing | at least 250 mV differential peak | 441.2 mV | slow_hot | the same |
 | power | at most 28 mW, locked at 61.5 GHz | 24.97 mW (13.87 mA) | typ | the same |
 | idle_current | at most 2 uA disabled, summed over every pin | 0.046 uA | fast_hot | the same |
 | lv_stress | at most 1.32 V on any sg13_lv device | 1.298 V | fast_hot, 85 C | the same |
 | model_agreement | model edges within 1 GHz of the transistors' at code 3 | 0.375 GHz | slow_hot | model against the same |
-| quad_phase | at most 3 deg, trimmed code at 57 and 66 GHz and from 3 ns after en at 61.5 GHz | 1.71 deg | typ | the same |
-| quad_balance | at most 0.5 dB in the same runs | 0.307 dB | slow_hot | the same |
+| quad_phase | at most 3 deg, trimmed code at 57 and 66 GHz and from 3 ns after en at 61.5 GHz | 1.70 deg | typ | the same |
+| quad_balance | at most 0.5 dB in the same runs | 0.305 dB | slow_hot | the same |
 | quad_swing | at least 250 mV from I and from Q in the same runs | 308.7 mV | slow_hot | the same |
-| quad_phase_mismatch | at most 3 deg at 61.5 GHz, code 3, four seeds at typ | 3.70 deg, missed (1.48, 1.88, 3.09 and 3.70) | typ, seed 1 | the same |
+| quad_phase_mismatch | at most 3 deg at 61.5 GHz, code 3, four seeds at typ | 3.69 deg, missed (3.69, 1.48, 1.89 and 3.08) | typ, seed 1 | the same |
 | quad_power | at most 50 mW in quadrature mode, locked at 61.5 GHz | 49.39 mW (27.44 mA) | typ | the same |
 | lock_range_wide (stretch) | at least 8 % | 10.46 % | slow_hot | the same |
 | sensitivity (stretch) | -10 dBm or better, searched to 4 dB | -11.2 dBm (-26.2 dBm at best) | slow_hot | the same |
@@ -260,23 +259,23 @@ while with the core as its schematic every sample met the row (0.68 to
 
 The lock range at code 3 is 13.78 % at typical (56.98 to 65.41 GHz) and
 14.32 % at fast_hot. The model's edges lie 0.125 to 0.375 GHz from the
-transistors'. The tank's common-mode impedance at 61.5 GHz is 9.7 to
-11.7 ohm over the corners. The tail current is 5.44 mA without drive and
+transistors'. The tank's common-mode impedance at 61.5 GHz is 9.4 to
+11.3 ohm over the corners. The tail current is 5.44 mA without drive and
 6.63 mA locked at 0 dBm at typical, a 22 % rise. The lowest buffer sink Vce
-at an output trough is 0.339 V, at slow_cold. In the quadrature runs the
-normal output's third harmonic reaches 3.4 to 4.9 % and the drive at the
-filter input 2.7 to 3.4 % at each corner.
+at an output trough is 0.340 V, at slow_cold. In the quadrature runs the
+normal output's third harmonic reaches 3.3 to 4.9 % and the drive at the
+filter input 2.7 to 3.3 % at each corner.
 
 Both wake-ups of the trim bench print the window from 2 ns after the enable
 edge, which judges nothing. It is locked at every corner: the normal output
-drifts 0.28 to 0.61 deg and the quadrature-mode wake-up 0.04 to 0.64 deg,
+drifts 0.16 to 1.83 deg and the quadrature-mode wake-up 0.17 to 0.65 deg,
 where at commit aefe051 the same window at typical drifted 230 deg, still
-unlocked. From 3 ns wake_lock reads 0.11 to 0.79 deg, against 2.03 to
+unlocked. From 3 ns wake_lock reads 0.05 to 0.44 deg, against 2.03 to
 5.76 deg before the bias repair.
 
 The drawn core's own configuration (`signoff run signoff/gonlock_core.toml`)
 passes DRC and LVS, and its row core_lock locks twice the free-running
-frequency at code 3 with the extracted core at every corner (worst 0.30 deg at slow_cold, extracted core with the bias, buffer, quadrature stage and coil as schematics).
+frequency at code 3 with the extracted core at every corner (worst 0.09 deg at slow_cold, extracted core with the bias, buffer, quadrature stage and coil as schematics).
 The planted layout fault, a tank wire shifted off its contact
 (tests/faults/tank_wire_off_contact.patch), is caught by lvs.
 
@@ -289,12 +288,10 @@ the schematic at every corner (worst -1.105 dB at slow_hot, against at
 least -1.5 dB), and quad_block_phase was met on the schematic at every corner (worst
 1.56 deg at typical, against at most 2 deg, with 4.5 to 6.3 % of third
 harmonic at the filter input). bias_settle was missed on
-the schematic: 2.17 ns at typical, 2.67 ns at slow_cold, 2.63 ns at
-slow_hot and 1.38 ns at fast_hot, against at most 2 ns, so gonlock_bias
-ended with SIGNOFF FAIL. Its unmet item is now listed in signoff/pending
-with the five attempts that doc/failures.rst records, and `signoff run
-signoff/gonlock_bias.toml` on the next commit alone ended with SIGNOFF OPEN
-and the same figures. The bias bench also
+the schematic: 2.17 ns at typical, 2.68 ns at slow_cold, 2.64 ns at
+slow_hot and 1.39 ns at fast_hot, against at most 2 ns. It is listed in
+signoff/pending with the five attempts that doc/failures.rst records, so
+gonlock_bias ended with SIGNOFF OPEN. The bias bench also
 prints the quadrature amplifier and limiter tails, which the row does not
 name: 2.06 to 3.46 ns. The bias configuration lists the drawn core, so it
 also passes the core's DRC and LVS.
@@ -411,25 +408,22 @@ change its lock state within 40 steps.
 
 ## Run costs
 
-The last whole CI run (`bash .ci/run` on a clean clone of commit e508d23,
+The last whole CI run (`bash .ci/run` on a clean clone of commit 0b40cc1,
 with an empty HOME and a read-only copy of ../shared beside it, held to two
 cores of this machine with `taskset -c 0,1`, so that the Makefile ran two
-sign-off jobs at a time) took 220 CPU minutes (13131 s user, 92 s system)
-in 113 minutes of wall time. That is over the budget of 200 CPU minutes,
-and close to CI's 120 minutes. For its first 44 minutes `make crossed` ran
-beside it on three other cores, which the run of commit 3fca0a4 showed can
-slow shared jobs by up to 10 %. The ngspice time by bench was trim 81
-minutes, lock range 27, sensitivity 23, model 16, timestep 12, divide 8 and
-quad 4, and the stress, power, idle, fault and block runs make up the rest.
-The block configurations took about 8 minutes between them: the bias bench
-235 s at two jobs, the quadblock bench 140 s, the buffer bench 14 s, and the
-core's DRC once more in the bias configuration, 127 s.
+sign-off jobs at a time) took 90 CPU minutes (5356 s user, 39 s system) in
+46 minutes of wall time, inside the budget of 200 CPU minutes. The ngspice
+time by bench was trim 30 minutes, stress 14, lock range 11, sensitivity 9,
+model 7, timestep 4, divide 3 and quad 2, and the power, idle, fault and
+block runs make up the rest. The longest bench point was the trim bench at
+fast_hot, 486 s of ngspice.
 
-Against the run of commit 3fca0a4 (185 CPU minutes, 94 minutes) the trim
-bench grew from 67 to 81 minutes of ngspice. The bias now has about twice
-as many devices (the enable buffer, the followers, the kicks, the
-quadrature references), and every macro run carries them. The CPU budget
-is listed in signoff/pending until a whole run is back under 200 minutes.
+CPU minutes depend on the machine. The whole run of commit e508d23 took
+220 CPU minutes and 113 minutes on the machine of that record, where its
+trim bench took 81 minutes of ngspice against 27 minutes for the same bench
+here (whole run of commit 2210a55). The last landing's CI run, of commit
+3fcfaf0, took 102 minutes. The stress bench's wake-ups from the disabled
+state, added since, cost about 6 more CPU minutes here.
 
 `make check` runs one sign-off job a core and at most two, and takes a
 container's CPU quota (cgroup cpu.max) as its core count. More jobs than
