@@ -141,8 +141,11 @@ proc device_size {file instance} {
     return [lrange $line 4 end]
 }
 
-# Measure each npn's Vce while disabled, its peak Vce with the base voltage and current
-# then, and its peak reverse Vcb
+# Wake at 0.1 ns, disable at 2.2 ns and enable again at 3.4 ns
+set enable {wake 0.1e-9 2.2e-9 3.4e-9}
+
+# Measure each npn's Vce while disabled, halfway to the wake-up, its peak Vce with the
+# base voltage and current then, and its peak reverse Vcb
 # ngspice passes a measured value on to a later command with seven digits, which can
 # round above the peak, so the peak time is taken where Vce first comes within 10 uV
 # of its peak.
@@ -157,7 +160,7 @@ foreach npn $npns {
         "let vce_$name = $vc - $ve" \
         "let vcb_$name = $vc - $vb" \
         "let ic_$name = $probe" \
-        "meas tran ${name}_disabled find vce_$name at=0.05e-9" \
+        "meas tran ${name}_disabled find vce_$name at=[expr {[lindex $enable 1] / 2.0}]" \
         "meas tran ${name}_vce max vce_$name" \
         "let level_$name = ${name}_vce - 1e-5" \
         "meas tran ${name}_time when vce_$name=level_$name" \
@@ -187,7 +190,6 @@ set worst 0.0
 set worst_pair -Inf
 set worst_q3 -Inf
 set conducting {}
-set enable {wake 0.1e-9 2.2e-9 3.4e-9}
 set runs [list \
     wake_code7 [list code 7 vfine 0 quad 0] \
     wake_code0_quad [list code 0 vfine 1.2 quad 1] \
