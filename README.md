@@ -408,15 +408,17 @@ change its lock state within 40 steps.
 
 ## Run costs
 
-The last whole CI run (`bash .ci/run` on a clean clone of commit 0b40cc1,
+The last whole CI run (`bash .ci/run` on a clean clone of commit ae4a316,
 with an empty HOME and a read-only copy of ../shared beside it, held to two
 cores of this machine with `taskset -c 0,1`, so that the Makefile ran two
-sign-off jobs at a time) took 90 CPU minutes (5356 s user, 39 s system) in
-46 minutes of wall time, inside the budget of 200 CPU minutes. The ngspice
+sign-off jobs at a time) took 91 CPU minutes (5407 s user, 42 s system) in
+46 minutes of wall time, inside the budget of 200 CPU minutes. Its rows and
+values were those of the run of commit 0b40cc1 that the Results name, which
+took 90 CPU minutes. The ngspice
 time by bench was trim 30 minutes, stress 14, lock range 11, sensitivity 9,
 model 7, timestep 4, divide 3 and quad 2, and the power, idle, fault and
-block runs make up the rest. The longest bench point was the trim bench at
-fast_hot, 486 s of ngspice.
+block runs make up the rest (run of 0b40cc1). The longest bench point was
+the trim bench at fast_hot, 496 s of ngspice.
 
 CPU minutes depend on the machine. The whole run of commit e508d23 took
 220 CPU minutes and 113 minutes on the machine of that record, where its
